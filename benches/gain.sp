@@ -1,0 +1,119 @@
+hawfold open-loop gain with a DC servo
+.include cells/hawfold_core.spice
+.include cells/hawfold.spice
+.include benches/sampler.spice
+
+* SUPPLIES
+vdd vdd 0 {vdd}
+vref vref 0 {vdd}
+ibias vref ibias 1u
+ven en 0 {vdd}
+
+* OPEN LOOP, SERVO CLOSED AT DC ONLY
+* The servo corner sits near 0.2 pHz. At 1 TOhm the servo loads out at least 10^4 times less than the
+* OTA's own output resistance does.
+vin src 0 0.9
+rsrc src inp 1k
+xdut vdd 0 en ibias inp inn out hawfold
+rservo out inn 1t
+cservo inn drive 1
+vdrive drive 0 dc 0 ac 1
+
+* SAMPLER, SWITCH CLOSED
+xload out hold vdd 0 vdd 0 sampler
+
+.control
+compose levels values 0.6 0.8 1.0 1.2
+
+* STATE ACROSS ANALYSES
+let failed = 0
+let point = 0
+let level = 0
+let out_level = 0
+let servo_held = 0
+
+while point < 4
+  let level = levels[point]
+  alter vin dc = level
+  echo "gain point: out at $&level V"
+
+  * OPERATING POINT
+  let out_level = 0
+  op
+  let out_level = v(out)
+  let out_v = out_level
+  echo "out_v = $&out_v"
+  let servo_held = 1
+  if abs(out_level - level) > 0.02
+    echo "gain bench: the servo left out at $&out_level V, not at $&level V"
+    let servo_held = 0
+    let failed = 1
+  end
+
+  * OPEN-LOOP RESPONSE
+  ac dec 10 0.01 100meg
+  let gain = v(out)/(v(inp) - v(inn))
+  let gain_mag = mag(gain)
+  let gain_phase = cph(gain)*180/pi
+  let points = length(frequency)
+
+  * READ POINT AND DOMINANT POLE
+  * The gain is read at 0.1 Hz, and only if the dominant pole lies at least 100 times higher
+  * and the servo leaves inn on the drive.
+  let index = 0
+  let read_index = 0
+  while index < points
+    if abs(real(frequency[index]) - 0.1) < abs(real(frequency[read_index]) - 0.1)
+      let read_index = index
+    end
+    let index = index + 1
+  end
+  let f_read = real(frequency[read_index])
+  let gain_read = gain_mag[read_index]
+  let servo_share = mag(v(inn) - v(drive))/mag(v(drive))
+  let servo_read = servo_share[read_index]
+  let index = read_index
+  let pole_index = -1
+  while index < points - 1
+    if pole_index < 0 and gain_mag[index + 1] < gain_read/sqrt(2)
+      let pole_index = index
+    end
+    let index = index + 1
+  end
+
+  let gain_valid = 0
+  if pole_index < 0
+    echo "gain bench: no dominant pole found below 100 MHz"
+  else
+    let f_low = real(frequency[pole_index])
+    let f_high = real(frequency[pole_index + 1])
+    let db_low = 20*log10(gain_mag[pole_index]/gain_read)
+    let db_high = 20*log10(gain_mag[pole_index + 1]/gain_read)
+    let fraction = (db_low + 3.0103)/(db_low - db_high)
+    let pole_hz = f_low*(f_high/f_low)^fraction
+    echo "pole_hz = $&pole_hz"
+    let phase_read = gain_phase[read_index]
+    if pole_hz > 100*f_read and abs(phase_read) < 5 and servo_read < 1e-3
+      let gain_valid = servo_held
+    else
+      echo "gain bench: the read point is not well below the dominant pole or above the servo corner"
+    end
+  end
+
+  if gain_valid
+    let gain_db = 20*log10(gain_read)
+    echo "gain_db = $&gain_db"
+  else
+    let failed = 1
+  end
+
+  destroy all
+  let point = point + 1
+end
+
+if failed
+  echo "gain bench: a figure is missing"
+  quit 1
+end
+.endc
+.end
