@@ -1,0 +1,114 @@
+# hawfold
+
+hawfold is a micropower unity-gain buffer for the sampling input of a SAR ADC on SKY130. It drives the
+2 pF sampling capacitor through the SAR's transmission gate and settles a 0.5 V step to 0.1% in a
+quarter of a microsecond on about 20 uA. Its core is a high modified recycling folded cascode (HMRFC)
+OTA with an nfet_01v8_lvt input quad, in which the recycling mirrors M3b and M4b share node n. A bias
+generator derives every bias from a 1 uA bench current, and a power-down block turns every branch off
+and leaves the output floating.
+
+```
+                       vdd
+        +---------------+-----------------------------+
+        |   M3a/b/c  M4a/b/c (lvt mirrors)            |
+        |     |  \    /  |     M11a/M12a share n      |
+  inp --+- M1a,M1b    M2a,M2b -- inn                  |
+        |     \  tail M0, M0c /                       |
+        |      x1          x2                         |
+        |      M5          M6  (cascodes on vcpo)     |
+        |      y1 -------> out ---+--- Rz --- Cc      |   out --[ sampling switch ]-- 2 pF
+        |      M7, M9      M8, M10                    |
+        +---------------------------------------------+
+   hawfold_bias: vbn, vbnc, vcp, vcpo, vcn from ibias      hawfold_enable: en, clamps
+```
+
+## Results
+
+All figures below are from the schematic (SPICE netlists with junction areas and estimated wire
+loads; no layout exists yet), taken from the run `signoff run signoff/hawfold.toml` of the CI job on
+this commit (build/signoff/hawfold/spec/table.md). Each is the worst over the five corners unless a
+corner is named.
+
+| Row | Limit | Schematic, worst | Where |
+|---|---|---|---|
+| Settling to 0.1%, 0.65 V to 1.15 V and back | at most 1.5 us | 0.234 us | ss_cold |
+| Open-loop DC gain, out 0.6 V to 1.2 V | at least 66 dB | 68.5 dB | ss_hot, out at 1.2 V |
+| Unity-gain bandwidth with the load | at least 3 MHz | 6.45 MHz | ss_hot |
+| Phase margin, switch closed and open | at least 60 deg | 67.4 deg | ff_cold, switch open |
+| Slew rate, both edges | at least 3 V/us | 3.38 V/us | ss_cold |
+| Input offset sigma, 40 samples a corner | at most 3 mV | 2.18 mV | ss_hot |
+| Quiescent supply current | at most 36 uA | 19.8 uA | tt, 1.8 V, 27 C |
+| Input noise, 10 Hz to 1 MHz (stretch) | at most 60 uVrms | 35.8 uVrms | ff_hot |
+| PSRR at 10 kHz (stretch) | at least 50 dB | 91.4 dB | ss_hot |
+| Whole buffer from enable, worst sample settling, tt | at most 1.5 us | 0.146 us | tt |
+| Whole buffer from enable, worst sample settling | at most 1.5 us | 0.160 us | ff_hot |
+| Enable to output within 0.1% | at most 5 us | 0.679 us | ss_cold |
+| Model settling against the transistors | within 15% | not built | |
+
+The corners are tt (1.8 V, 27 C), ss_cold and ss_hot (1.62 V, -40 and 85 C, passives high), and
+ff_cold and ff_hot (1.98 V, -40 and 85 C, passives low).
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| vdd | supply | 1.62 to 1.98 V |
+| vss | ground | substrate and return |
+| en | input | enable, active high; low turns every branch off and floats out |
+| ibias | input | 1 uA reference sunk into the pin; it is the tail gate line vbn |
+| inp | input | signal, from 1 kOhm with 1 ns edges |
+| inn | input | feedback input, tied to out |
+| out | output | to the sampling switch and 2 pF |
+
+## Running it
+
+The main job runs the whole buffer at tt through every bench and prints one table of results:
+
+    make typical
+
+The tests run the measurement scripts' pytest cases, then `signoff run` on every configuration in
+signoff/, and print signoff/pending:
+
+    make test
+
+CI runs `bash .ci/run`, which installs what it uses and calls `make -k test`.
+
+## Tools
+
+The project needs ngspice (45 here), the sky130A kit under `$PDK_ROOT`, Python 3 with numpy and
+pytest, GNU make and patch, and the sign-off command `signoff`. signoff is the project's sign-off.
+Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
+failure stands in signoff/pending, which CI prints. The buffer is at SIGNOFF OPEN today.
+
+## Layout
+
+| Path | Contents |
+|---|---|
+| cells/ | one SPICE subcircuit a block: hawfold_input, hawfold_mirror, hawfold_output, hawfold_bias, hawfold_enable; hawfold_core and hawfold are instances only |
+| benches/ | plain ngspice decks, one a bench, and the sampler load |
+| measure/ | settling, slew and wake measurement from ngspice raw files |
+| signoff/ | the configuration, the locked limits and the pending list |
+| tests/ | pytest cases, their input files in tests/cases/, and planted faults in tests/faults/ |
+| doc/ | design review and notes on design failures |
+
+## Verification
+
+| Bench | Rows | Run |
+|---|---|---|
+| settle | settle, slew | follower, switch closed, 0.65 V to 1.15 V and back |
+| gain | gain | open loop with a DC servo, out at 0.6, 0.8, 1.0 and 1.2 V |
+| loop | ugb, pm | loop gain by voltage and current injection at inn; switch closed at out = 0.65, 0.9 and 1.15 V and open at 0.9 V; gm1, Cout and the switch resistance printed at each point |
+| offset | offset | follower at 0.9 V, 40 mismatch samples at each corner |
+| iq | iq | supply current of the vdd pin from a transient, enabled and idle |
+| noise | noise | input-referred .noise of the follower, 10 Hz to 1 MHz, source resistor included |
+| psrr | psrr | vdd to out at 10 kHz |
+| function | function_tt, function, wake | whole buffer from power-down, then five sample and hold cycles through 0.65, 1.15, 0.65, 1.15, 0.9 and 0.65 V |
+
+Every bench drives inp through 1 kOhm with 1 ns edges and loads out with an lvt transmission gate and
+a 2 pF MIM capacitor. Settling and slew are judged on the capacitor. The band is 0.1% of the step, or
+of the final value for wake. Slew is the mean slope from 20% to 80% of the step.
+
+The specification holds settling, gain, bandwidth, phase margin and slew on the extracted core.
+Until the core is drawn these rows are met on the schematic only. Once it is drawn, a second
+configuration of kind analog must run the settle, gain and loop benches with the extracted core
+inside the buffer, at every corner, against the same five limits; signoff/pending lists it.
