@@ -1,8 +1,8 @@
 .subckt hawfold_mirror g3 g4 x1 x2 vcp vdd
 
 * LEFT MIRROR, M3a : M3b : M3c = 8 : 1 : 3 units of q Iu = 0.625 uA
-* Units of 2/1 keep g3 near 13 MHz over 0.2 pF, above the switch-open crossover, and
-* leave the mirror share of offset near 1.7 mV. A longer unit halves the g3 pole.
+* Units of 2/1: a 2 um long unit put the g3 pole on the switch-open crossover. At this
+* size the offset sigma of the whole buffer stays near 2.2 mV.
 xm3a_1 x1 g3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm3a_2 x1 g3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm3a_3 x1 g3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -11,7 +11,7 @@ xm7 y1 vcn z1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8
 xm8 out vcn z2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * LOAD MIRROR, driven from y1
-xm9 z1 y1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 2 um2: 0.45 mV of offset, y1 near 60 MHz
+xm9 z1 y1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 2 um2 keeps y1 light
 xm10 z2 y1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * COMPENSATION, 2.35 pF with a 4.4 kOhm zero resistor

@@ -1,22 +1,13 @@
 """Wake time and per-sample settling of the buffer under a SAR's switch cycles."""
 
-import argparse
 import os
 import sys
 
 import numpy as np
 
-from measure.rawfile import RawFileError, read_raw
+from measure.command import Parser, run
+from measure.rawfile import read_raw
 from measure.settling import Edge, SettlingError, measure_edge
-
-
-class ArgumentError(Exception):
-    pass
-
-
-class Parser(argparse.ArgumentParser):
-    def error(self, message):
-        raise ArgumentError(message)
 
 
 def transitions(time, logic, departures=False):
@@ -121,17 +112,8 @@ def measure(arguments):
     return woken, sampled(time, plot[arguments.hold].real, tracked)
 
 
-def main(argv=None):
-    try:
-        arguments = parse(sys.argv[1:] if argv is None else argv)
-        woken, samples = measure(arguments)
-    except (ArgumentError, RawFileError, SettlingError) as error:
-        print(f"sampling: {error}", file=sys.stderr)
-        return 1
-    except Exception as error:
-        print(f"sampling: {type(error).__name__}: {error}", file=sys.stderr)
-        return 1
-
+def report(results):
+    woken, samples = results
     print(f"wake at {woken.edge.time * 1e6:.4f} us: out within 0.1% of "
           f"{woken.final:.4f} V after {woken.settle_us:.4f} us")
     print(f"wake_us = {woken.settle_us:.5g}")
@@ -139,8 +121,10 @@ def main(argv=None):
         print(f"sample {number} at {result.edge.time * 1e6:.4f} us: {result.initial:.4f} V to "
               f"{result.final:.4f} V, settles in {result.settle_us:.4f} us")
         print(f"settle_us = {result.settle_us:.5g}")
-    return 0
 
+
+def main(argv=None):
+    return run("sampling", parse, measure, report, argv)
 
 if __name__ == "__main__":
     sys.exit(main())

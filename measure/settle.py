@@ -1,20 +1,11 @@
 """Print the 0.1% settling time and the slew rate of every edge in a raw file."""
 
-import argparse
 import os
 import sys
 
-from measure.rawfile import RawFileError, read_raw
+from measure.command import Parser, run
+from measure.rawfile import read_raw
 from measure.settling import SettlingError, find_edges, settle_edges
-
-
-class ArgumentError(Exception):
-    pass
-
-
-class Parser(argparse.ArgumentParser):
-    def error(self, message):
-        raise ArgumentError(message)
 
 
 def parse(argv):
@@ -57,25 +48,17 @@ def measure(arguments):
     return results
 
 
-def main(argv=None):
-    try:
-        arguments = parse(sys.argv[1:] if argv is None else argv)
-        results = measure(arguments)
-    except (ArgumentError, RawFileError, SettlingError) as error:
-        print(f"settle: {error}", file=sys.stderr)
-        return 1
-    except Exception as error:
-        print(f"settle: {type(error).__name__}: {error}", file=sys.stderr)
-        return 1
-
+def report(results):
     for number, result in enumerate(results, start=1):
         print(f"edge {number} {result.polarity} at {result.edge.time * 1e6:.4f} us: "
               f"settles in {result.settle_us:.4f} us, slews at {result.slew_vus:.3f} V/us, "
               f"{result.initial:.4f} V to {result.final:.4f} V")
         print(f"settle_us = {result.settle_us:.5g}")
         print(f"slew_vus = {result.slew_vus:.5g}")
-    return 0
 
+
+def main(argv=None):
+    return run("settle", parse, measure, report, argv)
 
 if __name__ == "__main__":
     sys.exit(main())

@@ -1,11 +1,10 @@
-import os
-import subprocess
-import sys
+from functools import partial
 from pathlib import Path
 
 import numpy as np
 import pytest
 
+from helpers import run_module
 from measure.rawfile import RawFileError, read_plots, read_raw
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -14,12 +13,7 @@ TAU = 100e-9            # rc_step.sp, 1 kOhm and 100 pF
 RISING_EDGE = 1.0005e-6
 
 
-def run_settle(*arguments, signoff_dir=None):
-    environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
-    if signoff_dir is not None:
-        environment["SIGNOFF_DIR"] = str(signoff_dir)
-    return subprocess.run([sys.executable, "-m", "measure.settle", *map(str, arguments)],
-                          cwd=ROOT, env=environment, capture_output=True, text=True, timeout=60)
+run_settle = partial(run_module, "measure.settle")
 
 
 # NGSPICE FILES

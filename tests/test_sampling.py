@@ -1,12 +1,11 @@
+from functools import partial
 import math
-import os
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
+from helpers import run_module
 from measure.sampling import sample_windows, sampled, transitions, wake
 from measure.settling import SettlingError
 
@@ -48,10 +47,7 @@ def write_ascii_raw(path, vectors):
     path.write_text("\n".join(lines) + "\n")
 
 
-def run_sampling(raw, *arguments):
-    environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
-    return subprocess.run([sys.executable, "-m", "measure.sampling", str(raw), *arguments],
-                          cwd=ROOT, env=environment, capture_output=True, text=True, timeout=60)
+run_sampling = partial(run_module, "measure.sampling")
 
 
 def conversion_record(taus=(40e-9, 80e-9)):

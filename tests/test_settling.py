@@ -1,12 +1,11 @@
+from functools import partial
 import math
-import os
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
+from helpers import run_module
 from measure.settling import Edge, SettlingError, find_edges, measure_edge, settle_edges, worst
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -223,12 +222,7 @@ def test_bad_windows_and_edges_raise():
 
 # COMMAND LINE
 
-def run_settle(*arguments, signoff_dir=None):
-    environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
-    if signoff_dir is not None:
-        environment["SIGNOFF_DIR"] = str(signoff_dir)
-    return subprocess.run([sys.executable, "-m", "measure.settle", *map(str, arguments)],
-                          cwd=ROOT, env=environment, capture_output=True, text=True, timeout=60)
+run_settle = partial(run_module, "measure.settle")
 
 
 def figures(stdout, name):
