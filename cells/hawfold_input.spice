@@ -3,37 +3,37 @@
 * TAIL, 4 Iu = 10 uA
 * Ten units mirror the bias diode 10:1 at one density. Each unit sits deep in weak
 * inversion so that M0 and M0c together hold their current with t at 0.12 V.
-xm0_1 tc vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm0_2 tc vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm0_3 tc vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm0_4 tc vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm0_5 tc vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm0_6 tc vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm0_7 tc vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm0_8 tc vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm0_9 tc vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm0_10 tc vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm0_1 tc vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; M0 unit, one tenth of the tail
+xm0_2 tc vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; M0 unit, one tenth of the tail
+xm0_3 tc vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; M0 unit, one tenth of the tail
+xm0_4 tc vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; M0 unit, one tenth of the tail
+xm0_5 tc vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; M0 unit, one tenth of the tail
+xm0_6 tc vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; M0 unit, one tenth of the tail
+xm0_7 tc vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; M0 unit, one tenth of the tail
+xm0_8 tc vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; M0 unit, one tenth of the tail
+xm0_9 tc vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; M0 unit, one tenth of the tail
+xm0_10 tc vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; M0 unit, one tenth of the tail
 xm0c t vbnc tc vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; wide, short: small Vds at 10 uA
 
 * INPUT QUAD, 2.5 uA each
 * Four 20/0.75 segments a device: W/L 107 keeps Vgs at 0.47 V at ss_cold, and 60 um2
 * gives 1 mV of pair sigma. Body on vss: a well tie to t would load t on the falling edge.
-xm1a_1 x1 inp t vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.75 ad=2.9 as=2.9 pd=20.29 ps=20.29
-xm1a_2 x1 inp t vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.75 ad=2.9 as=2.9 pd=20.29 ps=20.29
-xm1a_3 x1 inp t vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.75 ad=2.9 as=2.9 pd=20.29 ps=20.29
-xm1a_4 x1 inp t vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.75 ad=2.9 as=2.9 pd=20.29 ps=20.29
-xm1b_1 g4 inp t vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.75 ad=2.9 as=2.9 pd=20.29 ps=20.29
-xm1b_2 g4 inp t vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.75 ad=2.9 as=2.9 pd=20.29 ps=20.29
-xm1b_3 g4 inp t vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.75 ad=2.9 as=2.9 pd=20.29 ps=20.29
-xm1b_4 g4 inp t vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.75 ad=2.9 as=2.9 pd=20.29 ps=20.29
-xm2a_1 x2 inn t vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.75 ad=2.9 as=2.9 pd=20.29 ps=20.29
-xm2a_2 x2 inn t vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.75 ad=2.9 as=2.9 pd=20.29 ps=20.29
-xm2a_3 x2 inn t vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.75 ad=2.9 as=2.9 pd=20.29 ps=20.29
-xm2a_4 x2 inn t vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.75 ad=2.9 as=2.9 pd=20.29 ps=20.29
-xm2b_1 g3 inn t vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.75 ad=2.9 as=2.9 pd=20.29 ps=20.29
-xm2b_2 g3 inn t vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.75 ad=2.9 as=2.9 pd=20.29 ps=20.29
-xm2b_3 g3 inn t vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.75 ad=2.9 as=2.9 pd=20.29 ps=20.29
-xm2b_4 g3 inn t vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.75 ad=2.9 as=2.9 pd=20.29 ps=20.29
+xm1a_1 x1 inp t vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.75 ad=2.9 as=2.9 pd=20.29 ps=20.29 ; quad segment, 20/0.75
+xm1a_2 x1 inp t vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.75 ad=2.9 as=2.9 pd=20.29 ps=20.29 ; quad segment, 20/0.75
+xm1a_3 x1 inp t vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.75 ad=2.9 as=2.9 pd=20.29 ps=20.29 ; quad segment, 20/0.75
+xm1a_4 x1 inp t vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.75 ad=2.9 as=2.9 pd=20.29 ps=20.29 ; quad segment, 20/0.75
+xm1b_1 g4 inp t vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.75 ad=2.9 as=2.9 pd=20.29 ps=20.29 ; quad segment, 20/0.75
+xm1b_2 g4 inp t vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.75 ad=2.9 as=2.9 pd=20.29 ps=20.29 ; quad segment, 20/0.75
+xm1b_3 g4 inp t vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.75 ad=2.9 as=2.9 pd=20.29 ps=20.29 ; quad segment, 20/0.75
+xm1b_4 g4 inp t vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.75 ad=2.9 as=2.9 pd=20.29 ps=20.29 ; quad segment, 20/0.75
+xm2a_1 x2 inn t vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.75 ad=2.9 as=2.9 pd=20.29 ps=20.29 ; quad segment, 20/0.75
+xm2a_2 x2 inn t vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.75 ad=2.9 as=2.9 pd=20.29 ps=20.29 ; quad segment, 20/0.75
+xm2a_3 x2 inn t vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.75 ad=2.9 as=2.9 pd=20.29 ps=20.29 ; quad segment, 20/0.75
+xm2a_4 x2 inn t vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.75 ad=2.9 as=2.9 pd=20.29 ps=20.29 ; quad segment, 20/0.75
+xm2b_1 g3 inn t vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.75 ad=2.9 as=2.9 pd=20.29 ps=20.29 ; quad segment, 20/0.75
+xm2b_2 g3 inn t vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.75 ad=2.9 as=2.9 pd=20.29 ps=20.29 ; quad segment, 20/0.75
+xm2b_3 g3 inn t vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.75 ad=2.9 as=2.9 pd=20.29 ps=20.29 ; quad segment, 20/0.75
+xm2b_4 g3 inn t vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.75 ad=2.9 as=2.9 pd=20.29 ps=20.29 ; quad segment, 20/0.75
 * ESTIMATED WIRING
 cw_t t vss 10f
 cw_tc tc vss 5f

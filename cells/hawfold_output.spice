@@ -3,25 +3,25 @@
 * PMOS CASCODES, p Iu = 2.5 uA
 * Regular devices: at 0.15 V of Vsd, with out at 1.2 V and 1.62 V, their gm/gds is four
 * times the lvt device's. W/L 40 passes the 20 uA of slew with x2 clear of vdd at ss_cold.
-xm5 y1 vcpo x1 vdd sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xm6 out vcpo x2 vdd sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xm5 y1 vcpo x1 vdd sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; W/L 40 passes 20 uA of slew
+xm6 out vcpo x2 vdd sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; matches M5
 
 * NMOS CASCODES
 xm7 y1 vcn z1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; passes 20 uA of slew, small at y1
-xm8 out vcn z2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm8 out vcn z2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; matches M7
 
 * LOAD MIRROR, driven from y1
 xm9 z1 y1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 2 um2 keeps y1 light
-xm10 z2 y1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm10 z2 y1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; matches M9
 
 * COMPENSATION, 2.35 pF with a 4.4 kOhm zero resistor
 * The zero near 15 MHz buys back the phase of the g3 and y1 poles with the switch open,
 * so Cc can stay small enough for 3 V/us at ss_cold.
-xrz out cz vss sky130_fd_pr__res_high_po w=0.35 l=3.5
-xcc_1 cz vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17
-xcc_2 cz vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17
-xcc_3 cz vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17
-xcc_4 cz vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+xrz out cz vss sky130_fd_pr__res_high_po w=0.35 l=3.5 ; 4.4 kOhm at tt, zero near 15 MHz
+xcc_1 cz vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17 ; 17 um plate, 0.59 pF
+xcc_2 cz vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17 ; 17 um plate, 0.59 pF
+xcc_3 cz vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17 ; 17 um plate, 0.59 pF
+xcc_4 cz vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17 ; 17 um plate, 0.59 pF
 
 * ESTIMATED WIRING
 cw_x1 x1 vss 10f
