@@ -20,7 +20,7 @@ netlists, since the core is not drawn yet.
        two to three times higher, so every pole target was set too low.
      - blocks pm
      - Crossover taken as Gm / (2 pi Cout). The loop bench measures Gm at 3.2 gm1 at tt, 0.65 V
-       (schematic), since drain conductance on x1 and x2 takes the rest of the folded current.
+       (CI run, schematic), since drain conductance on x1 and x2 takes the rest of the folded current.
      - loop bench at every corner prints gm1_us, cout_pf and gm_ota_us beside ugb_mhz and pm_deg.
    * - R2
      - With the published ratios and mirror units large enough for offset, the g3 pole falls below

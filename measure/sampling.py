@@ -126,5 +126,6 @@ def report(results):
 def main(argv=None):
     return run("sampling", parse, measure, report, argv)
 
+
 if __name__ == "__main__":
     sys.exit(main())

@@ -60,5 +60,6 @@ def report(results):
 def main(argv=None):
     return run("settle", parse, measure, report, argv)
 
+
 if __name__ == "__main__":
     sys.exit(main())

@@ -4,6 +4,9 @@ Gain at the top of the output range
 The gain bench gave 48.5 dB at ss_hot with out at 1.2 V, and 61.6 dB at ss_cold, against at least
 66 dB. Mid-range gain was 72 dB at tt.
 
+All figures here are from the schematic. Those before the fix come from `signoff sim` runs of the
+bench on the earlier netlist; those after it come from the CI run of `signoff run signoff/hawfold.toml`.
+
 Cause
 -----
 
@@ -21,4 +24,4 @@ replica stack in hawfold_bias at the M6 density. The mirror stays lvt, because a
 mirror would put g3 below the tail node at ss_cold, and M11a/b and M12a/b stay lvt on vcp with it. The triode device of the vcpo
 stack leaves M6 0.14 V and M4a 0.28 V at ss_hot with out at 1.2 V (an operating point run outside
 the benches). The gain bench now gives 68.5 dB at ss_hot with out
-at 1.2 V, the worst point, and above 80 dB mid-range, on the schematic.
+at 1.2 V, the worst point, and above 80 dB mid-range, in the CI run.

@@ -4,6 +4,9 @@ Slew limited by the cascodes
 The first cut slewed at 2.5 V/us at tt on both edges, against at least 3 V/us. The settle bench's
 first runs at all five corners gave 2.2 to 2.8 V/us.
 
+All figures here are from the schematic. Those before the fix come from `signoff sim` runs of the
+bench on the earlier netlist; those after it come from the CI run of `signoff run signoff/hawfold.toml`.
+
 Cause
 -----
 
@@ -17,4 +20,4 @@ Fix
 
 M5 and M6 were widened (now 40/1) and M7 and M8 were made 4/0.5, so that every device in the slew
 path passes 20 uA with x1 and x2 clear of the rail. The settle bench now gives 3.38 V/us at
-ss_cold, the worst corner, on the schematic.
+ss_cold, the worst corner, in the CI run.
