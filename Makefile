@@ -2,13 +2,18 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := function settle loop gain iq offset noise psrr
+GDS := build/gds/hawfold_core.gds
 
-.PHONY: all typical test pytest signoff pending clean
+.PHONY: all gds typical test pytest signoff pending clean crossings offset-seed layout-png
 
 all: typical
 
+# The core's layout, remade on every call because it takes a second
+gds:
+	$(PYTHON) layout/hawfold_core.py $(GDS)
+
 # The whole buffer at tt: every bench once, and one table of the results
-typical:
+typical: gds
 	$(SIGNOFF) sim signoff/hawfold.toml $(BENCHES) --corner tt --out build/typical
 	@cat build/typical/spec/table.md
 
@@ -18,7 +23,7 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration, whole. Only SIGNOFF PASS is signed off; OPEN exits 0.
-signoff:
+signoff: gds
 	@for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 
 pending:
@@ -27,3 +32,20 @@ pending:
 
 clean:
 	rm -rf build
+
+# CROSSINGS, OUTSIDE CI
+# The crossing corners live in crossings/hawfold.toml, outside signoff/, so that CI never runs them.
+CROSSINGS := ss_cold_1v98,ff_hot_1v62,ss_cold_passives_low,ff_hot_passives_high,sf_cold,sf_hot,fs_cold,fs_hot
+
+crossings: gds
+	$(SIGNOFF) sim crossings/hawfold.toml settle gain loop function --corner $(CROSSINGS) --samples 0 -j 3 --out build/crossings
+	@cat build/crossings/spec/table.md
+
+# Seed 1 draws samples 10001 to 10100, apart from the 40 that CI draws with seed 0
+offset-seed: gds
+	$(SIGNOFF) sim signoff/hawfold.toml offset --corner ss_hot --samples 100 --seed 1 -j 3 --out build/offset-seed
+	@cat build/offset-seed/spec/table.md
+
+# The layout picture in doc/, from the GDS that make gds writes
+layout-png: gds
+	$(PYTHON) layout/picture.py $(GDS) doc/hawfold_core_layout.png

@@ -1,5 +1,4 @@
 hawfold from power-down through SAR sample and hold cycles
-.include cells/hawfold_core.spice
 .include cells/hawfold.spice
 .include benches/sampler.spice
 

@@ -1,5 +1,4 @@
 hawfold open-loop gain with a DC servo
-.include cells/hawfold_core.spice
 .include cells/hawfold.spice
 .include benches/sampler.spice
 

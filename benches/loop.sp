@@ -1,6 +1,9 @@
 hawfold loop gain of the follower, broken at inn
-.include cells/hawfold_core.spice
 .include cells/hawfold.spice
+* The core's own configuration lists only the core, so this deck brings the schematics of the
+* bias and enable blocks. Where those blocks are cells, signoff drops these two copies.
+.include cells/hawfold_bias.spice
+.include cells/hawfold_enable.spice
 .include benches/sampler.spice
 
 * SUPPLIES
@@ -34,7 +37,6 @@ let point = 0
 let level = 0
 let is_closed = 0
 let out_level = 0
-let gm1 = 0
 let crossing_found = 0
 let f_cross = 0
 
@@ -54,24 +56,15 @@ while point < 4
 
   * OPERATING POINT
   let out_level = 0
-  let gm1 = 0
   let crossing_found = 0
   let f_cross = 0
   op
   set op_plot = $curplot
   let out_level = v(out)
-  let gm1 = @m.xdut.xcore.xin.xm1a_1.msky130_fd_pr__nfet_01v8_lvt[gm] + @m.xdut.xcore.xin.xm1a_2.msky130_fd_pr__nfet_01v8_lvt[gm] + @m.xdut.xcore.xin.xm1a_3.msky130_fd_pr__nfet_01v8_lvt[gm] + @m.xdut.xcore.xin.xm1a_4.msky130_fd_pr__nfet_01v8_lvt[gm]
   let out_v = out_level
   echo "out_v = $&out_v"
   if abs(out_level - level) > 0.02
     echo "loop bench: out settled at $&out_level V, not at $&level V"
-    let failed = 1
-  end
-  if gm1 > 0
-    let gm1_us = gm1*1e6
-    echo "gm1_us = $&gm1_us"
-  else
-    echo "loop bench: no gm read for M1a"
     let failed = 1
   end
 

@@ -1,5 +1,4 @@
 hawfold input offset
-.include cells/hawfold_core.spice
 .include cells/hawfold.spice
 .include benches/sampler.spice
 

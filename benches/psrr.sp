@@ -1,5 +1,4 @@
 hawfold supply rejection
-.include cells/hawfold_core.spice
 .include cells/hawfold.spice
 .include benches/sampler.spice
 

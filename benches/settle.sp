@@ -1,5 +1,4 @@
 hawfold settling and slew, 0.65 V to 1.15 V and back
-.include cells/hawfold_core.spice
 .include cells/hawfold.spice
 .include benches/sampler.spice
 

@@ -35,8 +35,4 @@ xm2b_2 g3 inn t vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.75 ad=2.9 as=2.9 pd=20.
 xm2b_3 g3 inn t vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.75 ad=2.9 as=2.9 pd=20.29 ps=20.29 ; quad segment, 20/0.75
 xm2b_4 g3 inn t vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.75 ad=2.9 as=2.9 pd=20.29 ps=20.29 ; quad segment, 20/0.75
 
-* ESTIMATED WIRING
-cw_t t vss 10f
-cw_tc tc vss 5f
-
 .ends hawfold_input

@@ -34,11 +34,4 @@ xm4c_3 s4 g4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58
 xm12b g4 vcp s4 vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; r Iu at the vcp density
 xm12a g4 vcp n vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 16 um2 pair with M11a, splits n
 
-* ESTIMATED WIRING
-cw_g3 g3 vdd 8f
-cw_g4 g4 vdd 8f
-cw_n n vdd 6f
-cw_s3 s3 vdd 3f
-cw_s4 s4 vdd 3f
-
 .ends hawfold_mirror

@@ -23,13 +23,4 @@ xcc_2 cz vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17 ; 17 um plate, 0.59 pF
 xcc_3 cz vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17 ; 17 um plate, 0.59 pF
 xcc_4 cz vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17 ; 17 um plate, 0.59 pF
 
-* ESTIMATED WIRING
-cw_x1 x1 vss 10f
-cw_x2 x2 vss 10f
-cw_y1 y1 vss 8f
-cw_z1 z1 vss 3f
-cw_z2 z2 vss 3f
-cw_cz cz vss 5f
-cw_out out vss 15f
-
 .ends hawfold_output

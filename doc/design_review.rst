@@ -1,10 +1,11 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, and the findings below were carried into the
-first cut. A second reading of the plan and the specification added S1. The last column names the
-bench or run that covers each case in this tree; "schematic" means the figure comes from the SPICE
-netlists, since the core is not drawn yet.
+The plan was reviewed before any circuit existed, and the findings R1 to R9 were carried into the
+first cut. A second reading of the plan and the specification added S1, and a review of the layout
+plan added L1 to L4. The last column names the bench or run that covers each case in this tree.
+Since the core is drawn, every bench of signoff/hawfold.toml runs the core extracted from its
+layout inside the buffer, with the bias and enable blocks as schematics.
 
 .. list-table::
    :header-rows: 1
@@ -19,9 +20,11 @@ netlists, since the core is not drawn yet.
      - The crossover was estimated from the slew rate of a plain pair. With Gm near 3.7 gm1 it lands
        two to three times higher, so every pole target was set too low.
      - blocks pm
-     - Crossover taken as Gm / (2 pi Cout). The loop bench measures Gm at 3.2 gm1 at tt, 0.65 V
-       (CI run, schematic), since drain conductance on x1 and x2 takes the rest of the folded current.
-     - loop bench at every corner prints gm1_us, cout_pf and gm_ota_us beside ugb_mhz and pm_deg.
+     - Crossover taken as Gm / (2 pi Cout). The loop bench measured Gm at 3.2 gm1 at tt, 0.65 V
+       (CI run of the first cut, schematic), since drain conductance on x1 and x2 takes the rest of
+       the folded current.
+     - loop bench at every corner prints cout_pf and gm_ota_us beside ugb_mhz and pm_deg. It no
+       longer reads gm1 from a device (L1).
    * - R2
      - With the published ratios and mirror units large enough for offset, the g3 pole falls below
        the crossover.
@@ -75,6 +78,33 @@ netlists, since the core is not drawn yet.
        only configuration is of kind models, which judges schematics. Layout capacitance on g3 or
        y1 could take the switch-open margin below 60 deg with every row passing.
      - blocks sign-off of five rows
-     - Not built yet: the core has no layout. The rule stands in the README's verification section,
-       and signoff/pending holds it as extracted-benches.
-     - none yet.
+     - The core is drawn by layout/hawfold_core.py, and signoff/hawfold.toml gives it a layout key
+       with parasitics "c", so that every bench runs the extracted core at the five corners.
+     - CI run of `signoff run signoff/hawfold.toml`: settle, gain, loop and function on the
+       extracted core at every corner. signoff/hawfold_core.toml judges DRC, LVS and extraction.
+   * - L1
+     - The loop bench read gm1 from a device by name, which fails on an extracted netlist, where
+       devices are renumbered.
+     - blocks ugb and pm
+     - The probe is gone. The loop bench takes Gm and Cout from the two injections at nets.
+     - loop bench on the extracted core at every corner, in both configurations.
+   * - L2
+     - A circuit fault in a drawn block patched only the schematic, so the extracted netlist never
+       saw it.
+     - blocks the faults check
+     - tests/faults/cc_without_zero.patch moves Cc in cells/hawfold_output.spice and in the layout
+       script alike, and its build key remakes the GDS.
+     - faults check of signoff/hawfold.toml: caught by spec:pm (42.2 deg at ff_cold with the switch
+       open, run of `signoff run signoff/hawfold.toml --only faults`, extracted).
+   * - L3
+     - A res_high_po drawn without npc is no resistor to Magic, so Rz would extract as two heads
+       and Cc would float.
+     - blocks LVS
+     - Rz is the kit's own Magic generator output (res_high_po_0p35, guard ring on), not drawn from
+       layers.
+     - lvs check of signoff/hawfold_core.toml, which matches Rz against res_high_po with w = 0.35.
+   * - L4
+     - The README's two commands need a GDS that is never committed.
+     - cosmetic for CI, blocks a new user
+     - `make typical` and `make test` both call `make gds` first.
+     - .ci/run on a clean clone, which calls `make -k test`.

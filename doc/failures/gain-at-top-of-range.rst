@@ -4,8 +4,10 @@ Gain at the top of the output range
 The gain bench gave 48.5 dB at ss_hot with out at 1.2 V, and 61.6 dB at ss_cold, against at least
 66 dB. Mid-range gain was 72 dB at tt.
 
-All figures here are from the schematic. Those before the fix come from `signoff sim` runs of the
-bench on the earlier netlist; those after it come from the CI run of `signoff run signoff/hawfold.toml`.
+All figures here are from the schematic, with estimated wire loads, unless a sentence says
+otherwise. Those before the fix come from `signoff sim` runs of the bench on the earlier netlist;
+those after it come from the CI run of `signoff run signoff/hawfold.toml` on the first cut, before
+the core was drawn.
 
 Cause
 -----

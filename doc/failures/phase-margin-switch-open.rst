@@ -4,8 +4,10 @@ Phase margin with the switch open
 With 1.5/2 mirror units and Cc of 2.5 pF, the loop bench gave 50 deg at tt and 46 deg at ff_cold
 with the sampling switch open, against at least 60 deg. The closed-switch points met the row.
 
-All figures here are from the schematic. Those before the fix come from `signoff sim` runs of the
-bench on the earlier netlist; those after it come from the CI run of `signoff run signoff/hawfold.toml`.
+All figures here are from the schematic, with estimated wire loads, unless a sentence says
+otherwise. Those before the fix come from `signoff sim` runs of the bench on the earlier netlist;
+those after it come from the CI run of `signoff run signoff/hawfold.toml` on the first cut, before
+the core was drawn.
 
 Cause
 -----
@@ -22,6 +24,7 @@ Fix
 The mirror units became 2/1. At one area the shorter unit halves the gate capacitance on g3 and
 keeps gm, and the offset sigma stays at 2.2 mV. A 4.4 kOhm res_high_po in series with Cc puts a
 zero near 15 MHz that buys back the phase of the g3 and y1 poles. With the margin back, Cc was cut
-to 2.35 pF, which keeps the slew rate above 3 V/us. The loop bench now gives 67.4 deg at ff_cold with
-the switch open, the worst point, in the CI run. Layout capacitance on g3 and y1 will take some of
-this back, which the extracted run must show.
+to 2.35 pF, which keeps the slew rate above 3 V/us. The loop bench then gave 67.4 deg at ff_cold with
+the switch open, the worst point, in the CI run of the first cut (schematic with estimated wire
+loads). On the drawn core the same point gives 65.3 deg in the CI run (extracted), after the track
+spacing that doc/layout.rst describes.

@@ -4,8 +4,10 @@ Slew limited by the cascodes
 The first cut slewed at 2.5 V/us at tt on both edges, against at least 3 V/us. The settle bench's
 first runs at all five corners gave 2.2 to 2.8 V/us.
 
-All figures here are from the schematic. Those before the fix come from `signoff sim` runs of the
-bench on the earlier netlist; those after it come from the CI run of `signoff run signoff/hawfold.toml`.
+All figures here are from the schematic, with estimated wire loads, unless a sentence says
+otherwise. Those before the fix come from `signoff sim` runs of the bench on the earlier netlist;
+those after it come from the CI run of `signoff run signoff/hawfold.toml` on the first cut, before
+the core was drawn.
 
 Cause
 -----

@@ -1,0 +1,537 @@
+import argparse
+import os
+import pathlib
+import subprocess
+import tempfile
+
+import klayout.db as db
+
+CELL = "hawfold_core"
+GRID = 0.005
+
+# LAYERS
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "nsdm": (93, 44), "psdm": (94, 20),
+    "licon": (66, 44), "li": (67, 20), "mcon": (67, 44),
+    "met1": (68, 20), "via1": (68, 44), "met2": (69, 20), "via2": (69, 44),
+    "met3": (70, 20), "via3": (70, 44), "met4": (71, 20),
+}
+LABELS = {"met1": (68, 5), "met2": (69, 5)}
+
+# DEVICES
+# Each is drawn by the kit's Magic generator. MOS gate contacts sit on one end only, so that
+# the source and drain straps can run out of the other end to a routing channel.
+DEVICES = {
+    "quad": ("sky130_fd_pr__nfet_01v8_lvt", "w 10 l 0.75 nf 2 topc 1 botc 0"),
+    "tail": ("sky130_fd_pr__nfet_01v8", "w 4 l 1 topc 1 botc 0"),
+    "tail_cascode": ("sky130_fd_pr__nfet_01v8", "w 5 l 0.5 nf 4 topc 1 botc 0"),
+    "mirror": ("sky130_fd_pr__pfet_01v8_lvt", "w 2 l 1 topc 0 botc 1"),
+    "split": ("sky130_fd_pr__pfet_01v8_lvt", "w 4 l 2 topc 1 botc 0"),
+    "diode_cascode": ("sky130_fd_pr__pfet_01v8_lvt", "w 6 l 1 nf 2 topc 1 botc 0"),
+    "output_cascode": ("sky130_fd_pr__pfet_01v8", "w 10 l 1 nf 4 topc 1 botc 0"),
+    "n_cascode": ("sky130_fd_pr__nfet_01v8", "w 4 l 0.5 topc 1 botc 0"),
+    "load": ("sky130_fd_pr__nfet_01v8", "w 2 l 1 topc 1 botc 0"),
+    "rz": ("sky130_fd_pr__res_high_po_0p35", "l 3.5"),
+    "cc": ("sky130_fd_pr__cap_mim_m3_1", "w 17 l 17"),
+}
+MOS_OPTIONS = "guard 0 full_metal 1"
+
+# ROUTING, um
+TRACK = 0.3             # met2
+TRACK_PITCH = 0.64
+QUAD_TRACK_PITCH = 1.3  # wide spaces keep the folding and mirror-gate tracks apart
+TRUNK = 0.4             # met3
+STUB = 0.26             # met1
+TAP = 0.41
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 3)
+
+
+class Box:
+    def __init__(self, x0, y0, x1, y1):
+        self.x0, self.y0, self.x1, self.y1 = min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)
+
+    @property
+    def cx(self):
+        return (self.x0 + self.x1) / 2
+
+    @property
+    def cy(self):
+        return (self.y0 + self.y1) / 2
+
+    def moved(self, dx, dy, flip=False):
+        if flip:
+            return Box(self.x0 + dx, -self.y1 + dy, self.x1 + dx, -self.y0 + dy)
+        return Box(self.x0 + dx, self.y0 + dy, self.x1 + dx, self.y1 + dy)
+
+
+def to_box(dbox):
+    return Box(dbox.left, dbox.bottom, dbox.right, dbox.top)
+
+
+def enclosing(boxes):
+    return Box(min(b.x0 for b in boxes), min(b.y0 for b in boxes),
+               max(b.x1 for b in boxes), max(b.y1 for b in boxes))
+
+
+# DEVICE GENERATION
+
+def generate_devices(folder):
+    lines = []
+    for name, (model, parameters) in DEVICES.items():
+        options = MOS_OPTIONS if "fet" in model else ""
+        lines += [f"load {CELL}_{name}", "box 0 0 0 0",
+                  f"set p [dict merge [sky130::{model}_defaults] {{{options} {parameters}}}]",
+                  f"sky130::{model}_draw $p", f"gds write {name}.gds"]
+    lines.append("quit -noprompt")
+    script = pathlib.Path(folder) / "devices.tcl"
+    script.write_text("\n".join(lines) + "\n")
+    rcfile = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/magic/sky130A.magicrc"
+    run = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), str(script)],
+                         cwd=folder, capture_output=True, text=True, timeout=300)
+    missing = [name for name in DEVICES if not (pathlib.Path(folder) / f"{name}.gds").is_file()]
+    if run.returncode != 0 or missing:
+        raise SystemExit(f"magic wrote no {', '.join(missing) or 'device'}:\n{run.stdout[-2000:]}{run.stderr[-2000:]}")
+
+
+class Device:
+    """A generated cell, with its diffusion, its source and drain straps and its gate pads on met1."""
+
+    def __init__(self, layout, name, path):
+        source = db.Layout()
+        source.read(str(path))
+        self.cell = layout.create_cell(f"{CELL}_{name}")
+        self.cell.copy_tree(source.top_cell())
+        self.bbox = to_box(self.cell.dbbox())
+
+        def boxes(layer):
+            index = layout.find_layer(*layer)
+            if index is None:
+                return []
+            region = db.Region(self.cell.begin_shapes_rec(index))
+            return [to_box(polygon.bbox().to_dtype(layout.dbu)) for polygon in region.each_merged()]
+
+        diff = boxes(LAYERS["diff"])
+        self.diff = enclosing(diff) if diff else None
+        metal = sorted(boxes(LAYERS["met1"]), key=lambda b: (b.x0, b.y0))
+        if self.diff:
+            self.straps = [b for b in metal if b.y0 >= self.diff.y0 - 0.05 and b.y1 <= self.diff.y1 + 0.05]
+            self.gates = [b for b in metal if b not in self.straps]
+        else:
+            self.straps, self.gates = metal, []
+
+
+class Placed:
+    def __init__(self, device, x, y, flip):
+        self.bbox = device.bbox.moved(x, y, flip)
+        self.diff = device.diff.moved(x, y, flip) if device.diff else None
+        self.straps = [b.moved(x, y, flip) for b in device.straps]
+        self.gates = [b.moved(x, y, flip) for b in device.gates]
+
+    @property
+    def gate_bar(self):
+        return enclosing(self.gates)
+
+
+# DRAWING
+
+class Drawing:
+    def __init__(self, folder):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.top = self.layout.create_cell(CELL)
+        self.layer = {name: self.layout.layer(*spec) for name, spec in LAYERS.items()}
+        self.label_layer = {name: self.layout.layer(*spec) for name, spec in LABELS.items()}
+        self.devices = {name: Device(self.layout, name, pathlib.Path(folder) / f"{name}.gds")
+                        for name in DEVICES}
+
+    def rect(self, layer, x0, y0, x1, y1):
+        box = db.DBox(snap(min(x0, x1)), snap(min(y0, y1)), snap(max(x0, x1)), snap(max(y0, y1)))
+        self.top.shapes(self.layer[layer]).insert(box)
+
+    def box(self, layer, box):
+        self.rect(layer, box.x0, box.y0, box.x1, box.y1)
+
+    def label(self, layer, text, x, y):
+        self.top.shapes(self.label_layer[layer]).insert(db.DText(text, db.DTrans(snap(x), snap(y))))
+
+    def place(self, name, x, y, flip=False):
+        device = self.devices[name]
+        self.top.insert(db.DCellInstArray(device.cell.cell_index(), db.DTrans(0, flip, snap(x), snap(y))))
+        return Placed(device, snap(x), snap(y), flip)
+
+    # VIAS
+    def square(self, layer, x, y, half):
+        self.rect(layer, x - half, y - half, x + half, y + half)
+
+    def via1(self, x, y):
+        self.square("via1", x, y, 0.075)
+        self.square("met1", x, y, 0.16)
+        self.square("met2", x, y, 0.16)
+
+    def via2(self, x, y):
+        self.square("via2", x, y, 0.1)
+        self.square("met2", x, y, 0.185)
+        self.square("met3", x, y, 0.2)
+
+    def via3(self, x, y):
+        self.square("via3", x, y, 0.1)
+        self.square("met3", x, y, 0.2)
+        self.square("met4", x, y, 0.2)
+
+    # WIRES
+    def track(self, x0, x1, y):
+        self.rect("met2", x0, y - TRACK / 2, x1, y + TRACK / 2)
+
+    def span(self, y, xs, extra=0.4):
+        self.track(min(xs) - extra, max(xs) + extra, y)
+
+    def trunk(self, x, ys):
+        """A met3 vertical with a via2 onto each track of its own net."""
+        self.rect("met3", x - TRUNK / 2, min(ys) - 0.2, x + TRUNK / 2, max(ys) + 0.2)
+        for y in ys:
+            self.via2(x, y)
+
+    def strap_to(self, strap, y):
+        """Run a source or drain strap on met1 to height y and drop a via1 there."""
+        if y > strap.y1:
+            self.rect("met1", strap.x0, strap.y0, strap.x1, y + 0.16)
+        elif y < strap.y0:
+            self.rect("met1", strap.x0, y - 0.16, strap.x1, strap.y1)
+        self.via1(strap.cx, y)
+
+    def connect(self, placed, nets, levels):
+        for strap, net in zip(placed.straps, nets):
+            self.strap_to(strap, levels[net])
+
+    def gate_to(self, placed, y):
+        """Join the gate pads of every finger and run one stub to a via1 at height y."""
+        bar = placed.gate_bar
+        self.box("met1", bar)
+        if y > bar.y1:
+            self.rect("met1", bar.cx - STUB / 2, bar.y0, bar.cx + STUB / 2, y + 0.16)
+        else:
+            self.rect("met1", bar.cx - STUB / 2, y - 0.16, bar.cx + STUB / 2, bar.y1)
+        self.via1(bar.cx, y)
+
+    def covering(self, layer, row):
+        """One implant shape over a whole row, so that no gap between devices is too narrow."""
+        self.rect(layer, min(p.bbox.x0 for p in row), min(p.diff.y0 for p in row) - 0.125,
+                  max(p.bbox.x1 for p in row), max(p.diff.y1 for p in row) + 0.125)
+
+    def tie_dummy(self, placed, outer, ring_x):
+        """Short a dummy's gate, source and drain and run its outer strap to the ring at ring_x."""
+        straps, bar = placed.straps, placed.gate_bar
+        self.box("met1", bar)
+        if bar.y0 > straps[0].y1:
+            end0, end1 = straps[0].y0 - 0.55, straps[0].y0 - 0.25
+            near0, near1 = straps[0].y1 - 0.3, bar.y1
+        else:
+            end0, end1 = straps[0].y1 + 0.25, straps[0].y1 + 0.55
+            near0, near1 = bar.y0, straps[0].y0 + 0.3
+        self.rect("met1", straps[0].x0, end0, straps[-1].x1, end1)
+        for strap in straps:
+            self.rect("met1", strap.x0, min(strap.y0, end0), strap.x1, max(strap.y1, end1))
+        if outer.cx < bar.cx:
+            self.rect("met1", outer.x0, near0, bar.x0 + 0.3, near1)
+            self.rect("met1", ring_x, outer.cy - 0.25, outer.x1, outer.cy + 0.25)
+        else:
+            self.rect("met1", bar.x1 - 0.3, near0, outer.x1, near1)
+            self.rect("met1", outer.x0, outer.cy - 0.25, ring_x, outer.cy + 0.25)
+
+    # TAPS
+    def tap(self, kind, x0, y0, x1, y1, inset=0.0):
+        """A substrate (p) or well (n) tap strip, contacted up to met1 except within inset of its ends."""
+        box = Box(x0, y0, x1, y1)
+        self.box("tap", box)
+        self.rect("psdm" if kind == "p" else "nsdm", box.x0 - 0.125, box.y0 - 0.125, box.x1 + 0.125, box.y1 + 0.125)
+        self.box("li", box)
+        self.box("met1", box)
+        horizontal = box.x1 - box.x0 >= box.y1 - box.y0
+        length = (box.x1 - box.x0 if horizontal else box.y1 - box.y0) - 2 * inset
+        count = max(1, int((length - 0.41) / 0.5) + 1)
+        start = inset + (length - (count - 1) * 0.5) / 2
+        for index in range(count):
+            along = start + index * 0.5
+            x, y = (box.x0 + along, box.cy) if horizontal else (box.cx, box.y0 + along)
+            self.square("licon", x, y, 0.085)
+            self.square("mcon", x, y, 0.085)
+
+    def ring(self, kind, box):
+        self.tap(kind, box.x0, box.y0, box.x1, box.y0 + TAP)
+        self.tap(kind, box.x0, box.y1 - TAP, box.x1, box.y1)
+        self.tap(kind, box.x0, box.y0, box.x0 + TAP, box.y1, inset=TAP + 0.1)
+        self.tap(kind, box.x1 - TAP, box.y0, box.x1, box.y1, inset=TAP + 0.1)
+
+
+# CORE
+
+def draw(folder):
+    d = Drawing(folder)
+
+    # INPUT QUAD
+    # Two rows of ten columns: a dummy, eight nf=2 segments and a dummy. Each device has two
+    # segments a row, mirrored between the rows, so that all four share one centroid.
+    # The gates face a channel between the rows that holds inp and inn.
+    quad_order = {
+        "upper": ["dummy", "m1a", "m2a", "m1b", "m2b", "m2b", "m1b", "m2a", "m1a", "dummy"],
+        "lower": ["dummy", "m1b", "m2b", "m1a", "m2a", "m2a", "m1a", "m2b", "m1b", "dummy"],
+    }
+    quad_drain = {"m1a": "x1", "m2a": "x2", "m1b": "g4", "m2b": "g3"}
+    quad_gate = {"m1a": "inp", "m1b": "inp", "m2a": "inn", "m2b": "inn"}
+    columns = [(index - 4.5) * 2.7 for index in range(10)]
+    trunk_x = {"t": 0.0, "g3": -2.7, "g4": 2.7, "x1": -5.4, "x2": 5.4}
+
+    gate_reach = 5.235                    # origin to the far edge of the gate pads
+    inp_y = gate_reach + 0.6
+    inn_y = inp_y + 0.7
+    rows = {"lower": [d.place("quad", x, 0.0) for x in columns],
+            "upper": [d.place("quad", x, inn_y + 0.6 + gate_reach, flip=True) for x in columns]}
+    d.covering("nsdm", rows["lower"] + rows["upper"])
+
+    quad_tracks = {}
+    for row, placed_row in rows.items():
+        middle = placed_row[0].diff.cy
+        levels = {net: middle + (index - 2) * QUAD_TRACK_PITCH for index, net in enumerate(["g3", "x1", "t", "x2", "g4"])}
+        quad_tracks[row] = levels
+        reach = {net: [trunk_x[net]] for net in levels}
+        for placed, name in zip(placed_row, quad_order[row]):
+            if name == "dummy":
+                continue
+            d.connect(placed, ["t", quad_drain[name], "t"], levels)
+            d.gate_to(placed, inp_y if quad_gate[name] == "inp" else inn_y)
+            reach["t"] += [placed.straps[0].cx, placed.straps[2].cx]
+            reach[quad_drain[name]].append(placed.straps[1].cx)
+        for net, y in levels.items():
+            d.span(y, reach[net])
+    d.span(inp_y, [columns[1], columns[8]])
+    d.span(inn_y, [columns[1], columns[8]])
+    d.label("met2", "inp", columns[1], inp_y)
+    d.label("met2", "inn", columns[1], inn_y)
+
+    # TAIL
+    # Ten M0 units either side of M0c, in a row of their own under the quad, gates up.
+    vbn_y = rows["lower"][0].diff.y0 - 0.13 - 0.75
+    vbnc_y = vbn_y - TRACK_PITCH
+    tail_top = vbnc_y - 0.5 - 0.39        # diffusion top, below the gate pads
+    cascode = d.place("tail_cascode", 0.0, tail_top - 2.345)
+    unit_x = [3.165 + 2.2 * index for index in range(5)]
+    left_units = [d.place("tail", -x, tail_top - 1.845) for x in reversed(unit_x)]
+    right_units = [d.place("tail", x, tail_top - 1.845) for x in unit_x]
+    d.covering("nsdm", left_units + [cascode] + right_units)
+    tail_levels = {"t": tail_top - 0.8, "tc": tail_top - 0.8 - TRACK_PITCH, "vss": tail_top - 0.8 - 2 * TRACK_PITCH}
+    for placed in left_units:
+        d.connect(placed, ["vss", "tc"], tail_levels)
+        d.gate_to(placed, vbn_y)
+    for placed in right_units:
+        d.connect(placed, ["tc", "vss"], tail_levels)
+        d.gate_to(placed, vbn_y)
+    d.connect(cascode, ["tc", "t", "tc", "t", "tc"], tail_levels)
+    d.gate_to(cascode, vbnc_y)
+    d.span(vbn_y, [-unit_x[-1], unit_x[-1]])
+    d.span(vbnc_y, [cascode.gate_bar.cx])
+    d.span(tail_levels["t"], [cascode.straps[1].cx, cascode.straps[3].cx, trunk_x["t"]])
+    d.span(tail_levels["tc"], [-unit_x[-1] - 0.65, unit_x[-1] + 0.65])
+    d.label("met2", "vbn", -unit_x[-1], vbn_y)
+    d.label("met2", "vbnc", cascode.gate_bar.cx, vbnc_y)
+
+    # OUTPUT NMOS
+    # M9 M7 M8 M10 right of the quad and under M5 and M6, so that y1 stays short.
+    ring_left, ring_middle, ring_right = -14.31, 13.9, 23.0
+    output_top = 16.3
+    m9 = d.place("load", 15.85, output_top - 0.845)
+    m7 = d.place("n_cascode", 17.83, output_top - 1.845)
+    m8 = d.place("n_cascode", 19.56, output_top - 1.845)
+    m10 = d.place("load", 21.54, output_top - 0.845)
+    d.covering("nsdm", [m9, m7, m8, m10])
+    output_levels = {net: output_top - 4.6 - index * TRACK_PITCH for index, net in enumerate(["z1", "z2", "y1", "out", "vss"])}
+    d.connect(m9, ["vss", "z1"], output_levels)
+    d.connect(m7, ["z1", "y1"], output_levels)
+    d.connect(m8, ["out", "z2"], output_levels)
+    d.connect(m10, ["z2", "vss"], output_levels)
+    vcn_y = output_top + 0.39 + 0.5
+    y1_gate_y = vcn_y + TRACK_PITCH
+    for placed in (m7, m8):
+        d.gate_to(placed, vcn_y)
+    for placed in (m9, m10):
+        d.gate_to(placed, y1_gate_y)
+    y1_x, out_x = 14.1, 18.3
+    d.span(vcn_y, [m7.gate_bar.cx, m8.gate_bar.cx])
+    d.span(y1_gate_y, [y1_x, m10.gate_bar.cx])
+    d.span(output_levels["z1"], [m9.straps[1].cx, m7.straps[0].cx])
+    d.span(output_levels["z2"], [m8.straps[1].cx, m10.straps[0].cx])
+    d.span(output_levels["y1"], [y1_x, m7.straps[1].cx])
+    d.span(output_levels["out"], [m8.straps[0].cx, out_x])
+    d.span(output_levels["vss"], [ring_middle + 0.2, ring_right + 0.2])
+    d.via1(ring_middle + 0.205, output_levels["vss"])
+    d.via1(ring_right + 0.205, output_levels["vss"])
+    d.label("met2", "vcn", m7.gate_bar.cx, vcn_y)
+
+    # ZERO RESISTOR
+    rz = d.place("rz", out_x, output_levels["vss"] - 0.15 - 0.5 - 4.605)
+    rz_out, rz_cz = sorted(rz.straps, key=lambda b: -b.cy)
+
+    # NMOS RING
+    ring_bottom = tail_top - 5.0 - 0.125 - 0.5 - TAP
+    ring_top = rows["upper"][0].diff.y1 + 0.875 + TAP
+    d.ring("p", Box(ring_left, ring_bottom, ring_right + TAP, ring_top))
+    d.tap("p", ring_middle, ring_bottom, ring_middle + TAP, ring_top, inset=TAP + 0.1)
+    d.label("met1", "vss", ring_left + 0.2, ring_bottom + 0.2)
+    for placed_row in rows.values():
+        d.tie_dummy(placed_row[0], placed_row[0].straps[0], ring_left + TAP)
+        d.tie_dummy(placed_row[-1], placed_row[-1].straps[-1], ring_middle)
+    d.span(tail_levels["vss"], [ring_left + 0.205, ring_middle + 0.205], extra=0.2)
+    d.via1(ring_left + 0.205, tail_levels["vss"])
+    d.via1(ring_middle + 0.205, tail_levels["vss"])
+
+    # PMOS CHANNEL UNDER THE MIRRORS
+    nwell_bottom = ring_top + 1.0
+    pring_bottom = nwell_bottom + 0.3
+    g3_gate_y = pring_bottom + TAP + 0.7
+    g4_gate_y = g3_gate_y + 1.5
+
+    # RECYCLING MIRRORS
+    # One row of 2/1 units, M3 : M4 at 8 : 1 : 3 a side, symmetric about the centre with
+    # M3 and M4 exchanged, and a dummy at each end. M3a and M4a share the row's centroid.
+    left_half = ["3a", "4a", "4a", "3a", "4a", "3a", "3a", "4a", "3c", "4c", "3c", "3b"]
+    swap = {"3": "4", "4": "3"}
+    right_half = [swap[unit[0]] + unit[1] for unit in reversed(left_half)]
+    mirror_order = ["dummy"] + left_half + right_half + ["dummy"]
+    mirror_drain = {"3a": "x1", "4a": "x2", "3b": "n", "4b": "n", "3c": "s3", "4c": "s4"}
+    mirror_y = g4_gate_y + 0.15 + 0.35 + 1.255
+    mirror = [d.place("mirror", (index - 12.5) * 1.95, mirror_y) for index in range(26)]
+    d.covering("psdm", mirror)
+
+    # x1 and x2 set the folding poles, so their tracks keep wide spaces to their neighbours.
+    c1_base = mirror[0].diff.y1 + 0.62
+    c1 = {net: c1_base + offset for net, offset in
+          (("vdd", 0.0), ("x1", 1.3), ("s3", 2.6), ("n", 3.24), ("s4", 3.88), ("x2", 5.18))}
+    link_x = {"s3": -7.6, "n": 0.0, "s4": 7.6, "x1": 10.8, "x2": 17.2}
+    for index, (placed, unit) in enumerate(zip(mirror, mirror_order)):
+        if unit == "dummy":
+            continue
+        nets = ["vdd", mirror_drain[unit]] if index < 13 else [mirror_drain[unit], "vdd"]
+        d.connect(placed, nets, c1)
+        d.gate_to(placed, g3_gate_y if unit[0] == "3" else g4_gate_y)
+    for net, y in c1.items():
+        xs = [placed.straps[0].cx for placed, unit in zip(mirror, mirror_order)
+              if unit != "dummy" and (net == "vdd" or mirror_drain[unit] == net)]
+        xs += [link_x[net]] if net in link_x else []
+        xs += [trunk_x[net]] if net in trunk_x else []
+        d.span(y, xs, extra=0.6)
+    d.span(g3_gate_y, [mirror[1].gate_bar.cx, mirror[24].gate_bar.cx])
+    d.span(g4_gate_y, [mirror[1].gate_bar.cx, mirror[24].gate_bar.cx])
+
+    # CASCODES
+    # M11a and M12a as a common-centroid pair of two 4/2 segments each, M11b and M12b
+    # outside them, and M5 and M6 side by side. Tracks that share a level never overlap.
+    level = [max(c1.values()) + (index + 1) * TRACK_PITCH for index in range(4)]
+    row_bottom = level[3] + 0.15 + 0.5
+    m11b = d.place("diode_cascode", -8.335, row_bottom + 3.18)
+    split = [d.place("split", x, row_bottom + 2.18) for x in (-4.8, -1.6, 1.6, 4.8)]
+    m12b = d.place("diode_cascode", 8.335, row_bottom + 3.18)
+    m5 = d.place("output_cascode", 14.06, row_bottom + 5.18)
+    m6 = d.place("output_cascode", 20.37, row_bottom + 5.18)
+    d.covering("psdm", [m11b] + split + [m12b, m5, m6])
+    cascode_levels = {"s3": level[0], "s4": level[0], "x1": level[0], "n": level[1], "x2": level[1],
+                      "g3": level[2], "y1": level[2], "g4": level[3], "out": level[3]}
+    d.connect(m11b, ["s3", "g3", "s3"], cascode_levels)
+    d.connect(m12b, ["s4", "g4", "s4"], cascode_levels)
+    for placed, nets in zip(split, (["n", "g3"], ["n", "g4"], ["g4", "n"], ["g3", "n"])):
+        d.connect(placed, nets, cascode_levels)
+    d.connect(m5, ["x1", "y1", "x1", "y1", "x1"], cascode_levels)
+    d.connect(m6, ["x2", "out", "x2", "out", "x2"], cascode_levels)
+    vcp_y = m11b.gate_bar.y1 + 0.65
+    vcpo_y = m5.gate_bar.y1 + 0.65
+    for placed in [m11b] + split + [m12b]:
+        d.gate_to(placed, vcp_y)
+    for placed in (m5, m6):
+        d.gate_to(placed, vcpo_y)
+    d.span(vcp_y, [m11b.gate_bar.cx, m12b.gate_bar.cx])
+    d.span(vcpo_y, [m5.gate_bar.cx, m6.gate_bar.cx])
+    d.span(level[0], [m11b.straps[0].cx, m11b.straps[2].cx, link_x["s3"]])
+    d.span(level[0], [m12b.straps[0].cx, m12b.straps[2].cx, link_x["s4"]])
+    d.span(level[0], [link_x["x1"], m5.straps[4].cx])
+    d.span(level[1], [split[0].straps[0].cx, split[3].straps[1].cx])
+    d.span(level[1], [link_x["x2"], m6.straps[4].cx])
+    d.span(level[2], [m11b.straps[1].cx, split[3].straps[0].cx])
+    d.span(level[2], [m5.straps[1].cx, m5.straps[3].cx, y1_x])
+    d.span(level[3], [split[1].straps[1].cx, m12b.straps[1].cx])
+    d.span(level[3], [m6.straps[1].cx, m6.straps[3].cx, out_x])
+    d.label("met2", "vcp", m11b.gate_bar.cx, vcp_y)
+    d.label("met2", "vcpo", m5.gate_bar.cx, vcpo_y)
+    d.label("met2", "out", out_x, level[3])
+
+    # PMOS RING AND WELL
+    pring = Box(-26.11, pring_bottom, 26.11, vcpo_y + 0.6 + TAP)
+    d.ring("n", pring)
+    d.rect("nwell", pring.x0 - 0.3, nwell_bottom, pring.x1 + 0.3, pring.y1 + 0.3)
+    d.label("met1", "vdd", pring.x0 + 0.2, pring.y0 + 0.2)
+    d.tie_dummy(mirror[0], mirror[0].straps[0], pring.x0 + TAP)
+    d.tie_dummy(mirror[-1], mirror[-1].straps[-1], pring.x1 - TAP)
+    d.span(c1["vdd"], [pring.x0 + 0.205, pring.x1 - 0.205], extra=0.2)
+    d.via1(pring.x0 + 0.205, c1["vdd"])
+    d.via1(pring.x1 - 0.205, c1["vdd"])
+
+    # TRUNKS
+    lower, upper = quad_tracks["lower"], quad_tracks["upper"]
+    d.trunk(trunk_x["g3"], [lower["g3"], upper["g3"], g3_gate_y, level[2]])
+    d.trunk(trunk_x["g4"], [lower["g4"], upper["g4"], g4_gate_y, level[3]])
+    d.trunk(trunk_x["x1"], [lower["x1"], upper["x1"], c1["x1"]])
+    d.trunk(trunk_x["x2"], [lower["x2"], upper["x2"], c1["x2"]])
+    d.trunk(trunk_x["t"], [lower["t"], upper["t"], tail_levels["t"]])
+    d.trunk(link_x["s3"], [c1["s3"], level[0]])
+    d.trunk(link_x["s4"], [c1["s4"], level[0]])
+    d.trunk(link_x["n"], [c1["n"], level[1]])
+    d.trunk(link_x["x1"], [c1["x1"], level[0]])
+    d.trunk(link_x["x2"], [c1["x2"], level[1]])
+    d.trunk(y1_x, [output_levels["y1"], y1_gate_y, level[2]])
+    d.trunk(out_x, [rz_out.y1 - 0.3, output_levels["out"], level[3]])
+    d.rect("met2", out_x - 0.16, rz_out.y1 - 0.9, out_x + 0.16, rz_out.y1 - 0.3)
+    d.via1(out_x, rz_out.y1 - 0.9)
+
+    # COMPENSATION CAPACITOR
+    # Four plates in two columns. The bottom plates are one met3 shape on vss, and the top
+    # plates are joined on met4 and reach the far end of the zero resistor through a via stack.
+    plate_x = [ring_left + 9.43, ring_left + 9.43 + 18.86 + 1.5]
+    plate_y = [ring_bottom - 1.0 - 8.7, ring_bottom - 1.0 - 8.7 - 17.4 - 1.5]
+    for x in plate_x:
+        for y in plate_y:
+            d.place("cc", x, y)
+    d.rect("met3", plate_x[0] - 9.43, plate_y[1] - 8.7, plate_x[1] + 9.43, plate_y[0] + 8.7)
+    for x in plate_x:
+        d.rect("met4", x - 9.035, plate_y[1] - 8.305, x - 7.5, plate_y[0] + 8.305)
+    gap_y = (plate_y[0] + plate_y[1]) / 2
+    d.rect("met4", plate_x[0] - 9.035, gap_y - 0.3, plate_x[1] - 7.5, gap_y + 0.3)
+    cz_terminal = rz_cz
+    stack_y = cz_terminal.y0 + 0.3
+    d.via1(out_x, stack_y)
+    d.rect("met2", out_x - 0.16, stack_y - 0.7, out_x + 0.16, stack_y)
+    d.via2(out_x, stack_y - 0.7)
+    d.rect("met3", out_x - 0.2, stack_y - 1.4, out_x + 0.2, stack_y - 0.7)
+    d.via3(out_x, stack_y - 1.4)
+    d.rect("met4", out_x - 0.3, plate_y[0] + 8.0, out_x + 0.3, stack_y - 1.4)
+    for x in (ring_left + 2.0, ring_left + 12.0, ring_left + 24.0):
+        d.via1(x, ring_bottom + 0.205)
+        d.rect("met2", x, ring_bottom + 0.045, x + 0.8, ring_bottom + 0.365)
+        d.via2(x + 0.8, ring_bottom + 0.205)
+        d.rect("met3", x + 0.6, plate_y[0] + 8.0, x + 1.0, ring_bottom + 0.205)
+    return d
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Write the hawfold_core layout.")
+    parser.add_argument("gds", help="output GDS file")
+    arguments = parser.parse_args()
+    output = pathlib.Path(arguments.gds)
+    output.parent.mkdir(parents=True, exist_ok=True)
+    with tempfile.TemporaryDirectory(prefix="hawfold_devices_") as folder:
+        generate_devices(folder)
+        drawing = draw(folder)
+    drawing.layout.write(str(output))
+
+
+if __name__ == "__main__":
+    main()

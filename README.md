@@ -1,8 +1,8 @@
 # hawfold
 
 hawfold is a micropower unity-gain buffer for the sampling input of a SAR ADC on SKY130. It drives the
-2 pF sampling capacitor through the SAR's transmission gate and settles a 0.5 V step to 0.1% in a
-quarter of a microsecond on about 20 uA. Its core is a high modified recycling folded cascode (HMRFC)
+2 pF sampling capacitor through the SAR's transmission gate and settles a 0.5 V step to 0.1% in
+under 0.3 us on about 20 uA. Its core is a high modified recycling folded cascode (HMRFC)
 OTA with an nfet_01v8_lvt input quad, in which the recycling mirrors M3b and M4b share node n. A bias
 generator derives every bias from a 1 uA bench current, and a power-down block turns every branch off
 and leaves the output floating.
@@ -24,26 +24,34 @@ and leaves the output floating.
 
 ## Results
 
-All figures below are from the schematic (SPICE netlists with junction areas and estimated wire
-loads; no layout exists yet), taken from the run `signoff run signoff/hawfold.toml` of the CI job on
-this commit (build/signoff/hawfold/spec/table.md). Each is the worst over the five corners unless a
-corner is named.
+The core (input quad, recycling mirrors and output branch) is drawn, and every bench runs it as
+Magic extracts it from the layout, with wiring capacitance, inside the buffer. The bias generator
+and the power-down block are still schematics. The extracted column comes from the run
+`signoff run signoff/hawfold.toml` of the CI job on this commit (build/signoff/hawfold/spec/table.md).
+The schematic column comes from `signoff sim signoff/hawfold.toml settle gain loop function iq noise
+psrr offset --schematic --out build/schematic`, run on 2026-12-25 on the same netlists, which carry
+no wire loads. Each figure is the worst over the five corners unless a corner is named.
 
-| Row | Limit | Schematic, worst | Where |
-|---|---|---|---|
-| Settling to 0.1%, 0.65 V to 1.15 V and back | at most 1.5 us | 0.234 us | ss_cold |
-| Open-loop DC gain, out 0.6 V to 1.2 V | at least 66 dB | 68.5 dB | ss_hot, out at 1.2 V |
-| Unity-gain bandwidth with the load | at least 3 MHz | 6.45 MHz | ss_hot |
-| Phase margin, switch closed and open | at least 60 deg | 67.4 deg | ff_cold, switch open |
-| Slew rate, both edges | at least 3 V/us | 3.38 V/us | ss_cold |
-| Input offset sigma, 40 samples a corner | at most 3 mV | 2.18 mV | ss_hot |
-| Quiescent supply current | at most 36 uA | 19.8 uA | tt, 1.8 V, 27 C |
-| Input noise, 10 Hz to 1 MHz (stretch) | at most 60 uVrms | 35.8 uVrms | ff_hot |
-| PSRR at 10 kHz (stretch) | at least 50 dB | 91.4 dB | ss_hot |
-| Whole buffer from enable, worst sample settling, tt | at most 1.5 us | 0.146 us | tt |
-| Whole buffer from enable, worst sample settling | at most 1.5 us | 0.160 us | ff_hot |
-| Enable to output within 0.1% | at most 5 us | 0.679 us | ss_cold |
-| Model settling against the transistors | within 15% | not built | |
+| Row | Limit | Extracted, worst | Where | Schematic, worst | Where |
+|---|---|---|---|---|---|
+| Settling to 0.1%, 0.65 V to 1.15 V and back | at most 1.5 us | 0.264 us | ss_cold | 0.235 us | ss_hot |
+| Open-loop DC gain, out 0.6 V to 1.2 V | at least 66 dB | 68.0 dB | ss_hot | 68.5 dB | ss_hot |
+| Unity-gain bandwidth with the load | at least 3 MHz | 6.19 MHz | ss_hot | 6.50 MHz | ss_hot |
+| Phase margin, switch closed and open | at least 60 deg | 65.3 deg | ff_cold, switch open | 69.2 deg | ff_cold, switch open |
+| Slew rate, both edges | at least 3 V/us | 3.25 V/us | ss_cold | 3.40 V/us | ss_cold |
+| Input offset sigma, 40 samples a corner | at most 3 mV | 2.06 mV | ss_hot | 2.18 mV | ss_hot |
+| Quiescent supply current | at most 36 uA | 19.8 uA | tt, 1.8 V, 27 C | 19.8 uA | tt |
+| Input noise, 10 Hz to 1 MHz (stretch) | at most 60 uVrms | 36.0 uVrms | ff_hot | 35.8 uVrms | ff_hot |
+| PSRR at 10 kHz (stretch) | at least 50 dB | 90.5 dB | ff_hot | 91.4 dB | ss_hot |
+| Whole buffer from enable, worst sample settling, tt | at most 1.5 us | 0.162 us | tt | 0.137 us | tt |
+| Whole buffer from enable, worst sample settling | at most 1.5 us | 0.183 us | ff_hot | 0.161 us | ss_hot |
+| Enable to output within 0.1% | at most 5 us | 0.714 us | ss_cold | 0.672 us | ss_cold |
+| Model settling against the transistors | within 15% | not built | | | |
+
+The drawn core takes 5,174 um² (Cc included) against a budget of 8,000 um², and is clean in Magic's
+full rules and the kit's KLayout deck and matches its schematic in netgen (CI run of
+`signoff run signoff/hawfold_core.toml`). Its layout is shown in doc/hawfold_core_layout.png and
+described in doc/layout.rst.
 
 The corners are tt (1.8 V, 27 C), ss_cold and ss_hot (1.62 V, -40 and 85 C, passives high), and
 ff_cold and ff_hot (1.98 V, -40 and 85 C, passives low).
@@ -62,21 +70,25 @@ ff_cold and ff_hot (1.98 V, -40 and 85 C, passives low).
 
 ## Running it
 
-The main job runs the whole buffer at tt through every bench and prints one table of results:
+The main job draws the core, runs the whole buffer at tt through every bench and prints one table
+of results:
 
     make typical
 
-The tests run the measurement scripts' pytest cases, then `signoff run` on every configuration in
-signoff/, and print signoff/pending:
+The tests draw the core, run the measurement scripts' pytest cases, then `signoff run` on every
+configuration in signoff/, and print signoff/pending:
 
     make test
 
-CI runs `bash .ci/run`, which installs what it uses and calls `make -k test`.
+CI runs `bash .ci/run`, which installs what it uses and calls `make -k test`. Two longer runs stay
+outside CI, and doc/crossings.rst records them: `make crossings` runs settle, gain, loop and function
+at eight corners that cross the locked ones, and `make offset-seed` runs the offset row with another
+seed and 100 samples. `make layout-png` remakes the layout picture in doc/.
 
 ## Tools
 
-The project needs ngspice (45 here), the sky130A kit under `$PDK_ROOT`, Python 3 with numpy and
-pytest, GNU make and patch, and the sign-off command `signoff`. signoff is the project's sign-off.
+The project needs ngspice (45 here), Magic and netgen, the sky130A kit under `$PDK_ROOT`, Python 3
+with numpy, klayout and pytest, GNU make and patch, and the sign-off command `signoff`. signoff is the project's sign-off.
 Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failure stands in signoff/pending, which CI prints. The buffer is at SIGNOFF OPEN today.
 
@@ -85,11 +97,13 @@ failure stands in signoff/pending, which CI prints. The buffer is at SIGNOFF OPE
 | Path | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block: hawfold_input, hawfold_mirror, hawfold_output, hawfold_bias, hawfold_enable; hawfold_core and hawfold are instances only |
+| layout/ | hawfold_core.py, which draws the core on klayout.db from the kit's Magic device generators into build/gds/, and picture.py for its PNG |
 | benches/ | plain ngspice decks, one a bench, and the sampler load |
 | measure/ | settling, slew and wake measurement from ngspice raw files |
-| signoff/ | the configuration, the locked limits and the pending list |
+| signoff/ | hawfold.toml (the whole buffer), hawfold_core.toml (the drawn core), the locked limits and the pending list |
+| crossings/ | the configuration of the crossing corners, run outside CI |
 | tests/ | pytest cases, their input files in tests/cases/, and planted faults in tests/faults/ |
-| doc/ | design review and notes on design failures |
+| doc/ | design review, layout, crossing runs, the layout picture and notes on design failures |
 
 ## Verification
 
@@ -97,7 +111,7 @@ failure stands in signoff/pending, which CI prints. The buffer is at SIGNOFF OPE
 |---|---|---|
 | settle | settle, slew | follower, switch closed, 0.65 V to 1.15 V and back |
 | gain | gain | open loop with a DC servo, out at 0.6, 0.8, 1.0 and 1.2 V |
-| loop | ugb, pm | loop gain by voltage and current injection at inn; switch closed at out = 0.65, 0.9 and 1.15 V and open at 0.9 V; gm1, Cout and the switch resistance printed at each point |
+| loop | ugb, pm | loop gain by voltage and current injection at inn; switch closed at out = 0.65, 0.9 and 1.15 V and open at 0.9 V; Gm, Cout and the switch resistance printed at each point, from nets only |
 | offset | offset | follower at 0.9 V, 40 mismatch samples at each corner |
 | iq | iq | supply current of the vdd pin from a transient, enabled and idle |
 | noise | noise | input-referred .noise of the follower, 10 Hz to 1 MHz, source resistor included |
@@ -109,6 +123,13 @@ a 2 pF MIM capacitor. Settling and slew are judged on the capacitor. The band is
 of the final value for wake. Slew is the mean slope from 20% to 80% of the step.
 
 The specification holds settling, gain, bandwidth, phase margin and slew on the extracted core.
-Until the core is drawn these rows are met on the schematic only. Once it is drawn, a second
-configuration of kind analog must run the settle, gain and loop benches with the extracted core
-inside the buffer, at every corner, against the same five limits; signoff/pending lists it.
+signoff/hawfold.toml gives hawfold_core its layout with parasitics "c", so every bench of the
+buffer runs the extracted core at the five corners against the locked limits. Benches take figures
+from nets and sources only, since extraction renumbers devices. signoff/hawfold_core.toml judges the
+drawn core itself at tt, ss_hot and ff_cold: DRC in Magic's full rules and the kit's KLayout deck,
+LVS in netgen, extraction, the loop bench's ugb and pm rows, and the core's area against 8,000 um².
+
+Two planted faults guard the core. tests/faults/cc_without_zero.patch puts the Cc plates on out in
+the schematic and in the layout script, and the phase margin row must catch it.
+tests/faults/mirror_unit_on_x2.patch lands one M3a unit's drain on x2 in the layout script, and LVS
+must catch it.
