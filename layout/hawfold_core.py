@@ -22,17 +22,17 @@ LABELS = {"met1": (68, 5), "met2": (69, 5)}
 # Each is drawn by the kit's Magic generator. MOS gate contacts sit on one end only, so that
 # the source and drain straps can run out of the other end to a routing channel.
 DEVICES = {
-    "quad": ("sky130_fd_pr__nfet_01v8_lvt", "w 10 l 0.75 nf 2 topc 1 botc 0"),
-    "tail": ("sky130_fd_pr__nfet_01v8", "w 4 l 1 topc 1 botc 0"),
-    "tail_cascode": ("sky130_fd_pr__nfet_01v8", "w 5 l 0.5 nf 4 topc 1 botc 0"),
-    "mirror": ("sky130_fd_pr__pfet_01v8_lvt", "w 2 l 1 topc 0 botc 1"),
-    "split": ("sky130_fd_pr__pfet_01v8_lvt", "w 4 l 2 topc 1 botc 0"),
-    "diode_cascode": ("sky130_fd_pr__pfet_01v8_lvt", "w 6 l 1 nf 2 topc 1 botc 0"),
-    "output_cascode": ("sky130_fd_pr__pfet_01v8", "w 10 l 1 nf 4 topc 1 botc 0"),
-    "n_cascode": ("sky130_fd_pr__nfet_01v8", "w 4 l 0.5 topc 1 botc 0"),
-    "load": ("sky130_fd_pr__nfet_01v8", "w 2 l 1 topc 1 botc 0"),
-    "rz": ("sky130_fd_pr__res_high_po_0p35", "l 3.5"),
-    "cc": ("sky130_fd_pr__cap_mim_m3_1", "w 17 l 17"),
+    "quad": ("sky130_fd_pr__nfet_01v8_lvt", "w 10 l 0.75 nf 2 topc 1 botc 0"),  # one 20/0.75 quad segment, folded to half height
+    "tail": ("sky130_fd_pr__nfet_01v8", "w 4 l 1 topc 1 botc 0"),  # M0 unit as in the schematic
+    "tail_cascode": ("sky130_fd_pr__nfet_01v8", "w 5 l 0.5 nf 4 topc 1 botc 0"),  # M0c, 20/0.5 folded to the height of an M0 unit
+    "mirror": ("sky130_fd_pr__pfet_01v8_lvt", "w 2 l 1 topc 0 botc 1"),  # mirror unit; gate contact below, drains run up
+    "split": ("sky130_fd_pr__pfet_01v8_lvt", "w 4 l 2 topc 1 botc 0"),  # half of M11a or M12a, for the ABBA pair
+    "diode_cascode": ("sky130_fd_pr__pfet_01v8_lvt", "w 6 l 1 nf 2 topc 1 botc 0"),  # M11b or M12b, 12/1 in two fingers
+    "output_cascode": ("sky130_fd_pr__pfet_01v8", "w 10 l 1 nf 4 topc 1 botc 0"),  # M5 or M6, 40/1 in four fingers
+    "n_cascode": ("sky130_fd_pr__nfet_01v8", "w 4 l 0.5 topc 1 botc 0"),  # M7 or M8 as in the schematic
+    "load": ("sky130_fd_pr__nfet_01v8", "w 2 l 1 topc 1 botc 0"),  # M9 or M10 as in the schematic
+    "rz": ("sky130_fd_pr__res_high_po_0p35", "l 3.5"),  # Rz, 4.4 kOhm at tt
+    "cc": ("sky130_fd_pr__cap_mim_m3_1", "w 17 l 17"),  # one of the four Cc plates
 }
 MOS_OPTIONS = "guard 0 full_metal 1"
 

@@ -2,10 +2,10 @@
 
 hawfold is a micropower unity-gain buffer for the sampling input of a SAR ADC on SKY130. It drives the
 2 pF sampling capacitor through the SAR's transmission gate and settles a 0.5 V step to 0.1% in
-under 0.3 us on about 20 uA. Its core is a high modified recycling folded cascode (HMRFC)
-OTA with an nfet_01v8_lvt input quad, in which the recycling mirrors M3b and M4b share node n. A bias
-generator derives every bias from a 1 uA bench current, and a power-down block turns every branch off
-and leaves the output floating.
+under 0.3 us on about 20 uA (extracted core, CI run, as the results below give them). Its core is a
+high modified recycling folded cascode (HMRFC) OTA with an nfet_01v8_lvt input quad, in which the
+recycling mirrors M3b and M4b share node n. A bias generator derives every bias from a 1 uA bench
+current, and a power-down block turns every branch off and leaves the output floating.
 
 ```
                        vdd
@@ -88,8 +88,8 @@ seed and 100 samples. `make layout-png` remakes the layout picture in doc/.
 ## Tools
 
 The project needs ngspice (45 here), Magic and netgen, the sky130A kit under `$PDK_ROOT`, Python 3
-with numpy, klayout and pytest, GNU make and patch, and the sign-off command `signoff`. signoff is the project's sign-off.
-Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
+with numpy, klayout and pytest, GNU make and patch, and the sign-off command `signoff`. signoff is
+the project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failure stands in signoff/pending, which CI prints. The buffer is at SIGNOFF OPEN today.
 
 ## Layout
