@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := function settle loop gain iq offset noise psrr
 GDS := build/gds/hawfold_core.gds
 
-.PHONY: all gds typical test pytest signoff pending clean crossings offset-seed layout-png
+.PHONY: all gds typical test pytest signoff pending clean crossings offset-seed layout-png plots ksweep inversion compare
 
 all: typical
 
@@ -14,7 +14,7 @@ gds:
 
 # The whole buffer at tt: every bench once, and one table of the results
 typical: gds
-	$(SIGNOFF) sim signoff/hawfold.toml $(BENCHES) --corner tt --out build/typical
+	$(SIGNOFF) sim signoff/hawfold.toml $(BENCHES) model --corner tt --out build/typical
 	@cat build/typical/spec/table.md
 
 test: pytest signoff pending
@@ -49,3 +49,28 @@ offset-seed: gds
 # The layout picture in doc/, from the GDS that make gds writes
 layout-png: gds
 	$(PYTHON) layout/picture.py $(GDS) doc/hawfold_core_layout.png
+
+# DATASHEET PLOTS
+# Every bench of the buffer at the five corners on the extracted core, whose spec/table.md the
+# datasheet quotes, then the plots from the same run folder.
+DATASHEET_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
+
+plots: gds
+	$(SIGNOFF) sim signoff/hawfold.toml $(BENCHES) model --corner $(DATASHEET_CORNERS) -j 4 --out build/datasheet
+	$(PYTHON) doc/plots.py build/datasheet doc/plots
+
+# PORTING NOTE, OUTSIDE CI
+# Both run schematics only: extraction renumbers the devices that the operating bench probes,
+# and the K sweep's mirror variants have no layout.
+ksweep:
+	$(PYTHON) porting/ksweep.py sweep -j 2 --signoff $(SIGNOFF)
+	$(PYTHON) porting/ksweep.py plot build/ksweep/results.csv doc/porting_k_sweep.png
+
+inversion:
+	$(SIGNOFF) sim porting/hawfold.toml operating --corner tt,ss_cold,ff_hot --schematic --samples 0 -j 2 --out build/inversion
+	$(PYTHON) porting/ksweep.py inversion build/inversion
+
+# PORTING COMPARISONS, OUTSIDE CI
+# The as-built core against the mrfc mirror and the published load drive, all on the schematic
+compare:
+	$(PYTHON) porting/compare.py --out build/compare -j 3 --signoff $(SIGNOFF)

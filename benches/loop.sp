@@ -201,6 +201,16 @@ while point < 4
     end
   end
 
+  * LOOP GAIN RECORD AT 0.9 V
+  if abs(level - 0.9) < 1m
+    if is_closed
+      set loop_file = loop_closed.raw
+    else
+      set loop_file = loop_open.raw
+    end
+    write $loop_file loop_gain loop_phase
+  end
+
   destroy $op_plot $voltage_plot $current_plot
   let point = point + 1
 end

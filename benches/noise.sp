@@ -54,5 +54,8 @@ end
 
 let noise_value = kit_total*1e6
 echo "noise_uvrms = $&noise_value"
+
+* SPECTRUM RECORD
+write noise.raw inoise_spectrum
 .endc
 .end

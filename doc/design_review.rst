@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before any circuit existed, and the findings R1 to R9 were carried into the
 first cut. A second reading of the plan and the specification added S1, and a review of the layout
-plan added L1 to L4. The last column names the bench or run that covers each case in this tree.
+plan added L1 to L4. P1 records the published load drive, which the porting note compared with the
+drive from y1 and which was not adopted. The last column names the bench or run that covers each case in this tree.
 Since the core is drawn, every bench of signoff/hawfold.toml runs the core extracted from its
 layout inside the buffer, with the bias and enable blocks as schematics.
 
@@ -32,8 +33,9 @@ layout inside the buffer, with the bias and enable blocks as schematics.
      - Started from p = 1, q = 0.25, r = 0.75. The schematic still put g3 at the switch-open
        crossover with 2 um long units, so the units are 2/1 and a zero resistor sits in series
        with Cc (doc/failures/phase-margin-switch-open.rst).
-     - loop bench, switch open, every corner. The sweep of gain and phase margin against K and r
-       comes with the porting note, which is not written yet (signoff/pending).
+     - loop bench, switch open, every corner. `make ksweep` (doc/porting.rst, schematic) shows
+       that r = 0.5 never reaches 60 deg with the switch open at ff_cold for K from 1.5 to 3, and
+       that K = 2 with r = 0.75 keeps the most switch-open margin of the ratios that meet gain.
    * - R3
      - With the sampling switch open, out carries only its own capacitance and the loop had no
        margin.
@@ -108,3 +110,14 @@ layout inside the buffer, with the bias and enable blocks as schematics.
      - cosmetic for CI, blocks a new user
      - `make typical` and `make test` both call `make gds` first.
      - .ci/run on a clean clone, which calls `make -k test`.
+   * - P1
+     - The HMRFC paper's load drive, M10 fed from a current copy of g3 through a level shift,
+       gives M10 only the p/r share of the mirror signal and about 10 uA on a falling step. Slew
+       falls to 1.945 V/us at ss_cold (falling edge) and gain to 65.50 dB at ss_hot and
+       out = 1.2 V.
+     - blocks slew and gain in the variant
+     - None in the product. M9 and M10 stay on y1, which carries the whole left-half current and
+       meets both rows with margin (3.40 V/us and 68.54 dB in the same run). The architecture is
+       unchanged, so headroom, switch-open margin and start-up keep their earlier cases.
+     - `make compare` (doc/porting.rst), build/compare/published against build/compare/as_built,
+       five corners, schematic.

@@ -1,0 +1,340 @@
+hawfold datasheet
+=================
+
+hawfold is a micropower unity-gain buffer for the sampling input of a SAR ADC on SKY130. It drives
+the ADC's 2 pF sampling capacitor through the SAR's transmission gate and settles a 0.5 V step to
+0.1% in 0.26 us at worst, on 19.8 uA at typical. Its core is a high modified recycling folded
+cascode (HMRFC) OTA with an nfet_01v8_lvt input quad, in which the recycling mirrors M3b and M4b
+share node n. Cc of 2.35 pF with a 4.4 kOhm zero resistor on out keeps the loop stable with the
+switch open. A bias generator derives every bias from a 1 uA reference current, and a power-down
+block turns every branch off and leaves out floating.
+
+Block diagram
+-------------
+
+::
+
+                 vdd
+       +----------+------------------------------+
+       |  M3a/b/c       M4a/b/c   lvt mirrors, 8:1:3 units
+       |    |   \   n   /   |     M11a, M12a split n
+  inp -+- M1a, M1b     M2a, M2b -+- inn
+       |    x1  tail M0, M0c  x2 |
+       |    M5 (vcpo)     M6     |
+       |    y1 --------> out ----+--- Rz --- Cc ---- vss
+       |    M7, M9    M8, M10    |
+       +-------------------------+
+                                    out --[ SAR switch ]-- hold --[ 2 pF ]-- vss
+  hawfold_bias: vbn, vbnc, vcp, vcpo, vcn from ibias     hawfold_enable: en and the clamps
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Block
+     - Contents
+   * - hawfold_input
+     - input quad M1a, M1b, M2a, M2b (4 x 20/0.75 each), tail M0 (10 x 4/1) and M0c
+   * - hawfold_mirror
+     - recycling mirrors M3a/b/c and M4a/b/c (2/1 units), M11a/b and M12a/b around node n
+   * - hawfold_output
+     - cascodes M5 to M8, loads M9 and M10 on y1, Rz (res_high_po) and Cc (four cap_mim_m3_1)
+   * - hawfold_bias
+     - vbn, vbnc, vcp, vcpo and vcn from the 1 uA reference
+   * - hawfold_enable
+     - en inverter and the clamps that turn every branch off
+
+The first three blocks form hawfold_core, which is drawn (doc/layout.rst) and takes 5,174 um²,
+Cc included.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 14 74
+
+   * - Pin
+     - Direction
+     - Function
+   * - vdd
+     - supply
+     - 1.62 to 1.98 V
+   * - vss
+     - ground
+     - substrate and return
+   * - en
+     - input
+     - enable, active high. Low turns every branch off and floats out.
+   * - ibias
+     - input
+     - 1 uA reference current sunk into the pin
+   * - inp
+     - input
+     - signal
+   * - inn
+     - input
+     - feedback input, tied to out at the pin
+   * - out
+     - output
+     - to the sampling switch and 2 pF
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 64
+
+   * - Condition
+     - Range
+   * - Supply
+     - 1.62 to 1.98 V
+   * - Temperature
+     - -40 to 85 C
+   * - Reference current
+     - 1 uA
+   * - Input
+     - 0.6 to 1.2 V, from 1 kOhm with 1 ns edges
+   * - Load
+     - kit transmission gate of nfet_01v8_lvt and pfet_01v8_lvt (about 500 Ohm) and 2 pF
+       cap_mim_m3_1
+   * - Corners verified
+     - tt (1.8 V, 27 C); ss_cold and ss_hot (1.62 V, -40 and 85 C, passives high); ff_cold and
+       ff_hot (1.98 V, -40 and 85 C, passives low)
+
+Performance
+-----------
+
+Each figure is the worst over the five corners unless a corner is named. The label says what made
+it. Extracted figures run the whole buffer with the core as Magic extracts it from the layout, with
+wiring capacitance, and the bias and enable blocks as schematics. They come from `make plots`,
+which runs every bench of signoff/hawfold.toml at the five corners (build/datasheet/spec/table.md
+and spec/values.csv). CI's `signoff run signoff/hawfold.toml` runs the same benches on the same
+netlists. Schematic figures come from `signoff sim signoff/hawfold.toml ... --schematic --out
+build/schematic` on the same cells, without wire loads. Model figures come from the model bench in
+the same `make plots` run (doc/model.rst). The area comes from the CI run of `signoff run
+signoff/hawfold_core.toml`.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 13 15 12 16
+
+   * - Row
+     - Limit
+     - Worst
+     - Where
+     - Label
+     - Schematic, worst
+   * - Settling to 0.1%, 0.65 V to 1.15 V and back, both edges
+     - at most 1.5 us
+     - 0.264 us
+     - ss_cold, falling
+     - extracted
+     - 0.235 us, ss_hot
+   * - Open-loop DC gain, out 0.6 V to 1.2 V
+     - at least 66 dB
+     - 68.0 dB
+     - ss_hot, 1.2 V
+     - extracted
+     - 68.5 dB, ss_hot
+   * - Unity-gain bandwidth with the load
+     - at least 3 MHz
+     - 6.19 MHz
+     - ss_hot
+     - extracted
+     - 6.50 MHz, ss_hot
+   * - Phase margin, switch closed and open
+     - at least 60 deg
+     - 65.3 deg
+     - ff_cold, switch open
+     - extracted
+     - 69.2 deg, ff_cold
+   * - Slew rate, both edges
+     - at least 3 V/us
+     - 3.25 V/us
+     - ss_cold
+     - extracted
+     - 3.40 V/us, ss_cold
+   * - Input offset sigma, 40 fixed-seed samples a corner
+     - at most 3 mV
+     - 2.06 mV
+     - ss_hot
+     - extracted
+     - 2.18 mV, ss_hot
+   * - Quiescent supply current
+     - at most 36 uA
+     - 19.8 uA
+     - tt, 1.8 V, 27 C
+     - extracted
+     - 19.8 uA, tt
+   * - Input noise, 10 Hz to 1 MHz (stretch)
+     - at most 60 uVrms
+     - 36.0 uVrms
+     - ff_hot
+     - extracted
+     - 35.8 uVrms, ff_hot
+   * - PSRR at 10 kHz (stretch)
+     - at least 50 dB
+     - 90.5 dB
+     - ff_hot
+     - extracted
+     - 91.4 dB, ss_hot
+   * - Whole buffer from enable, worst sample settling, typical
+     - at most 1.5 us
+     - 0.162 us
+     - tt
+     - extracted
+     - 0.137 us, tt
+   * - Whole buffer from enable, worst sample settling
+     - at most 1.5 us
+     - 0.183 us
+     - ff_hot
+     - extracted
+     - 0.161 us, ss_hot
+   * - Enable to out within 0.1%
+     - at most 5 us
+     - 0.714 us
+     - ss_cold
+     - extracted
+     - 0.672 us, ss_cold
+   * - Model settling against the transistors, both edges
+     - within 15%
+     - +13.1%
+     - ss_hot, rising
+     - model against extracted
+     -
+   * - Core area, Cc included
+     - at most 8,000 um²
+     - 5,174 um²
+     -
+     - extracted layout
+     -
+
+The offset row is specified on the schematic. Both columns run the same 40 fixed-seed mismatch
+samples (seed 0) at each corner, one on the extracted core and one on the schematic.
+
+The model gives these small-signal and noise figures at the final level of each edge, worst over
+both edges and the five corners (model, `make plots` run).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - Model, worst
+     - Where
+     - Transistors
+   * - Crossover, switch closed
+     - 6.21 MHz
+     - ss_hot, 0.65 V
+     - 6.19 MHz at 0.65 V (loop bench, ss_hot)
+   * - Phase margin, switch closed
+     - 69.0 deg
+     - ff_cold, 0.65 V
+     - 69.0 deg at 0.65 V (loop bench, ff_cold)
+   * - Slew rate from the static current
+     - 3.21 V/us
+     - ss_cold, rising
+     - 3.25 V/us (settle bench, ss_cold)
+   * - DC gain at 0.65 V and 1.15 V
+     - 75.1 dB
+     - ss_hot, 1.15 V
+     - 68.0 dB at 1.2 V (gain bench)
+   * - Static error of the follower
+     - -0.044 mV
+     - ff_hot, 1.15 V
+     -
+   * - Input noise, 10 Hz to 1 MHz
+     - 36.1 uVrms
+     - ff_hot
+     - 36.0 uVrms (noise bench)
+   * - Noise held on the 2 pF capacitor
+     - 136 uVrms
+     - ff_hot
+     - not simulated
+
+Curves
+------
+
+Every plot comes from the `make plots` run, by doc/plots.py, and names its run folder.
+
+.. figure:: plots/settling.png
+   :width: 720
+
+   Settling on the hold capacitor, both edges, five corners (extracted).
+
+.. figure:: plots/loop.png
+   :width: 640
+
+   Loop gain and phase with the switch closed and open at 0.9 V, five corners (extracted).
+
+.. figure:: plots/gain_vs_level.png
+   :width: 560
+
+   Open-loop DC gain against output level, five corners (extracted).
+
+.. figure:: plots/offset.png
+   :width: 640
+
+   Input offset of the 40 mismatch samples at each corner (extracted).
+
+.. figure:: plots/noise.png
+   :width: 560
+
+   Input-referred noise density, five corners (extracted).
+
+.. figure:: plots/model.png
+   :width: 720
+
+   The model's settling (dashed) beside the transistors' (solid), five corners (model and
+   extracted).
+
+.. figure:: hawfold_core_layout.png
+   :width: 480
+
+   The drawn core, 52.8 by 98.0 um, from `make layout-png`.
+
+Power-down and wake
+-------------------
+
+With en low the enable block clamps vbn, vbnc and vcn to vss, and vcp and vcpo to vdd. The clamp on
+vbn shunts the reference current, every branch of the buffer is off, and out floats, so a disabled
+buffer does not load a shared SAR input. There is no feedback loop in the bias and no zero-current
+state, so the buffer needs no start-up circuit. After en rises, out is within 0.1% of its final
+level in 0.62 to 0.71 us (wake row, function bench, extracted), and the first sample that follows
+settles within the function rows above. The disabled current was not measured as a row.
+
+Application
+-----------
+
+::
+
+              1 kOhm              inn
+   source ---/\/\---+-- inp  ----+----+
+                    |    hawfold |    |
+                           out --+----+-- SAR switch --+-- 2 pF -- vss
+                                          (clocked by    |
+                                           the SAR)     hold
+
+- inn is tied to out at the pin, ahead of the switch, so the loop closes at out and the switch's
+  resistance is outside it.
+- With the switch closed, the loop crosses 6.2 to 9.4 MHz with 68.9 to 81.4 deg of margin. With it
+  open, out carries only Cc and its own wiring, and the margin is at least 65.3 deg (ff_cold).
+- A 0.5 V step settles to 0.1% on the capacitor in 0.26 us at worst, so a sampling phase of 1.5 us
+  leaves a factor of five. The sampling switch measures 143 to 928 Ohm across the corners and
+  levels in the model's fits (2.3 kOhm at ss_cold and 0.9 V in the loop bench).
+- The ibias pin expects 1 uA sunk into it. The tail and every branch scale with it.
+
+Not run
+-------
+
+- The bias generator and the enable block are not drawn. Their figures are schematic inside every
+  extracted run.
+- Resistance was not extracted (capacitance only). Antenna and density rules were not run.
+- The crossing corners (doc/crossings.rst) ran settle, gain, loop and function only. Offset, noise
+  and PSRR were not run there.
+- The disabled supply current and the output leakage with en low were not measured.
+- Noise is from .noise, which ngspice has only for the continuous circuit. The noise held on the
+  capacitor is the model's estimate, with the switch's noise taken as kT/C.
+- The model describes the follower with the switch closed at the settle step's two final levels.
