@@ -200,7 +200,7 @@ signoff/hawfold_core.toml`.
      - 0.672 us, ss_cold
    * - Model settling against the transistors, both edges
      - within 15%
-     - +13.1%
+     - +13.2%
      - ss_hot, rising
      - model against extracted
      -
@@ -226,7 +226,7 @@ both edges and the five corners (model, `make plots` run).
      - Where
      - Transistors
    * - Crossover, switch closed
-     - 6.21 MHz
+     - 6.20 MHz
      - ss_hot, 0.65 V
      - 6.19 MHz at 0.65 V (loop bench, ss_hot)
    * - Phase margin, switch closed
@@ -238,11 +238,11 @@ both edges and the five corners (model, `make plots` run).
      - ss_cold, rising
      - 3.25 V/us (settle bench, ss_cold)
    * - DC gain at 0.65 V and 1.15 V
-     - 75.1 dB
+     - 75.2 dB
      - ss_hot, 1.15 V
      - 68.0 dB at 1.2 V (gain bench)
    * - Static error of the follower
-     - -0.044 mV
+     - -0.045 mV
      - ff_hot, 1.15 V
      -
    * - Input noise, 10 Hz to 1 MHz

@@ -79,39 +79,39 @@ From the `make plots` run on the extracted core (build/datasheet/spec/model):
      - Error (%)
    * - tt
      - 0.2240
-     - 0.2337
-     - +4.3
+     - 0.2339
+     - +4.4
      - 0.2406
-     - 0.2179
-     - -9.4
+     - 0.2184
+     - -9.2
    * - ss_cold
-     - 0.2448
-     - 0.2724
-     - +11.3
-     - 0.2638
-     - 0.2525
-     - -4.3
+     - 0.2452
+     - 0.2737
+     - +11.6
+     - 0.2640
+     - 0.2530
+     - -4.2
    * - ss_hot
-     - 0.2223
-     - 0.2514
-     - +13.1
-     - 0.2449
-     - 0.2241
-     - -8.5
+     - 0.2227
+     - 0.2521
+     - +13.2
+     - 0.2452
+     - 0.2246
+     - -8.4
    * - ff_cold
-     - 0.2059
-     - 0.2114
+     - 0.2056
+     - 0.2112
      - +2.7
-     - 0.2247
-     - 0.2019
+     - 0.2245
+     - 0.2016
      - -10.2
    * - ff_hot
-     - 0.2356
-     - 0.2408
+     - 0.2354
+     - 0.2406
      - +2.2
-     - 0.2568
-     - 0.2309
-     - -10.1
+     - 0.2566
+     - 0.2308
+     - -10.0
 
 The model is slow on the rising edge and fast on the falling one at every corner. The rising
 edge's starved path is x1 with y1 behind it, and the model puts all of its recovery on x1, which
@@ -128,7 +128,8 @@ Limits
 - The noise on the sampled value adds the input density through the model's closed loop, up to
   1 GHz, to kT/C of the 2 pF. The switch's own noise is taken as kT/C, an estimate.
 - The fault tests/faults/tail_reference_ratio.patch halves the bias currents. In a `signoff sim`
-  run of the settle and model benches with the patch applied, the model's slew rate at tt fell
-  from 3.84 to 1.72 V/us and its crossover from 7.6 to 3.5 MHz, and its settling stayed within
-  2% of the transistors (0.49 and 0.52 us). At ss_cold the transconductance fit missed its limit
-  under the fault, so the model gave no figure there.
+  run of the settle and model benches at tt and ss_cold with the patch applied, the model's slew
+  rate at tt fell from 3.84 to 1.72 V/us and its crossover from 7.6 to 3.5 MHz, and its settling
+  stayed within 7% of the transistors (+6.9% rising, -5.0% falling, near 0.5 us). At ss_cold the
+  transconductance fit missed its 5% limit under the fault (0.066), so the model gave no figure
+  there.

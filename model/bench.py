@@ -115,8 +115,10 @@ def measure(arguments):
     temperature = float(os.environ.get("SIGNOFF_TEMP", "nan"))
     if not np.isfinite(temperature):
         raise BenchError("SIGNOFF_TEMP must be set, as signoff does")
-    with open(os.path.join(directory, ".spiceinit"), "w") as stream:
-        stream.write("set num_threads=1\n")
+    # ngspice reads signoff's .spiceinit through SPICE_USERINIT_DIR, so the decks run as the plain
+    # benches do. A .spiceinit in the run folder would be read in its place.
+    if not os.environ.get("SPICE_USERINIT_DIR"):
+        raise BenchError("SPICE_USERINIT_DIR must be set, as signoff does, for its ngspice settings")
 
     # BLOCK RUNS AND THE MODEL
     blocks = simulate(directory, "blocks", compose(arguments.root, BLOCKS_DECK, header, netlist),

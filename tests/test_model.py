@@ -275,7 +275,7 @@ def test_bench_with_a_failing_simulation_fails(tmp_path):
     header.write_text(".include nokit/models.spice\n")
     netlist.write_text("* empty\n")
     environment = {"SIGNOFF_DIR": tmp_path, "SIGNOFF_HEADER": header, "SIGNOFF_NETLIST": netlist,
-                   "SIGNOFF_TEMP": "27"}
+                   "SIGNOFF_TEMP": "27", "SPICE_USERINIT_DIR": tmp_path}
     finished = run_module("model.bench", environment=environment)
     assert finished.returncode == 1
     assert "ngspice failed on blocks.sp" in finished.stderr

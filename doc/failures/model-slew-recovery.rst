@@ -37,5 +37,5 @@ cascode's channel charge, so that it holds the node's measured pole at rest. The
 fitted to the charge that the held buffer gives back after a 2 V/us ramp. The first 100 ns of an
 input step with out held, which the static curve cannot hold (the kick through node t on a rising
 step, the slow start of the falling one), are added as measured. With these the model meets the
-row at every corner, from -10.2% (ff_cold, falling) to +13.1% (ss_hot, rising), in the `make plots`
+row at every corner, from -10.2% (ff_cold, falling) to +13.2% (ss_hot, rising), in the `make plots`
 run on the extracted core (build/datasheet).

@@ -49,7 +49,7 @@ over the five corners unless a corner is named.
 | Whole buffer from enable, worst sample settling, tt | at most 1.5 us | 0.162 us | tt | 0.137 us | tt |
 | Whole buffer from enable, worst sample settling | at most 1.5 us | 0.183 us | ff_hot | 0.161 us | ss_hot |
 | Enable to output within 0.1% | at most 5 us | 0.714 us | ss_cold | 0.672 us | ss_cold |
-| Model settling against the transistors, both edges (model against extracted) | within 15% | +13.1% | ss_hot, rising | | |
+| Model settling against the transistors, both edges (model against extracted) | within 15% | +13.2% | ss_hot, rising | | |
 
 The drawn core takes 5,174 um² (Cc included) against a budget of 8,000 um², and is clean in Magic's
 full rules and the kit's KLayout deck and matches its schematic in netgen (CI run of
