@@ -15,7 +15,7 @@ Each edge is modelled with its blocks linearised at its final level, where the b
 - The static current u(out) into out, with inp at the final level and inn on out, carries the slew
   limit, the finite gain and the offset. The buffer rests where u = 0.
 - Each folding node carries i0 + a or i0 - a, where the fold current a follows u through the mirror
-  path Gm(s)/gm = (1 - s/wz) / (1 + s/wg). u = 2a until one side is starved, then u = i0 + |a|.
+  path Gm(s)/gm = (1 - s/wz) / (1 + s/wg). u = 2a until one side is starved, then u = i0 + abs(a).
 - x1 and x2 pass i = i0 exp((x - rest)/slope) through their cascodes and hold
   c(x) = cj + tau i(x)/slope, so that c(rest) sets their measured pole. A starved node falls to its
   floor and must be charged back before its cascode passes current again.
