@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := function settle loop gain iq offset noise psrr
 GDS := build/gds/hawfold_core.gds
 
-.PHONY: all gds typical test pytest signoff pending clean crossings offset-seed layout-png plots ksweep inversion compare
+.PHONY: all gds typical test pytest signoff pending clean crossings offset-seed layout-png plots ksweep inversion compare spread
 
 all: typical
 
@@ -74,3 +74,17 @@ inversion:
 # The as-built core against the mrfc mirror and the published load drive, all on the schematic
 compare:
 	$(PYTHON) porting/compare.py --out build/compare -j 3 --signoff $(SIGNOFF)
+
+# MISMATCH SHARES, OUTSIDE CI
+# Each device group's share of the spread of slew, phase margin and gain at their binding corners,
+# from one-sigma threshold shifts of one unit of the group, on the schematic
+SPREAD_POINTS := settle_ss_cold settle_ss_hot loop_ff_cold loop_ff_hot gain_ss_hot gain_ss_cold
+
+spread:
+	$(PYTHON) -m mismatch.spread settle ss_cold --out build/spread/settle_ss_cold -j 3 --signoff $(SIGNOFF)
+	$(PYTHON) -m mismatch.spread settle ss_hot --out build/spread/settle_ss_hot -j 3 --signoff $(SIGNOFF)
+	$(PYTHON) -m mismatch.spread loop ff_cold --out build/spread/loop_ff_cold -j 3 --signoff $(SIGNOFF)
+	$(PYTHON) -m mismatch.spread loop ff_hot --out build/spread/loop_ff_hot -j 3 --signoff $(SIGNOFF)
+	$(PYTHON) -m mismatch.spread gain ss_hot --out build/spread/gain_ss_hot -j 3 --signoff $(SIGNOFF)
+	$(PYTHON) -m mismatch.spread gain ss_cold --out build/spread/gain_ss_cold -j 3 --signoff $(SIGNOFF)
+	$(PYTHON) -m mismatch.table $(foreach point,$(SPREAD_POINTS),build/spread/$(point)/$(point).csv) --out build/spread/table.md

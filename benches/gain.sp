@@ -30,6 +30,7 @@ let point = 0
 let level = 0
 let out_level = 0
 let servo_held = 0
+let gain_worst = 1e3
 
 while point < 4
   let level = levels[point]
@@ -102,6 +103,9 @@ while point < 4
   if gain_valid
     let gain_db = 20*log10(gain_read)
     echo "gain_db = $&gain_db"
+    if gain_db < gain_worst
+      let gain_worst = gain_db
+    end
   else
     let failed = 1
   end
@@ -114,5 +118,9 @@ if failed
   echo "gain bench: a figure is missing"
   quit 1
 end
+
+* One figure a run for the rows that take a statistic over mismatch samples
+let gain_worst_db = gain_worst
+echo "gain_worst_db = $&gain_worst_db"
 .endc
 .end

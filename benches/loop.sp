@@ -39,6 +39,7 @@ let is_closed = 0
 let out_level = 0
 let crossing_found = 0
 let f_cross = 0
+let pm_worst = 1e3
 
 while point < 4
   let level = levels[point]
@@ -136,6 +137,9 @@ while point < 4
     let pm_deg = 180 + phase_cross
     let crossover_mhz = f_cross/1e6
     echo "pm_deg = $&pm_deg"
+    if pm_deg < pm_worst
+      let pm_worst = pm_deg
+    end
     if is_closed
       let ugb_mhz = crossover_mhz
       echo "ugb_mhz = $&ugb_mhz"
@@ -219,5 +223,9 @@ if failed
   echo "loop bench: a figure is missing"
   quit 1
 end
+
+* One figure a run for the rows that take a statistic over mismatch samples
+let pm_worst_deg = pm_worst
+echo "pm_worst_deg = $&pm_worst_deg"
 .endc
 .end

@@ -1,36 +1,53 @@
 .subckt hawfold_bias vbn vbnc vcp vcpo vcn vdd vss
 
 * TAIL REFERENCE, bench current into vbn
-* Self-cascoded diode: the wide lvt device holds the unit near 0.1 V of Vds, as M0 runs,
-* so the 10:1 copy into the tail does not lose current to DIBL.
-xmd vbnd vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; one M0 unit
-xmdc vbn vbn vbnd vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; wide lvt, holds the diode unit near 0.1 V of Vds
+* Four M0 units share the bench current, so the threshold spread of the reference, which
+* every copy of vbn carries, is half that of one unit. The 46 tail units copy it 11.5:1.
+* Self-cascoded diode: the wide lvt devices hold the units near 0.1 V of Vds, as M0 runs,
+* so the copy into the tail does not lose current to DIBL.
+xmd_1 vbnd vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; M0 unit, one of four
+xmd_2 vbnd vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; M0 unit, one of four
+xmd_3 vbnd vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; M0 unit, one of four
+xmd_4 vbnd vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; M0 unit, one of four
+xmdc_1 vbn vbn vbnd vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; self-cascode, one per diode unit
+xmdc_2 vbn vbn vbnd vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; self-cascode, one per diode unit
+xmdc_3 vbn vbn vbnd vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; self-cascode, one per diode unit
+xmdc_4 vbn vbn vbnd vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; self-cascode, one per diode unit
 
 * VCP STACK, M11 and M12 cascodes, fed by one NMOS copy of 1 uA
-xmnp vcp vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; one M0 unit
+xmnp_1 vcp vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; M0 unit, 1:1 copy of the reference
+xmnp_2 vcp vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; M0 unit, 1:1 copy of the reference
+xmnp_3 vcp vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; M0 unit, 1:1 copy of the reference
+xmnp_4 vcp vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; M0 unit, 1:1 copy of the reference
 xmpb vcp vcp pt vdd sky130_fd_pr__pfet_01v8_lvt w=6.4 l=1 ad=1.856 as=1.856 pd=13.38 ps=13.38 ; M11 density
-xmpt pt vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; triode, 0.2 V on M3c, M4c
+xmpt pt vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; triode, 0.2 V on M3c, M4c; 8.7 um2 against threshold spread
 
 * VCPO STACK, M5 and M6 cascodes, fed by a second NMOS copy
-* The triode device sets Vsd of M3a and M4a: 0.20 V at ss_cold to 0.28 V at ss_hot with
-* out at 1.2 V on 1.62 V, which leaves M6 0.14 V or more.
-xmno vcpo vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; one M0 unit
+* The drop across the poly resistor sets Vsd of M3a and M4a: 0.24 V at ss_cold and 0.26 V
+* at ss_hot. A triode device here gave 0.20 V cold, where the slewing mirror units then
+* fall into triode, and 0.28 V hot, which leaves M6 too little with out at 1.2 V.
+xmno_1 vcpo vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; M0 unit, 1:1 copy of the reference
+xmno_2 vcpo vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; M0 unit, 1:1 copy of the reference
+xmno_3 vcpo vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; M0 unit, 1:1 copy of the reference
+xmno_4 vcpo vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; M0 unit, 1:1 copy of the reference
 xmob vcpo vcpo po vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; M6 density
-xmot po vcpo vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; triode, Vsd of M3a and M4a
+xrot vdd po vss sky130_fd_pr__res_high_po w=0.35 l=205 ; about 190 kOhm at tt, flat to within 7% over temperature
 
-* PMOS COPIES OF THE VCP STACK, 1 uA each
-xmpt_n ptn vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; copy of the vcp stack
-xmpb_n vcn vcp ptn vdd sky130_fd_pr__pfet_01v8_lvt w=6.4 l=1 ad=1.856 as=1.856 pd=13.38 ps=13.38 ; copy of the vcp stack
-xmpt_c ptc vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; copy of the vcp stack
-xmpb_c vbnc vcp ptc vdd sky130_fd_pr__pfet_01v8_lvt w=6.4 l=1 ad=1.856 as=1.856 pd=13.38 ps=13.38 ; copy of the vcp stack
+* PMOS COPIES OF THE VCP STACK, 0.5 uA each
+* The cascode gates vcn and vbnc need no precision, so their stacks run on half the
+* current and the 1 uA saved goes to the tail.
+xmpt_n ptn vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; half-width copy of the vcp stack
+xmpb_n vcn vcp ptn vdd sky130_fd_pr__pfet_01v8_lvt w=3.2 l=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 ; half-width copy of the vcp stack
+xmpt_c ptc vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; half-width copy of the vcp stack
+xmpb_c vbnc vcp ptc vdd sky130_fd_pr__pfet_01v8_lvt w=3.2 l=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 ; half-width copy of the vcp stack
 
 * VCN STACK
-xmnb vcn vcn na vss sky130_fd_pr__nfet_01v8 w=0.8 l=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 ; diode above the M7 Vgs
-xmna na vcn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; triode, 0.14 to 0.22 V
+xmnb vcn vcn na vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.05 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; diode above the M7 Vgs, half the density of the first cut's 0.8/1
+xmna na vcn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; triode, 0.14 to 0.22 V at 0.5 uA
 
 * VBNC STACK
-xmcb vbnc vbnc ca vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; M0c density
-xmca ca vbnc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; triode, 0.1 V for M0
+xmcb vbnc vbnc ca vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; M0c density at 0.5 uA
+xmca ca vbnc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; triode, 0.1 V for M0 at 0.5 uA
 
 * ESTIMATED WIRING
 cw_vbn vbn vss 20f

@@ -1,19 +1,55 @@
 .subckt hawfold_input inp inn x1 x2 g3 g4 vbn vbnc vss
 
-* TAIL, 4 Iu = 10 uA
-* Ten units mirror the bias diode 10:1 at one density. Each unit sits deep in weak
+* TAIL, 11.5 uA
+* 46 units mirror the four reference units 11.5:1 at one density. Each unit sits deep in weak
 * inversion so that M0 and M0c together hold their current with t at 0.12 V.
-xm0_1 tc vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; M0 unit, one tenth of the tail
-xm0_2 tc vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; M0 unit, one tenth of the tail
-xm0_3 tc vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; M0 unit, one tenth of the tail
-xm0_4 tc vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; M0 unit, one tenth of the tail
-xm0_5 tc vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; M0 unit, one tenth of the tail
-xm0_6 tc vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; M0 unit, one tenth of the tail
-xm0_7 tc vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; M0 unit, one tenth of the tail
-xm0_8 tc vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; M0 unit, one tenth of the tail
-xm0_9 tc vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; M0 unit, one tenth of the tail
-xm0_10 tc vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; M0 unit, one tenth of the tail
-xm0c t vbnc tc vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; wide, short: small Vds at 10 uA
+xm0_1 tc vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; M0 unit, one 46th of the tail
+xm0_2 tc vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; M0 unit, one 46th of the tail
+xm0_3 tc vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; M0 unit, one 46th of the tail
+xm0_4 tc vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; M0 unit, one 46th of the tail
+xm0_5 tc vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; M0 unit, one 46th of the tail
+xm0_6 tc vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; M0 unit, one 46th of the tail
+xm0_7 tc vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; M0 unit, one 46th of the tail
+xm0_8 tc vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; M0 unit, one 46th of the tail
+xm0_9 tc vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; M0 unit, one 46th of the tail
+xm0_10 tc vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; M0 unit, one 46th of the tail
+xm0_11 tc vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; M0 unit, one 46th of the tail
+xm0_12 tc vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; M0 unit, one 46th of the tail
+xm0_13 tc vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; M0 unit, one 46th of the tail
+xm0_14 tc vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; M0 unit, one 46th of the tail
+xm0_15 tc vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; M0 unit, one 46th of the tail
+xm0_16 tc vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; M0 unit, one 46th of the tail
+xm0_17 tc vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; M0 unit, one 46th of the tail
+xm0_18 tc vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; M0 unit, one 46th of the tail
+xm0_19 tc vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; M0 unit, one 46th of the tail
+xm0_20 tc vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; M0 unit, one 46th of the tail
+xm0_21 tc vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; M0 unit, one 46th of the tail
+xm0_22 tc vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; M0 unit, one 46th of the tail
+xm0_23 tc vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; M0 unit, one 46th of the tail
+xm0_24 tc vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; M0 unit, one 46th of the tail
+xm0_25 tc vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; M0 unit, one 46th of the tail
+xm0_26 tc vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; M0 unit, one 46th of the tail
+xm0_27 tc vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; M0 unit, one 46th of the tail
+xm0_28 tc vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; M0 unit, one 46th of the tail
+xm0_29 tc vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; M0 unit, one 46th of the tail
+xm0_30 tc vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; M0 unit, one 46th of the tail
+xm0_31 tc vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; M0 unit, one 46th of the tail
+xm0_32 tc vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; M0 unit, one 46th of the tail
+xm0_33 tc vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; M0 unit, one 46th of the tail
+xm0_34 tc vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; M0 unit, one 46th of the tail
+xm0_35 tc vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; M0 unit, one 46th of the tail
+xm0_36 tc vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; M0 unit, one 46th of the tail
+xm0_37 tc vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; M0 unit, one 46th of the tail
+xm0_38 tc vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; M0 unit, one 46th of the tail
+xm0_39 tc vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; M0 unit, one 46th of the tail
+xm0_40 tc vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; M0 unit, one 46th of the tail
+xm0_41 tc vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; M0 unit, one 46th of the tail
+xm0_42 tc vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; M0 unit, one 46th of the tail
+xm0_43 tc vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; M0 unit, one 46th of the tail
+xm0_44 tc vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; M0 unit, one 46th of the tail
+xm0_45 tc vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; M0 unit, one 46th of the tail
+xm0_46 tc vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; M0 unit, one 46th of the tail
+xm0c t vbnc tc vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; wide, short: small Vds at 11.5 uA
 
 * INPUT QUAD, 2.5 uA each
 * Four 20/0.75 segments a device: W/L 107 keeps Vgs at 0.47 V at ss_cold, and 60 um2

@@ -14,13 +14,13 @@ xm8 out vcn z2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=
 xm9 z1 y1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 2 um2 keeps y1 light
 xm10 z2 y1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; matches M9
 
-* COMPENSATION, 2.35 pF with a 4.4 kOhm zero resistor
-* The zero near 15 MHz buys back the phase of the g3 and y1 poles with the switch open,
-* so Cc can stay small enough for 3 V/us at ss_cold.
-xrz out cz vss sky130_fd_pr__res_high_po w=0.35 l=3.5 ; 4.4 kOhm at tt, zero near 15 MHz
-xcc_1 cz vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17 ; 17 um plate, 0.59 pF
-xcc_2 cz vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17 ; 17 um plate, 0.59 pF
-xcc_3 cz vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17 ; 17 um plate, 0.59 pF
-xcc_4 cz vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17 ; 17 um plate, 0.59 pF
+* COMPENSATION, 2.64 pF with a 4.2 kOhm zero resistor
+* The zero near 14 MHz buys back the phase of the g3 and y1 poles with the switch open,
+* so Cc can stay small enough for 3 V/us at ss_hot under mismatch.
+xrz out cz vss sky130_fd_pr__res_high_po w=0.35 l=3.25 ; 4.2 kOhm at tt, zero near 14 MHz; 3.5 um costs 4.7 deg of pm_3sigma at ss_cold
+xcc_1 cz vss sky130_fd_pr__cap_mim_m3_1 w=18 l=18 ; 18 um plate, 0.66 pF
+xcc_2 cz vss sky130_fd_pr__cap_mim_m3_1 w=18 l=18 ; 18 um plate, 0.66 pF
+xcc_3 cz vss sky130_fd_pr__cap_mim_m3_1 w=18 l=18 ; 18 um plate, 0.66 pF
+xcc_4 cz vss sky130_fd_pr__cap_mim_m3_1 w=18 l=18 ; 18 um plate, 0.66 pF
 
 .ends hawfold_output

@@ -27,168 +27,94 @@ still passes.
      - res, cap
      - Why this end
    * - ss_cold_1v98
-     - ss
-     - 1.98
-     - -40
-     - high
-     - ss_cold at the high supply, with the passives of the locked ss corners.
+     - 0.211
+     - 4.33
+     - 87.7
+     - 10.1
+     - 68.5, switch open
+     - 0.136
+     - 0.982
    * - ff_hot_1v62
-     - ff
-     - 1.62
-     - 85
-     - low
-     - ff_hot at the low supply, with the passives of the locked ff corners.
-   * - ss_cold_passives_low
-     - ss
-     - 1.62
-     - -40
-     - low
-     - The smallest Cc and Rz against the higher gm of cold devices leave the least phase margin,
-       and 1.62 V leaves slow devices the least headroom.
-   * - ff_hot_passives_high
-     - ff
-     - 1.62
-     - 85
-     - high
-     - The largest Cc and load against the lower gm of hot devices leave the least bandwidth and
-       slew, and 1.62 V leaves the cascodes the least headroom.
-   * - sf_cold, sf_hot
-     - sf
-     - 1.62
-     - -40, 85
-     - typical
-     - The skews run at 1.62 V because it leaves the cascodes the least headroom.
-   * - fs_cold, fs_hot
-     - fs
-     - 1.62
-     - -40, 85
-     - typical
-     - As for sf.
-
-The supply and temperature of the two passive crossings were chosen by the reasoning in the table
-before the run. The other ends of those two crossings were not run.
-
-Running
--------
-
-Both targets sit in the Makefile and are not part of `make test`. Each builds the core's GDS
-first, so the benches run the core extracted from the layout, with the bias and enable blocks as
-schematics.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 18 82
-
-   * - Target
-     - Command
-   * - crossings
-     - ``signoff sim crossings/hawfold.toml settle gain loop function --corner
-       ss_cold_1v98,ff_hot_1v62,ss_cold_passives_low,ff_hot_passives_high,sf_cold,sf_hot,fs_cold,fs_hot
-       --samples 0 -j 3 --out build/crossings``
-   * - offset-seed
-     - ``signoff sim signoff/hawfold.toml offset --corner ss_hot --samples 100 --seed 1 -j 3
-       --out build/offset-seed``
-
-Each ngspice run uses one thread, as [spice] init sets. On 2026-12-25 `make crossings` took 51 s
-and `make offset-seed` took 19 s of wall time on this machine, GDS included.
-
-Results on the extracted core
------------------------------
-
-Every figure below is from the extracted core inside the buffer, from the run `make crossings` of
-2026-12-25 in build/crossings, read from its spec/values.csv and the loop bench's logs. Each is the
-worst at that crossing. The gain is the worst of the four output levels, and the phase margin names
-its worst loop point. Every row was met at every crossing.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 22 9 9 9 9 18 12 12
-
-   * - Corner
-     - settle (us)
-     - slew (V/us)
-     - gain (dB)
-     - ugb (MHz)
-     - pm (deg)
-     - function (us)
-     - wake (us)
-   * - Limit
-     - at most 1.5
-     - at least 3
-     - at least 66
-     - at least 3
-     - at least 60
-     - at most 1.5
-     - at most 5
-   * - ss_cold_1v98
-     - 0.265
-     - 3.32
-     - 86.4
-     - 8.25
-     - 70.9, switch open
-     - 0.173
-     - 0.693
-   * - ff_hot_1v62
-     - 0.245
-     - 3.81
-     - 70.3
-     - 6.42
-     - 71.4, switch open
-     - 0.172
-     - 0.630
-   * - ss_cold_passives_low
-     - 0.227
-     - 3.99
-     - 80.2
-     - 9.03
-     - 62.2, switch open
-     - 0.150
-     - 0.664
-   * - ff_hot_passives_high
      - 0.251
-     - 3.17
-     - 70.3
-     - 5.46
-     - 81.0, switch closed at 0.65 V
-     - 0.161
-     - 0.679
+     - 3.33
+     - 70.1
+     - 5.99
+     - 77.9, switch closed at 0.65 V
+     - 0.170
+     - 0.962
+   * - ss_cold_passives_low
+     - 0.211
+     - 4.22
+     - 79.7
+     - 9.68
+     - 66.8, switch open
+     - 0.134
+     - 1.002
+   * - ff_hot_passives_high
+     - 0.278
+     - 3.33
+     - 67.5
+     - 5.78
+     - 84.3, switch closed at 0.65 V
+     - 0.185
+     - 0.932
    * - sf_cold
-     - 0.244
-     - 3.67
-     - 80.1
-     - 8.14
-     - 68.0, switch open
-     - 0.161
-     - 0.691
+     - 0.205
+     - 4.43
+     - 79.8
+     - 9.37
+     - 70.4, switch open
+     - 0.132
+     - 0.981
    * - sf_hot
-     - 0.237
-     - 3.92
-     - 69.6
-     - 6.53
-     - 73.3, switch open
-     - 0.162
-     - 0.645
+     - 0.223
+     - 3.78
+     - 72.0
+     - 6.76
+     - 77.8, switch closed at 0.65 V
+     - 0.146
+     - 0.947
    * - fs_cold
-     - 0.247
-     - 3.47
-     - 78.4
-     - 8.35
-     - 70.2, switch open
-     - 0.160
-     - 0.681
+     - 0.210
+     - 4.02
+     - 78.8
+     - 9.68
+     - 72.0, switch open
+     - 0.131
+     - 1.001
    * - fs_hot
-     - 0.257
-     - 3.09
-     - 68.3
-     - 5.29
-     - 79.9, switch closed at 0.65 V
-     - 0.171
-     - 0.673
+     - 0.273
+     - 2.93 (missed)
+     - 68.0
+     - 5.15
+     - 83.0, switch closed at 0.65 V
+     - 0.175
+     - 0.990
 
-The thinnest margins are the switch-open phase margin at ss_cold_passives_low (62.2 deg) and the
-slew rate at fs_hot (3.09 V/us). Both sit below the worst of the five locked corners in the CI run
-(see the README), so these two crossings are the ones to rerun after any change to the core or
-its layout.
+The slew rate at fs_hot misses, at 2.93 V/us on the falling edge and 3.10 V/us on the rising one,
+and it stands in signoff/pending. Every other row is met at every crossing. While slewing, each M4a
+(or M3a) unit carries about four times its rest current and x2 (or x1) rises toward vdd, so the
+mirror output runs in triode and the mirror gain falls from 2 to about 1.4 (schematic transient at
+fs_hot). The rest drop that vdd leaves M3a and M4a comes from the resistor of the vcpo stack, which
+follows the passive corner. At ss_hot, with res high, it is 0.26 V, and at fs_hot, with res
+typical, 0.24 V, where the triode device of the design before it tracked the slow PMOS at both.
+A longer resistor buys slew at fs_hot (on the schematic, with the 11 uA tail, 205, 225 and 245 um
+gave 3.02, 3.22 and 3.38 V/us on the falling edge) but takes gain from ss_hot with out at 1.2 V,
+which binds the gain_3sigma row, and a smaller Cc takes phase margin from pm_3sigma. The two tail units
+added last raised the figure from 2.77 V/us (the run of the 11 uA tail with Rz of 3.5 um, since
+overwritten). The run of the design before the margins work gave 3.09 V/us here.
+
+The thinnest of the other margins are the switch-open phase margin at ss_cold_passives_low
+(66.8 deg), the gain at ff_hot_passives_high (67.5 dB) and the slew at ff_hot_1v62 and
+ff_hot_passives_high (3.33 V/us).
+
+Run before the margins work
+---------------------------
+
+On 5291670, with the 10 uA tail, the triode vcpo device and Cc of 2.35 pF, the same target met
+every row at every crossing. Its thinnest figures were 62.2 deg of switch-open phase margin at
+ss_cold_passives_low and 3.09 V/us of slew at fs_hot (extracted, build/crossings of that run,
+since overwritten).
 
 First run, on the schematic
 ---------------------------

@@ -3,9 +3,9 @@ hawfold datasheet
 
 hawfold is a micropower unity-gain buffer for the sampling input of a SAR ADC on SKY130. It drives
 the ADC's 2 pF sampling capacitor through the SAR's transmission gate and settles a 0.5 V step to
-0.1% in 0.26 us at worst, on 19.8 uA at typical. Its core is a high modified recycling folded
+0.1% in 0.26 us at worst, on 20.7 uA at typical. Its core is a high modified recycling folded
 cascode (HMRFC) OTA with an nfet_01v8_lvt input quad, in which the recycling mirrors M3b and M4b
-share node n. Cc of 2.35 pF with a 4.4 kOhm zero resistor on out keeps the loop stable with the
+share node n. Cc of 2.64 pF with a 4.2 kOhm zero resistor on out keeps the loop stable with the
 switch open. A bias generator derives every bias from a 1 uA reference current, and a power-down
 block turns every branch off and leaves out floating.
 
@@ -34,7 +34,7 @@ Block diagram
    * - Block
      - Contents
    * - hawfold_input
-     - input quad M1a, M1b, M2a, M2b (4 x 20/0.75 each), tail M0 (10 x 4/1) and M0c
+     - input quad M1a, M1b, M2a, M2b (4 x 20/0.75 each), tail M0 (46 x 4/1) and M0c
    * - hawfold_mirror
      - recycling mirrors M3a/b/c and M4a/b/c (2/1 units), M11a/b and M12a/b around node n
    * - hawfold_output
@@ -44,7 +44,7 @@ Block diagram
    * - hawfold_enable
      - en inverter and the clamps that turn every branch off
 
-The first three blocks form hawfold_core, which is drawn (doc/layout.rst) and takes 5,174 um²,
+The first three blocks form hawfold_core, which is drawn (doc/layout.rst) and takes 6,025 um²,
 Cc included.
 
 Pins
@@ -129,90 +129,184 @@ signoff/hawfold_core.toml`.
    * - Settling to 0.1%, 0.65 V to 1.15 V and back, both edges
      - at most 1.5 us
      - 0.264 us
-     - ss_cold, falling
+     - ff_hot, falling
      - extracted
-     - 0.235 us, ss_hot
+     - 0.241 us, ss_hot
    * - Open-loop DC gain, out 0.6 V to 1.2 V
      - at least 66 dB
-     - 68.0 dB
+     - 70.2 dB
      - ss_hot, 1.2 V
      - extracted
-     - 68.5 dB, ss_hot
+     - 70.5 dB, ss_hot
    * - Unity-gain bandwidth with the load
      - at least 3 MHz
-     - 6.19 MHz
-     - ss_hot
+     - 6.16 MHz
+     - ff_hot, 0.65 V
      - extracted
-     - 6.50 MHz, ss_hot
+     - 6.58 MHz, ff_hot
    * - Phase margin, switch closed and open
      - at least 60 deg
-     - 65.3 deg
+     - 69.0 deg
      - ff_cold, switch open
      - extracted
-     - 69.2 deg, ff_cold
+     - 69.3 deg, ss_cold
    * - Slew rate, both edges
      - at least 3 V/us
-     - 3.25 V/us
-     - ss_cold
+     - 3.37 V/us
+     - ff_hot, falling
      - extracted
-     - 3.40 V/us, ss_cold
+     - 3.64 V/us, ff_hot
    * - Input offset sigma, 40 fixed-seed samples a corner
      - at most 3 mV
-     - 2.06 mV
+     - 1.70 mV
      - ss_hot
      - extracted
-     - 2.18 mV, ss_hot
+     - 2.04 mV, ff_hot
    * - Quiescent supply current
      - at most 36 uA
-     - 19.8 uA
+     - 20.7 uA
      - tt, 1.8 V, 27 C
      - extracted
-     - 19.8 uA, tt
+     - 20.8 uA, tt
    * - Input noise, 10 Hz to 1 MHz (stretch)
      - at most 60 uVrms
-     - 36.0 uVrms
+     - 35.1 uVrms
      - ff_hot
      - extracted
-     - 35.8 uVrms, ff_hot
+     - 34.8 uVrms, ff_hot
    * - PSRR at 10 kHz (stretch)
      - at least 50 dB
-     - 90.5 dB
+     - 90.1 dB
      - ff_hot
      - extracted
-     - 91.4 dB, ss_hot
+     - 91.1 dB, ss_hot
    * - Whole buffer from enable, worst sample settling, typical
      - at most 1.5 us
-     - 0.162 us
+     - 0.141 us
      - tt
      - extracted
-     - 0.137 us, tt
+     - 0.126 us, tt
    * - Whole buffer from enable, worst sample settling
      - at most 1.5 us
      - 0.183 us
      - ff_hot
      - extracted
-     - 0.161 us, ss_hot
+     - 0.164 us, ss_hot
    * - Enable to out within 0.1%
      - at most 5 us
-     - 0.714 us
+     - 1.008 us
      - ss_cold
      - extracted
-     - 0.672 us, ss_cold
+     - 0.954 us, ss_cold
    * - Model settling against the transistors, both edges
      - within 15%
-     - +13.2%
+     - +12.9%
      - ss_hot, rising
      - model against extracted
      -
+   * - Slew rate, mean minus three sigma of 40 samples (own row)
+     - at least 3 V/us
+     - 3.07 V/us
+     - ff_hot
+     - extracted
+     - 3.27 V/us, ff_hot
+   * - Phase margin, mean minus three sigma of 40 samples (own row)
+     - at least 60 deg
+     - 63.97 deg
+     - ss_cold
+     - extracted
+     - 59.43 deg, ss_cold (missed on the schematic)
+   * - Gain, mean minus three sigma of 40 samples (own row)
+     - at least 66 dB
+     - 67.29 dB
+     - ss_hot
+     - extracted
+     - 67.98 dB, ss_hot
    * - Core area, Cc included
      - at most 8,000 um²
-     - 5,174 um²
+     - 6,025 um²
      -
      - extracted layout
      -
 
 The offset row is specified on the schematic. Both columns run the same 40 fixed-seed mismatch
 samples (seed 0) at each corner, one on the extracted core and one on the schematic.
+
+Margins under mismatch
+~~~~~~~~~~~~~~~~~~~~~~
+
+The three thinnest rows are held at mean minus three sigma of 40 fixed-seed mismatch samples at
+their binding corners, by rows of the project's own (doc/design_review.rst, M1 to M3). Each sample's
+figure is the worst that its run printed: both edges, every loop point with the switch closed and
+open, every gain level. Extracted, from the same `make plots` run:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 12 16 16 12 20
+
+   * - Row
+     - Corner
+     - Nominal worst
+     - Mean
+     - Sigma
+     - Mean - 3 sigma
+   * - Slew rate
+     - ss_cold
+     - 4.19 V/us
+     - 4.20 V/us
+     - 0.162
+     - 3.72 V/us
+   * - Slew rate
+     - ss_hot
+     - 3.67 V/us
+     - 3.69 V/us
+     - 0.115
+     - 3.34 V/us
+   * - Slew rate
+     - ff_hot
+     - 3.37 V/us
+     - 3.38 V/us
+     - 0.101
+     - 3.07 V/us
+   * - Phase margin
+     - ff_cold
+     - 69.0 deg
+     - 68.53 deg
+     - 1.14
+     - 65.10 deg
+   * - Phase margin
+     - ff_hot
+     - 77.8 deg
+     - 77.69 deg
+     - 0.43
+     - 76.42 deg
+   * - Phase margin
+     - ss_cold
+     - 70.0 deg
+     - 69.38 deg
+     - 1.81
+     - 63.97 deg
+   * - Gain, out 0.6 V to 1.2 V
+     - ss_hot
+     - 70.2 dB
+     - 69.91 dB
+     - 0.875
+     - 67.29 dB
+   * - Gain, out 0.6 V to 1.2 V
+     - ss_cold
+     - 79.6 dB
+     - 79.50 dB
+     - 0.501
+     - 77.99 dB
+
+Limits: slew at least 3 V/us, phase margin at least 60 deg, gain at least 66 dB. On the schematic
+the phase margin at ss_cold gives 59.43 deg at mean minus three sigma; the rows are judged on the
+extracted core, whose wiring on out lowers the crossover with the switch open.
+
+Figures of merit with CL = 2 pF at the worst corner, ff_hot, on its own supply current of 21.06 uA
+(extracted, same run): FoM1 = UGB CL / I = 6.16 MHz x 2 pF / 21.06 uA = 0.585 MHz pF/uA, and
+FoM2 = SR CL / I = 3.37 V/us x 2 pF / 21.06 uA = 0.320 V/us pF/uA. The supply current at tt is
+20.7 uA, under the 21 uA that keeps the low-power mode at 7 uA.
 
 The model gives these small-signal and noise figures at the final level of each edge, worst over
 both edges and the five corners (model, `make plots` run).
@@ -226,31 +320,31 @@ both edges and the five corners (model, `make plots` run).
      - Where
      - Transistors
    * - Crossover, switch closed
-     - 6.20 MHz
-     - ss_hot, 0.65 V
-     - 6.19 MHz at 0.65 V (loop bench, ss_hot)
+     - 6.17 MHz
+     - ff_hot, 0.65 V
+     - 6.16 MHz at 0.65 V (loop bench, ff_hot)
    * - Phase margin, switch closed
-     - 69.0 deg
+     - 71.5 deg
      - ff_cold, 0.65 V
-     - 69.0 deg at 0.65 V (loop bench, ff_cold)
+     - 71.5 deg at 0.65 V (loop bench, ff_cold)
    * - Slew rate from the static current
-     - 3.21 V/us
-     - ss_cold, rising
-     - 3.25 V/us (settle bench, ss_cold)
+     - 3.47 V/us
+     - ff_hot, rising
+     - 3.42 V/us rising, 3.37 V/us falling (settle bench, ff_hot)
    * - DC gain at 0.65 V and 1.15 V
-     - 75.2 dB
+     - 75.5 dB
      - ss_hot, 1.15 V
-     - 68.0 dB at 1.2 V (gain bench)
+     - 70.2 dB at 1.2 V (gain bench)
    * - Static error of the follower
-     - -0.045 mV
+     - -0.055 mV
      - ff_hot, 1.15 V
      -
    * - Input noise, 10 Hz to 1 MHz
-     - 36.1 uVrms
+     - 35.1 uVrms
      - ff_hot
-     - 36.0 uVrms (noise bench)
+     - 35.1 uVrms (noise bench)
    * - Noise held on the 2 pF capacitor
-     - 136 uVrms
+     - 129 uVrms
      - ff_hot
      - not simulated
 
@@ -293,7 +387,7 @@ Every plot comes from the `make plots` run, by doc/plots.py, and names its run f
 .. figure:: hawfold_core_layout.png
    :width: 480
 
-   The drawn core, 52.8 by 98.0 um, from `make layout-png`.
+   The drawn core, 52.8 by 114.1 um, from `make layout-png`.
 
 Power-down and wake
 -------------------
@@ -302,7 +396,7 @@ With en low the enable block clamps vbn, vbnc and vcn to vss, and vcp and vcpo t
 vbn shunts the reference current, every branch of the buffer is off, and out floats, so a disabled
 buffer does not load a shared SAR input. There is no feedback loop in the bias and no zero-current
 state, so the buffer needs no start-up circuit. After en rises, out is within 0.1% of its final
-level in 0.62 to 0.71 us (wake row, function bench, extracted), and the first sample that follows
+level in 0.94 to 1.01 us (wake row, function bench, extracted, `make plots` run), and the first sample that follows
 settles within the function rows above. The disabled current was not measured as a row.
 
 Application
@@ -319,8 +413,9 @@ Application
 
 - inn is tied to out at the pin, ahead of the switch, so the loop closes at out and the switch's
   resistance is outside it.
-- With the switch closed, the loop crosses 6.2 to 9.4 MHz with 68.9 to 81.4 deg of margin. With it
-  open, out carries only Cc and its own wiring, and the margin is at least 65.3 deg (ff_cold).
+- With the switch closed, the loop crosses 6.2 to 10.5 MHz with 71.4 to 84.5 deg of margin. With it
+  open, out carries only Cc and its own wiring, and the margin is at least 69.0 deg (ff_cold), and
+  at least 63.97 deg at mean minus three sigma of 40 samples (ss_cold).
 - A 0.5 V step settles to 0.1% on the capacitor in 0.26 us at worst, so a sampling phase of 1.5 us
   leaves a factor of five. The sampling switch measures 143 to 928 Ohm across the corners and
   levels in the model's fits (2.3 kOhm at ss_cold and 0.9 V in the loop bench).

@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any circuit existed, and the findings R1 to R9 were carried into the
 first cut. A second reading of the plan and the specification added S1, and a review of the layout
 plan added L1 to L4. P1 records the published load drive, which the porting note compared with the
-drive from y1 and which was not adopted. The last column names the bench or run that covers each case in this tree.
+drive from y1 and which was not adopted. M1 to M3, in their own section below, come from mismatch
+runs of the landed design. The last column names the bench or run that covers each case in this tree.
 Since the core is drawn, every bench of signoff/hawfold.toml runs the core extracted from its
 layout inside the buffer, with the bias and enable blocks as schematics.
 
@@ -121,3 +122,67 @@ layout inside the buffer, with the bias and enable blocks as schematics.
        unchanged, so headroom, switch-open margin and start-up keep their earlier cases.
      - `make compare` (doc/porting.rst), build/compare/published against build/compare/as_built,
        five corners, schematic.
+
+Margins under mismatch
+----------------------
+
+Every row above holds at the nominal draw. M1 to M3 come from fixed-seed mismatch runs of the design
+on 6a9369e on the extracted core, not from the plan, and they bind at mean minus three sigma
+of 40 samples at two or three corners each. doc/failures/margins-under-mismatch.rst records where
+the spread came from, the four attempts that missed and the design that landed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 28 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - M1
+     - Slew met only at the nominal draw. At ss_cold, 40 samples gave a mean of 3.22 V/us, sigma
+       0.21, 7 samples under 3 V/us and 2.59 V/us at mean minus three sigma. The tail copied one
+       reference unit 10:1, and the slewing mirror units ran in triode under a vcpo line that
+       moved with temperature.
+     - blocks slew in one part in six
+     - Four reference units and four-unit copies, a poly resistor in the vcpo stack, 1 uA moved from
+       the vcn and vbnc stacks to the tail and two more tail units (46 units, 11.5 uA), supply
+       current 20.71 uA at tt. Extracted, 40 samples: 3.72 V/us at ss_cold, 3.34 V/us at ss_hot and
+       3.07 V/us at ff_hot.
+     - slew_3sigma at ss_cold, ss_hot and ff_hot
+   * - M2
+     - Switch-open phase margin met only at the nominal draw. At ff_cold, mean 65.25 deg, sigma
+       1.70, 60.15 deg at mean minus three sigma, 1 sample under 60 deg. The spread of Gm (M9 and
+       M10, which scale half the output current, and the single units M3b and M4b) moves the
+       crossover against the g3 and y1 poles.
+     - blocks pm in one part in thirty
+     - Cc from 2.35 to 2.64 pF (18 um plates), paid for by the slew that the tail current bought,
+       Rz from 4.45 to 4.2 kOhm for the margin at ss_cold, and the mirror gate tracks cut to the
+       units of their own side. Extracted, 40 samples: 65.10 deg at ff_cold, 76.42 deg at ff_hot and
+       63.97 deg at ss_cold.
+     - pm_3sigma at ff_cold, ff_hot and ss_cold, both switch states
+   * - M3
+     - Gain at the top of the range met only at the nominal draw. At ss_hot with out at 1.2 V, mean
+       67.9 dB, sigma 1.41, 63.68 dB at mean minus three sigma, 3 samples under 66 dB. M6 sat near
+       its saturation edge, and the vcpo copy and the reference unit moved its headroom.
+     - blocks gain in one part in thirteen
+     - The resistor of the vcpo stack is cut to 205 um, nearer the point where M4a and M6 share the
+       0.42 V, and it is fed from four units. Extracted, 40 samples: 67.29 dB at ss_hot and 77.99 dB
+       at ss_cold.
+     - gain_3sigma at ss_hot and ss_cold
+
+The three rows are the project's own, in signoff/hawfold.toml. The specification's rows stay
+nominal at the five corners. Each takes samples = 40 and statistic = "3sigma" at its binding
+corners: the two that the issue named, and for slew and pm a third where the `make plots` run found
+the thinnest figure (ff_hot and ss_cold). The sign-off command does not reduce a bench that prints
+its figure more than once in a run: a row with a statistic on settle.slew_vus, which the settle bench prints once for each edge,
+came back as not measured, with "a statistic needs one value a sample". So the settle, loop and gain
+benches each print one more figure, the worst of their run (slew_worst_vus over both edges,
+pm_worst_deg over the three closed points and the open one, gain_worst_db over the four levels), and
+the rows take their statistic over those 40 values. signoff prints mean minus and mean plus three
+sigma and judges the side that the limit bounds.
+
+The figures of 6a9369e come from `signoff sim signoff/hawfold.toml BENCH --corner C --samples 40`
+(seed 0), and those of the landed design from the `make plots` run of 2026-12-25 (build/datasheet),
+both extracted and on the same samples that CI's `signoff run` draws.

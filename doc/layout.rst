@@ -13,7 +13,7 @@ generator and the power-down block are not drawn.
 Floorplan
 ---------
 
-The core is 52.8 um wide and 98.0 um tall, 5,174 um² with Cc, against the plan's budget of
+The core is 52.8 um wide and 114.1 um tall, 6,025 um² with Cc, against the plan's budget of
 8,000 um². From the top down it holds the PMOS region in its own n-well and n-tap ring, the NMOS
 region in a p-tap ring, and the four Cc plates.
 
@@ -29,7 +29,9 @@ region in a p-tap ring, and the four Cc plates.
        fingers), common-centroid with each device twice a row, a dummy at both ends of each row
      - offset, and equal drain wiring on both sides
    * - tail, M0 and M0c
-     - ten 4/1 units either side of M0c (four fingers of 5/0.5) in a row of their own under the quad
+     - four rows of 4/1 units under the quad, 11, 12, 12 and 11 from the top (each row one device
+       with a finger a unit), with M0c (four fingers of 5/0.5) beside the top row; one met3 line
+       joins the four vbn gate lines and another the four tc tracks
      - tail current, not matching, matters
    * - M3a/b/c, M4a/b/c
      - one row of 24 units of 2/1 at 8 : 1 : 3 a side, mirror-symmetric about the centre with M3 and
@@ -45,8 +47,8 @@ region in a p-tap ring, and the four Cc plates.
      - the kit's res_high_po_0p35 with its guard ring, beside the output NMOS
      - the out trunk lands on one end and the Cc via stack on the other
    * - Cc
-     - four cap_mim_m3_1 plates of 17 um in two columns, bottom plates merged on met3 to vss, top
-       plates joined on met4
+     - four cap_mim_m3_1 plates of 18 um in two columns, flush with the n-well's right edge, bottom
+       plates merged on met3 to vss, top plates joined on met4
      - Cc is most of the area
 
 Wiring follows one scheme. Each device's source and drain straps (met1) run to horizontal met2
@@ -58,15 +60,16 @@ Checks
 ------
 
 signoff/hawfold_core.toml judges the cell at tt, ss_hot and ff_cold. Its CI run gives no violation in
-Magic's full rules or the kit's KLayout deck, an LVS match of 66 devices and 10 ports in netgen, and
-545 fF of wiring capacitance (C only). Each device type was first drawn alone and checked with
+Magic's full rules or the kit's KLayout deck, an LVS match of 102 devices and 10 ports in netgen,
+and 599 fF of wiring capacitance (C only). Each device type was first drawn alone and checked with
 `signoff extract` before it was placed in the core.
 
 Wiring capacitance
 ------------------
 
 The figures below are sums over every coupling capacitor of each net in the netlist that
-`signoff extract signoff/hawfold_core.toml hawfold_core` wrote on 2026-12-25 (extracted layout).
+`signoff extract signoff/hawfold_core.toml hawfold_core` wrote on 2026-12-25 from the layout of
+this tree (extracted layout).
 
 .. list-table::
    :header-rows: 1
@@ -76,22 +79,25 @@ The figures below are sums over every coupling capacitor of each net in the netl
      - Wiring (fF)
      - Note
    * - cz
-     - 118.0
-     - about 26 fF a plate between the MIM plates' edges, which Magic extracts beside the device
+     - 132.0
+     - mostly the MIM plates' edges, which Magic extracts beside the device
    * - t
-     - 62.9
+     - 63.4
      - the quad's source straps and tracks
    * - x1, x2
-     - 39.9, 39.9
+     - 39.9, 40.0
      - tracks along the mirror row, about 45 um long
    * - g3, g4
-     - 39.9, 36.3
-     - gate tracks under the mirror row, about 46 um long
+     - 39.5, 36.0
+     - gate tracks under the mirror row, each cut to the span of its own units
+   * - tc, vbn
+     - 38.7, 40.6
+     - the four tail rows
    * - y1
-     - 12.9
+     - 12.8
      -
    * - out
-     - 11.1
+     - 11.2
      -
 
 The switch-open phase margin at ff_cold binds. The first drawn core gave 64.1 deg there against
@@ -100,5 +106,12 @@ and without ``--schematic``). Runs of the schematic in a scratch copy, with capa
 pair of nets at a time, showed x1 and x2 to be the most sensitive nets (37 fF each cost 2.8 deg),
 then g3 and g4 (37 fF each cost 2.0 deg), and t the least (58 fF cost 0.1 deg). Wider
 spaces around the x1, x2, g3 and g4 tracks, and tracks cut to the length that their vias need,
-brought the margin back to 65.3 deg (CI run). The cz parasitic adds 5% to Cc, which accounts for
-most of the drop in slew rate at ss_cold from 3.40 V/us on the schematic to 3.25 V/us extracted.
+brought the margin back to 65.3 deg (CI run of 5291670).
+
+For the margins under mismatch (doc/design_review.rst, M2) the same kind of scratch run, with 10 fF
+added to one net or pair at a time, cost 0.79 deg on y1 alone, 0.79 deg on x1 and x2 together and
+0.60 deg on g3 and g4 together, and nothing measurable on n or t. The g3 and g4 gate tracks were
+then cut to the span of their own units, and the y1 trunk moved off the middle tap and M5's x1
+strap. That took 0.3 fF off g3 and g4 and 0.1 fF off y1, since most of each net's capacitance sits
+in the devices' own straps, and wider track spaces would have cost area for at most 0.5 fF more.
+The cz parasitic adds 5% to Cc.

@@ -50,7 +50,7 @@ extracted and the bias and enable blocks as schematics. signoff supplies the mod
    * - DC sweep of out, inn on out
      - the static current u(out), and x1 and x2 along it (law, floors)
    * - out ramped at 2 V/us, then held
-     - the charge the starved node takes back, which sets cj
+     - the current with which the starved node charges back; cj is fitted to it by least squares
    * - inp stepped, out held
      - the onset current
    * - .noise of the follower, 10 Hz to 1 GHz
@@ -59,12 +59,14 @@ extracted and the bias and enable blocks as schematics. signoff supplies the mod
 The bench then reruns benches/settle.sp on the same netlists, measures both edges, and prints
 settle_error_pct = 100 (model - transistors) / transistors for each edge. A failed simulation,
 an unread result or a fit that misses its block run by more than 5% stops the bench with an
-error, so the row has no figure.
+error, so the row has no figure. The fit of cj is the exception: it takes the least-squares best
+from 2% to the whole of the node's capacitance at rest and stops the bench only if it does not
+converge, and the row itself judges what it gives.
 
 Agreement
 ---------
 
-From the `make plots` run on the extracted core (build/datasheet/spec/model):
+From the `make plots` run of 2026-12-25 on the extracted core (build/datasheet/spec/model):
 
 .. list-table::
    :header-rows: 1
@@ -78,47 +80,49 @@ From the `make plots` run on the extracted core (build/datasheet/spec/model):
      - Falling, model (us)
      - Error (%)
    * - tt
-     - 0.2240
-     - 0.2339
-     - +4.4
-     - 0.2406
-     - 0.2184
-     - -9.2
+     - 0.2055
+     - 0.2252
+     - +9.6
+     - 0.2176
+     - 0.2146
+     - -1.4
    * - ss_cold
-     - 0.2452
-     - 0.2737
-     - +11.6
-     - 0.2640
-     - 0.2530
-     - -4.2
+     - 0.1881
+     - 0.2039
+     - +8.4
+     - 0.2115
+     - 0.2110
+     - -0.2
    * - ss_hot
-     - 0.2227
-     - 0.2521
-     - +13.2
-     - 0.2452
-     - 0.2246
-     - -8.4
+     - 0.2043
+     - 0.2306
+     - +12.9
+     - 0.2241
+     - 0.2250
+     - +0.4
    * - ff_cold
-     - 0.2056
-     - 0.2112
-     - +2.7
-     - 0.2245
-     - 0.2016
-     - -10.2
+     - 0.1842
+     - 0.1889
+     - +2.6
+     - 0.2008
+     - 0.1947
+     - -3.0
    * - ff_hot
-     - 0.2354
-     - 0.2406
-     - +2.2
-     - 0.2566
-     - 0.2308
-     - -10.0
+     - 0.2557
+     - 0.2718
+     - +6.3
+     - 0.2641
+     - 0.2691
+     - +1.9
 
-The model is slow on the rising edge and fast on the falling one at every corner. The rising
-edge's starved path is x1 with y1 behind it, and the model puts all of its recovery on x1, which
-recovers more slowly than the pair does. On the falling edge node t follows out down and takes
-part of the tail current, which the static curve does not see. Settling to 0.5 mV is decided by
-the tail of an 8 to 12 mV overshoot, so a few ns of difference in that tail move the figure by
-10%. doc/failures/model-slew-recovery.rst records the first cut, which missed the row.
+The model is slow on the rising edge at every corner and within 3% on the falling one. The rising
+edge's starved path is x1 with y1 behind it, and the model puts all of its recovery on x1. Fitted to
+the recovery current of the held ramp, cj of the rising edge comes out between 104 and 161 fF, at
+ss_hot the node's whole capacitance at rest, so the held run asks for a slower recovery than the
+follower shows. Settling to 0.5 mV is decided by the tail of a 5 to 9 mV overshoot, so a few ns of
+difference in that tail move the figure by 10%. doc/failures/model-slew-recovery.rst records the
+first cut, which missed the row, and doc/failures/model-recovery-fit.rst the charge fit of cj, which
+missed it again when Cc grew.
 
 Limits
 ------

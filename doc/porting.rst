@@ -12,6 +12,11 @@ M3a : M3b : M3c = (1 + p) : q : r with q + r = 1, node n between M3b and M4b wit
 returning it to the mirror gates, and the cascode output branch M5 to M10. The rest changed as
 the table gives.
 
+The note describes the core as the porting runs found it, with a 10 uA tail and Cc of 2.35 pF, and
+its figures come from those runs. The later margins work moved the tail to 11.5 uA, Cc to 2.64 pF
+and Rz to 4.2 kOhm, and rebuilt the bias stacks (doc/design_review.rst, M1 to M3). K, r and the
+channel lengths did not change. `make inversion` was not rerun on the 15% more tail current.
+
 .. list-table::
    :header-rows: 1
    :widths: 28 36 36

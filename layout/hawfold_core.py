@@ -23,16 +23,17 @@ LABELS = {"met1": (68, 5), "met2": (69, 5)}
 # the source and drain straps can run out of the other end to a routing channel.
 DEVICES = {
     "quad": ("sky130_fd_pr__nfet_01v8_lvt", "w 10 l 0.75 nf 2 topc 1 botc 0"),  # one 20/0.75 quad segment, folded to half height
-    "tail": ("sky130_fd_pr__nfet_01v8", "w 4 l 1 topc 1 botc 0"),  # M0 unit as in the schematic
-    "tail_cascode": ("sky130_fd_pr__nfet_01v8", "w 5 l 0.5 nf 4 topc 1 botc 0"),  # M0c, 20/0.5 folded to the height of an M0 unit
+    "tail": ("sky130_fd_pr__nfet_01v8", "w 4 l 1 nf 11 topc 1 botc 0"),  # a row of eleven M0 units, the outer two rows
+    "tail_inner": ("sky130_fd_pr__nfet_01v8", "w 4 l 1 nf 12 topc 1 botc 0"),  # a row of twelve, the inner two; 46 in all
+    "tail_cascode": ("sky130_fd_pr__nfet_01v8", "w 5 l 0.5 nf 4 topc 1 botc 0"),  # M0c, 20/0.5 in four fingers of 5 um
     "mirror": ("sky130_fd_pr__pfet_01v8_lvt", "w 2 l 1 topc 0 botc 1"),  # mirror unit; gate contact below, drains run up
     "split": ("sky130_fd_pr__pfet_01v8_lvt", "w 4 l 2 topc 1 botc 0"),  # half of M11a or M12a, for the ABBA pair
     "diode_cascode": ("sky130_fd_pr__pfet_01v8_lvt", "w 6 l 1 nf 2 topc 1 botc 0"),  # M11b or M12b, 12/1 in two fingers
     "output_cascode": ("sky130_fd_pr__pfet_01v8", "w 10 l 1 nf 4 topc 1 botc 0"),  # M5 or M6, 40/1 in four fingers
     "n_cascode": ("sky130_fd_pr__nfet_01v8", "w 4 l 0.5 topc 1 botc 0"),  # M7 or M8 as in the schematic
     "load": ("sky130_fd_pr__nfet_01v8", "w 2 l 1 topc 1 botc 0"),  # M9 or M10 as in the schematic
-    "rz": ("sky130_fd_pr__res_high_po_0p35", "l 3.5"),  # Rz, 4.4 kOhm at tt
-    "cc": ("sky130_fd_pr__cap_mim_m3_1", "w 17 l 17"),  # one of the four Cc plates
+    "rz": ("sky130_fd_pr__res_high_po_0p35", "l 3.25"),  # Rz, 4.2 kOhm at tt
+    "cc": ("sky130_fd_pr__cap_mim_m3_1", "w 18 l 18"),  # one of the four Cc plates
 }
 MOS_OPTIONS = "guard 0 full_metal 1"
 
@@ -312,30 +313,34 @@ def draw(folder):
     d.label("met2", "inn", columns[1], inn_y)
 
     # TAIL
-    # Ten M0 units either side of M0c, in a row of their own under the quad, gates up.
-    vbn_y = rows["lower"][0].diff.y0 - 0.13 - 0.75
-    vbnc_y = vbn_y - TRACK_PITCH
-    tail_top = vbnc_y - 0.5 - 0.39        # diffusion top, below the gate pads
-    cascode = d.place("tail_cascode", 0.0, tail_top - 2.345)
-    unit_x = [3.165 + 2.2 * index for index in range(5)]
-    left_units = [d.place("tail", -x, tail_top - 1.845) for x in reversed(unit_x)]
-    right_units = [d.place("tail", x, tail_top - 1.845) for x in unit_x]
-    d.covering("nsdm", left_units + [cascode] + right_units)
-    tail_levels = {"t": tail_top - 0.8, "tc": tail_top - 0.8 - TRACK_PITCH, "vss": tail_top - 0.8 - 2 * TRACK_PITCH}
-    for placed in left_units:
-        d.connect(placed, ["vss", "tc"], tail_levels)
-        d.gate_to(placed, vbn_y)
-    for placed in right_units:
-        d.connect(placed, ["tc", "vss"], tail_levels)
-        d.gate_to(placed, vbn_y)
-    d.connect(cascode, ["tc", "t", "tc", "t", "tc"], tail_levels)
-    d.gate_to(cascode, vbnc_y)
-    d.span(vbn_y, [-unit_x[-1], unit_x[-1]])
-    d.span(vbnc_y, [cascode.gate_bar.cx])
-    d.span(tail_levels["t"], [cascode.straps[1].cx, cascode.straps[3].cx, trunk_x["t"]])
-    d.span(tail_levels["tc"], [-unit_x[-1] - 0.65, unit_x[-1] + 0.65])
-    d.label("met2", "vbn", -unit_x[-1], vbn_y)
-    d.label("met2", "vbnc", cascode.gate_bar.cx, vbnc_y)
+    # Four rows of M0 units under the quad (11, 12, 12 and 11), gates up, with M0c beside the top row.
+    # Each row's source and drain tracks run over its own diffusion.
+    tail_top = rows["lower"][0].diff.y0 - 1.77    # diffusion top of the first row
+    tail_pitch = 5.25
+    tail_rows = [d.place("tail_inner" if index in (1, 2) else "tail", -5.0, tail_top - 1.845 - index * tail_pitch)
+                 for index in range(4)]
+    cascode = d.place("tail_cascode", 5.0, tail_top - 2.345)
+    d.covering("nsdm", tail_rows + [cascode])
+    tail_levels = []
+    for placed in tail_rows:
+        top = placed.diff.y1
+        levels = {"gate": top + 0.89, "t": top - 0.8, "tc": top - 0.8 - TRACK_PITCH, "vss": top - 0.8 - 2 * TRACK_PITCH}
+        tail_levels.append(levels)
+        d.connect(placed, (["vss", "tc"] * 7)[:len(placed.straps)], levels)
+        d.gate_to(placed, levels["gate"])
+    d.connect(cascode, ["tc", "t", "tc", "t", "tc"], tail_levels[0])
+    d.gate_to(cascode, tail_levels[0]["gate"])
+    vbn_x, tc_x = tail_rows[0].gate_bar.cx - 2.0, tail_rows[0].gate_bar.cx + 2.0
+    for placed, levels in zip(tail_rows, tail_levels):
+        d.span(levels["gate"], [vbn_x, placed.gate_bar.cx])
+        d.span(levels["tc"], [strap.cx for strap in placed.straps[1::2]])
+    d.span(tail_levels[0]["tc"], [tail_rows[0].straps[-1].cx, cascode.straps[-1].cx])
+    d.span(tail_levels[0]["gate"], [cascode.gate_bar.cx])
+    d.span(tail_levels[0]["t"], [cascode.straps[1].cx, cascode.straps[3].cx, trunk_x["t"]])
+    d.trunk(vbn_x, [levels["gate"] for levels in tail_levels])
+    d.trunk(tc_x, [levels["tc"] for levels in tail_levels])
+    d.label("met2", "vbn", vbn_x, tail_levels[0]["gate"])
+    d.label("met2", "vbnc", cascode.gate_bar.cx, tail_levels[0]["gate"])
 
     # OUTPUT NMOS
     # M9 M7 M8 M10 right of the quad and under M5 and M6, so that y1 stays short.
@@ -357,7 +362,7 @@ def draw(folder):
         d.gate_to(placed, vcn_y)
     for placed in (m9, m10):
         d.gate_to(placed, y1_gate_y)
-    y1_x, out_x = 14.1, 18.3
+    y1_x, out_x = 14.64, 18.3           # y1 clear of the middle tap and of M5's x1 strap
     d.span(vcn_y, [m7.gate_bar.cx, m8.gate_bar.cx])
     d.span(y1_gate_y, [y1_x, m10.gate_bar.cx])
     d.span(output_levels["z1"], [m9.straps[1].cx, m7.straps[0].cx])
@@ -374,7 +379,7 @@ def draw(folder):
     rz_out, rz_cz = sorted(rz.straps, key=lambda b: -b.cy)
 
     # NMOS RING
-    ring_bottom = tail_top - 5.0 - 0.125 - 0.5 - TAP
+    ring_bottom = tail_rows[-1].diff.y0 - 0.125 - 0.5 - TAP
     ring_top = rows["upper"][0].diff.y1 + 0.875 + TAP
     d.ring("p", Box(ring_left, ring_bottom, ring_right + TAP, ring_top))
     d.tap("p", ring_middle, ring_bottom, ring_middle + TAP, ring_top, inset=TAP + 0.1)
@@ -382,9 +387,10 @@ def draw(folder):
     for placed_row in rows.values():
         d.tie_dummy(placed_row[0], placed_row[0].straps[0], ring_left + TAP)
         d.tie_dummy(placed_row[-1], placed_row[-1].straps[-1], ring_middle)
-    d.span(tail_levels["vss"], [ring_left + 0.205, ring_middle + 0.205], extra=0.2)
-    d.via1(ring_left + 0.205, tail_levels["vss"])
-    d.via1(ring_middle + 0.205, tail_levels["vss"])
+    for levels in tail_levels:
+        d.span(levels["vss"], [ring_left + 0.205, ring_middle + 0.205], extra=0.2)
+        d.via1(ring_left + 0.205, levels["vss"])
+        d.via1(ring_middle + 0.205, levels["vss"])
 
     # PMOS CHANNEL UNDER THE MIRRORS
     nwell_bottom = ring_top + 1.0
@@ -421,8 +427,8 @@ def draw(folder):
         xs += [link_x[net]] if net in link_x else []
         xs += [trunk_x[net]] if net in trunk_x else []
         d.span(y, xs, extra=0.6)
-    d.span(g3_gate_y, [mirror[1].gate_bar.cx, mirror[24].gate_bar.cx])
-    d.span(g4_gate_y, [mirror[1].gate_bar.cx, mirror[24].gate_bar.cx])
+    for side, y in (("3", g3_gate_y), ("4", g4_gate_y)):
+        d.span(y, [placed.gate_bar.cx for placed, unit in zip(mirror, mirror_order) if unit[0] == side])
 
     # CASCODES
     # M11a and M12a as a common-centroid pair of two 4/2 segments each, M11b and M12b
@@ -481,7 +487,7 @@ def draw(folder):
     d.trunk(trunk_x["g4"], [lower["g4"], upper["g4"], g4_gate_y, level[3]])
     d.trunk(trunk_x["x1"], [lower["x1"], upper["x1"], c1["x1"]])
     d.trunk(trunk_x["x2"], [lower["x2"], upper["x2"], c1["x2"]])
-    d.trunk(trunk_x["t"], [lower["t"], upper["t"], tail_levels["t"]])
+    d.trunk(trunk_x["t"], [lower["t"], upper["t"], tail_levels[0]["t"]])
     d.trunk(link_x["s3"], [c1["s3"], level[0]])
     d.trunk(link_x["s4"], [c1["s4"], level[0]])
     d.trunk(link_x["n"], [c1["n"], level[1]])
@@ -493,18 +499,26 @@ def draw(folder):
     d.via1(out_x, rz_out.y1 - 0.9)
 
     # COMPENSATION CAPACITOR
-    # Four plates in two columns. The bottom plates are one met3 shape on vss, and the top
-    # plates are joined on met4 and reach the far end of the zero resistor through a via stack.
-    plate_x = [ring_left + 9.43, ring_left + 9.43 + 18.86 + 1.5]
-    plate_y = [ring_bottom - 1.0 - 8.7, ring_bottom - 1.0 - 8.7 - 17.4 - 1.5]
+    # Four plates in two columns, flush with the n-well's right edge. The bottom plates are one
+    # met3 shape on vss, and the top plates are joined on met4 and reach the far end of the zero
+    # resistor through a via stack.
+    cell = d.devices["cc"].bbox
+    plate_edge = 0.395                    # cell edge to the met4 top plate
+    join = 1.535                          # width of the met4 joins
+    right = pring.x1 + 0.3 - cell.x1
+    plate_x = [right - (cell.x1 - cell.x0) - 1.5, right]
+    plate_y = [ring_bottom - 1.0 - cell.y1, ring_bottom - 1.0 - cell.y1 - (cell.y1 - cell.y0) - 1.5]
     for x in plate_x:
         for y in plate_y:
             d.place("cc", x, y)
-    d.rect("met3", plate_x[0] - 9.43, plate_y[1] - 8.7, plate_x[1] + 9.43, plate_y[0] + 8.7)
+    d.rect("met3", plate_x[0] + cell.x0, plate_y[1] + cell.y0, plate_x[1] + cell.x1, plate_y[0] + cell.y1)
+    left_edge = cell.x0 + plate_edge
+    top_edge = cell.y1 - plate_edge
     for x in plate_x:
-        d.rect("met4", x - 9.035, plate_y[1] - 8.305, x - 7.5, plate_y[0] + 8.305)
+        d.rect("met4", x + left_edge, plate_y[1] - top_edge, x + left_edge + join, plate_y[0] + top_edge)
     gap_y = (plate_y[0] + plate_y[1]) / 2
-    d.rect("met4", plate_x[0] - 9.035, gap_y - 0.3, plate_x[1] - 7.5, gap_y + 0.3)
+    d.rect("met4", plate_x[0] + left_edge, gap_y - 0.3, plate_x[1] + left_edge + join, gap_y + 0.3)
+    landing = plate_y[0] + cell.y1 - 0.7
     cz_terminal = rz_cz
     stack_y = cz_terminal.y0 + 0.3
     d.via1(out_x, stack_y)
@@ -512,12 +526,12 @@ def draw(folder):
     d.via2(out_x, stack_y - 0.7)
     d.rect("met3", out_x - 0.2, stack_y - 1.4, out_x + 0.2, stack_y - 0.7)
     d.via3(out_x, stack_y - 1.4)
-    d.rect("met4", out_x - 0.3, plate_y[0] + 8.0, out_x + 0.3, stack_y - 1.4)
+    d.rect("met4", out_x - 0.3, landing, out_x + 0.3, stack_y - 1.4)
     for x in (ring_left + 2.0, ring_left + 12.0, ring_left + 24.0):
         d.via1(x, ring_bottom + 0.205)
         d.rect("met2", x, ring_bottom + 0.045, x + 0.8, ring_bottom + 0.365)
         d.via2(x + 0.8, ring_bottom + 0.205)
-        d.rect("met3", x + 0.6, plate_y[0] + 8.0, x + 1.0, ring_bottom + 0.205)
+        d.rect("met3", x + 0.6, landing, x + 1.0, ring_bottom + 0.205)
     return d
 
 

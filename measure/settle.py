@@ -5,7 +5,7 @@ import sys
 
 from measure.command import Parser, run
 from measure.rawfile import read_raw
-from measure.settling import SettlingError, find_edges, settle_edges
+from measure.settling import SettlingError, find_edges, settle_edges, worst
 
 
 def parse(argv):
@@ -55,6 +55,11 @@ def report(results):
               f"{result.initial:.4f} V to {result.final:.4f} V")
         print(f"settle_us = {result.settle_us:.5g}")
         print(f"slew_vus = {result.slew_vus:.5g}")
+
+    # One figure a run for the rows that take a statistic over mismatch samples
+    settle_us, slew_vus = worst(results)
+    print(f"settle_worst_us = {settle_us:.5g}")
+    print(f"slew_worst_vus = {slew_vus:.5g}")
 
 
 def main(argv=None):

@@ -3,8 +3,7 @@
 from dataclasses import replace
 
 import numpy as np
-from scipy.integrate import trapezoid
-from scipy.optimize import brentq, least_squares
+from scipy.optimize import least_squares, minimize_scalar
 
 from measure.rawfile import read_plots
 from model.buffer import (FoldingNodes, InputPin, ModelError, NoiseDensity, Onset, OutputNode, Ramp,
@@ -27,6 +26,7 @@ NOISE_PLOT = "Noise Spectral Density Curves"
 # The recovery ramp of the blocks deck: out held at the start level, ramped to the final level, held
 RAMP_TIMES = (0.0, 200e-9, 450e-9, 1e-6)
 RECOVERY_SPAN = 150e-9
+RECOVERY_POINTS = 301
 # The onset run: inp steps through 1 kOhm with its edge from 100 ns to 101 ns, out held
 ONSET_EDGE = (100e-9, 101e-9)
 ONSET_SPAN = 380e-9
@@ -150,10 +150,13 @@ def fit_folding(curve, left, right, pole_left_hz, pole_right_hz):
 
 
 def fit_junction(step, ramp, time, current):
-    """cj of the folding nodes that gives the held buffer the recovery charge of the block run.
+    """cj of the folding nodes that gives the held buffer the recovery current of the block run.
 
-    The charge is taken over RECOVERY_SPAN from the end of the ramp, where the starved node
-    charges back, so the small current at rest does not add up over the rest of the hold.
+    The current is compared over RECOVERY_SPAN from the end of the ramp, where the starved node
+    charges back, so the small current at rest does not weigh in. Matching the waveform, not only
+    its charge, fits the time the node takes to charge back, which sets the overshoot. cj runs up
+    to the node's whole capacitance at rest, where the cascode's channel holds no charge. How well
+    the model then settles is judged by the model row itself, against the transistors.
     """
     time = np.asarray(time, dtype=complex).real
     current = np.asarray(current, dtype=complex).real
@@ -161,23 +164,22 @@ def fit_junction(step, ramp, time, current):
     window = (time >= end) & (time <= end + RECOVERY_SPAN)
     if window.sum() < 10:
         raise ModelError("recovery: the ramp run ends before its hold")
-    measured = trapezoid(current[window], time[window])
+    grid = np.linspace(end, end + RECOVERY_SPAN, RECOVERY_POINTS)
+    measured = np.interp(grid, time, current)
     folding = step.folding
     highest = min(folding.capacitance(folding.pole_left_hz), folding.capacitance(folding.pole_right_hz))
 
-    def mismatch(junction):
+    def recovery(junction):
         trial = replace(step, folding=replace(folding, junction=junction))
         model_time, _, model_current = trial.simulate(ramp.times[-1], forced=ramp, points=2001)
-        inside = (model_time >= end) & (model_time <= end + RECOVERY_SPAN)
-        return trapezoid(model_current[inside], model_time[inside]) - measured
+        return np.interp(grid, model_time, model_current)
 
-    low, high = 0.02 * highest, highest
-    below, above = mismatch(low), mismatch(high)
-    if np.sign(below) == np.sign(above):
-        reach = sorted(((below + measured) * 1e15, (above + measured) * 1e15))
-        raise ModelError(f"recovery: {measured * 1e15:.1f} fC after the ramp is out of the folding "
-                         f"nodes' reach, {reach[0]:.1f} to {reach[1]:.1f} fC")
-    return float(brentq(mismatch, low, high, xtol=1e-17))
+    result = minimize_scalar(lambda junction: float(np.sum((recovery(junction) - measured) ** 2)),
+                             bounds=(0.02 * highest, highest), method="bounded",
+                             options={"xatol": 1e-17})
+    if not result.success:
+        raise ModelError(f"recovery: the fit of cj did not converge: {result.message}")
+    return float(result.x)
 
 
 # ONSET

@@ -183,7 +183,7 @@ def test_folding_fit_recovers_the_cascode_law():
     assert fitted.floor_left == pytest.approx(0.6)
 
 
-def test_junction_fit_recovers_the_charge_it_was_given():
+def test_junction_fit_recovers_the_junction_it_was_given():
     step = ideal_step(gm=230e-6, c_out=0.1e-12, limit=19e-6)
     step = replace(step, folding=FoldingNodes(current=2.5e-6, slope=0.05, rest=1.56, pole_left_hz=45e6,
                                               pole_right_hz=47e6, floor_left=0.6, floor_right=0.6,

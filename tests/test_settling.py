@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from helpers import run_module
+from helpers import run_module, write_raw
 from measure.settling import Edge, SettlingError, find_edges, measure_edge, settle_edges, worst
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -234,13 +234,28 @@ def test_command_line_on_rc_step(name):
     result = run_settle(name, "v(out)", "v(in)", "--edges", "2", signoff_dir=CASES)
     assert result.returncode == 0, result.stderr
     lines = result.stdout.splitlines()
-    assert len(lines) == 6
+    assert len(lines) == 8
     assert lines[0].startswith("edge 1 rising at 1.0005 us") and " = " not in lines[0]
     assert lines[3].startswith("edge 2 falling at 3.0005 us") and " = " not in lines[3]
 
     tau = 100e-9
     assert figures(result.stdout, "settle_us") == pytest.approx([tau * math.log(1000) * 1e6] * 2, rel=0.01)
     assert figures(result.stdout, "slew_vus") == pytest.approx([0.3 / (tau * math.log(4)) * 1e-6] * 2, rel=0.01)
+    assert figures(result.stdout, "settle_worst_us") == pytest.approx([tau * math.log(1000) * 1e6], rel=0.01)
+    assert figures(result.stdout, "slew_worst_vus") == pytest.approx([0.3 / (tau * math.log(4)) * 1e-6], rel=0.01)
+
+
+@pytest.mark.parametrize("levels", [(0.65, 1.15, 0.65), (1.15, 0.65, 1.15)])
+def test_command_line_prints_one_worst_figure_a_run(tmp_path, levels):
+    time, value, source, _ = two_edge_record(levels)
+    write_raw(tmp_path / "two_edges.raw", [("Transient Analysis", {"time": time, "v(hold)": value, "v(src)": source})])
+
+    result = run_settle("two_edges.raw", "v(hold)", "v(src)", "--edges", "2", signoff_dir=tmp_path)
+    assert result.returncode == 0, result.stderr
+    settle_falling, _ = expected(0.5, **SHAPES["falling"])
+    _, slew_rising = expected(0.5, **SHAPES["rising"])
+    assert figures(result.stdout, "settle_worst_us") == pytest.approx([settle_falling], rel=0.01)
+    assert figures(result.stdout, "slew_worst_vus") == pytest.approx([slew_rising], rel=0.01)
 
 
 @pytest.mark.parametrize("arguments, message", [

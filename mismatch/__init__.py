@@ -1,0 +1,1 @@
+"""Mismatch studies of the buffer on its schematic."""

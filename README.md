@@ -2,7 +2,7 @@
 
 hawfold is a micropower unity-gain buffer for the sampling input of a SAR ADC on SKY130. It drives the
 2 pF sampling capacitor through the SAR's transmission gate and settles a 0.5 V step to 0.1% in
-under 0.3 us on about 20 uA (extracted core, CI run, as the results below give them). The
+under 0.3 us on about 21 uA (extracted core, as the results below give them). The
 datasheet is doc/datasheet.rst. Its core is a
 high modified recycling folded cascode (HMRFC) OTA with an nfet_01v8_lvt input quad, in which the
 recycling mirrors M3b and M4b share node n. A bias generator derives every bias from a 1 uA bench
@@ -27,34 +27,62 @@ current, and a power-down block turns every branch off and leaves the output flo
 
 The core (input quad, recycling mirrors and output branch) is drawn, and every bench runs it as
 Magic extracts it from the layout, with wiring capacitance, inside the buffer. The bias generator
-and the power-down block are still schematics. The extracted column comes from the run
-`signoff run signoff/hawfold.toml` of the CI job on this commit (build/signoff/hawfold/spec/table.md).
-The schematic column comes from `signoff sim signoff/hawfold.toml settle gain loop function iq noise
-psrr offset --schematic --out build/schematic`, run on 2026-12-25 on the same netlists, which carry
-no wire loads. The model row compares the settling model (doc/model.rst), built from block runs of
-the extracted core, with the transistors on that core in the same CI run. Each figure is the worst
-over the five corners unless a corner is named.
+and the power-down block are still schematics. The extracted column comes from the run `make plots`
+of 2026-12-25 on this tree (build/datasheet/spec/table.md), which runs every bench of
+signoff/hawfold.toml at the five corners on the netlists and fixed seeds that CI's `signoff run
+signoff/hawfold.toml` uses. The schematic column comes from `signoff sim signoff/hawfold.toml
+settle gain loop function iq noise psrr offset --schematic --out build/schematic`, run on the same
+day on the same cells, which carry no wire loads. The model
+row compares the settling model (doc/model.rst), built from block runs of the extracted core, with
+the transistors on that core in the same run. Each figure is the worst over the five corners
+unless a corner is named; the three rows of mean minus three sigma are the worst over their
+binding corners.
 
 | Row | Limit | Extracted, worst | Where | Schematic, worst | Where |
 |---|---|---|---|---|---|
-| Settling to 0.1%, 0.65 V to 1.15 V and back | at most 1.5 us | 0.264 us | ss_cold | 0.235 us | ss_hot |
-| Open-loop DC gain, out 0.6 V to 1.2 V | at least 66 dB | 68.0 dB | ss_hot | 68.5 dB | ss_hot |
-| Unity-gain bandwidth with the load | at least 3 MHz | 6.19 MHz | ss_hot | 6.50 MHz | ss_hot |
-| Phase margin, switch closed and open | at least 60 deg | 65.3 deg | ff_cold, switch open | 69.2 deg | ff_cold, switch open |
-| Slew rate, both edges | at least 3 V/us | 3.25 V/us | ss_cold | 3.40 V/us | ss_cold |
-| Input offset sigma, 40 samples a corner | at most 3 mV | 2.06 mV | ss_hot | 2.18 mV | ss_hot |
-| Quiescent supply current | at most 36 uA | 19.8 uA | tt, 1.8 V, 27 C | 19.8 uA | tt |
-| Input noise, 10 Hz to 1 MHz (stretch) | at most 60 uVrms | 36.0 uVrms | ff_hot | 35.8 uVrms | ff_hot |
-| PSRR at 10 kHz (stretch) | at least 50 dB | 90.5 dB | ff_hot | 91.4 dB | ss_hot |
-| Whole buffer from enable, worst sample settling, tt | at most 1.5 us | 0.162 us | tt | 0.137 us | tt |
-| Whole buffer from enable, worst sample settling | at most 1.5 us | 0.183 us | ff_hot | 0.161 us | ss_hot |
-| Enable to output within 0.1% | at most 5 us | 0.714 us | ss_cold | 0.672 us | ss_cold |
-| Model settling against the transistors, both edges (model against extracted) | within 15% | +13.2% | ss_hot, rising | | |
+| Settling to 0.1%, 0.65 V to 1.15 V and back | at most 1.5 us | 0.264 us | ff_hot, falling | 0.241 us | ss_hot |
+| Open-loop DC gain, out 0.6 V to 1.2 V | at least 66 dB | 70.2 dB | ss_hot, 1.2 V | 70.5 dB | ss_hot |
+| Unity-gain bandwidth with the load | at least 3 MHz | 6.16 MHz | ff_hot, 0.65 V | 6.58 MHz | ff_hot |
+| Phase margin, switch closed and open | at least 60 deg | 69.0 deg | ff_cold, switch open | 69.3 deg | ss_cold, switch open |
+| Slew rate, both edges | at least 3 V/us | 3.37 V/us | ff_hot, falling | 3.64 V/us | ff_hot |
+| Input offset sigma, 40 samples a corner | at most 3 mV | 1.70 mV | ss_hot | 2.04 mV | ff_hot |
+| Quiescent supply current | at most 36 uA | 20.7 uA | tt, 1.8 V, 27 C | 20.8 uA | tt |
+| Input noise, 10 Hz to 1 MHz (stretch) | at most 60 uVrms | 35.1 uVrms | ff_hot | 34.8 uVrms | ff_hot |
+| PSRR at 10 kHz (stretch) | at least 50 dB | 90.1 dB | ff_hot | 91.1 dB | ss_hot |
+| Whole buffer from enable, worst sample settling, tt | at most 1.5 us | 0.141 us | tt | 0.126 us | tt |
+| Whole buffer from enable, worst sample settling | at most 1.5 us | 0.183 us | ff_hot | 0.164 us | ss_hot |
+| Enable to output within 0.1% | at most 5 us | 1.008 us | ss_cold | 0.954 us | ss_cold |
+| Model settling against the transistors, both edges (model against extracted) | within 15% | +12.9% | ss_hot, rising | | |
+| Slew rate, mean minus three sigma of 40 samples (own row) | at least 3 V/us | 3.07 V/us | ff_hot | 3.27 V/us | ff_hot |
+| Phase margin, mean minus three sigma of 40 samples (own row) | at least 60 deg | 63.97 deg | ss_cold | 59.43 deg, missed on the schematic | ss_cold |
+| Gain, mean minus three sigma of 40 samples (own row) | at least 66 dB | 67.29 dB | ss_hot | 67.98 dB | ss_hot |
 
-The drawn core takes 5,174 um² (Cc included) against a budget of 8,000 um², and is clean in Magic's
-full rules and the kit's KLayout deck and matches its schematic in netgen (CI run of
-`signoff run signoff/hawfold_core.toml`). Its layout is shown in doc/hawfold_core_layout.png and
-described in doc/layout.rst.
+The three own rows at their binding corners, extracted, from the same `make plots` run (mean and
+sigma of each sample's worst figure over 40 fixed-seed samples):
+
+| Row | Corner | Nominal worst | Mean | Sigma | Mean - 3 sigma |
+|---|---|---|---|---|---|
+| Slew rate | ss_cold | 4.19 V/us | 4.20 V/us | 0.162 | 3.72 V/us |
+| Slew rate | ss_hot | 3.67 V/us | 3.69 V/us | 0.115 | 3.34 V/us |
+| Slew rate | ff_hot | 3.37 V/us | 3.38 V/us | 0.101 | 3.07 V/us |
+| Phase margin | ff_cold | 69.0 deg | 68.53 deg | 1.14 | 65.10 deg |
+| Phase margin | ff_hot | 77.8 deg | 77.69 deg | 0.43 | 76.42 deg |
+| Phase margin | ss_cold | 70.0 deg | 69.38 deg | 1.81 | 63.97 deg |
+| Gain | ss_hot | 70.2 dB | 69.91 dB | 0.875 | 67.29 dB |
+| Gain | ss_cold | 79.6 dB | 79.50 dB | 0.501 | 77.99 dB |
+
+The phase margin holds at mean minus three sigma on the extracted core but not on the schematic at
+ss_cold: with the switch open, out carries Cc and its own wiring, and the schematic's lighter out
+crosses higher. The rows are judged on the extracted core, as the specification is.
+
+With CL = 2 pF, at the worst corner ff_hot (extracted, same run, its own supply current of
+21.06 uA): FoM1 = UGB CL / I = 6.16 MHz x 2 pF / 21.06 uA = 0.585 MHz pF/uA, and FoM2 =
+SR CL / I = 3.37 V/us x 2 pF / 21.06 uA = 0.320 V/us pF/uA.
+
+The drawn core takes 6,025 um² (Cc included) against a budget of 8,000 um², and is clean in Magic's
+full rules and the kit's KLayout deck and matches its schematic in netgen (run of
+`signoff run signoff/hawfold_core.toml` on this tree). Its layout is shown in
+doc/hawfold_core_layout.png and described in doc/layout.rst.
 
 The corners are tt (1.8 V, 27 C), ss_cold and ss_hot (1.62 V, -40 and 85 C, passives high), and
 ff_cold and ff_hot (1.98 V, -40 and 85 C, passives low).
@@ -94,6 +122,7 @@ outside CI, and their results are recorded with the commands that made them.
 | `make inversion` | gm/Id of every device group at tt, ss_cold and ff_hot (schematic) | doc/porting.rst |
 | `make ksweep` | gain and phase margin against the recycling ratio K and r (schematic) | doc/porting.rst |
 | `make compare` | node n against separate drains, and the load drive from y1 against the published one (schematic) | doc/porting.rst |
+| `make spread` | each device group's share of the mismatch spread of slew, phase margin and gain at their binding corners (schematic) | doc/failures/margins-under-mismatch.rst |
 | `make layout-png` | the layout picture in doc/ | doc/layout.rst |
 
 ## Tools
@@ -114,6 +143,7 @@ CI prints.
 | measure/ | settling, slew and wake measurement from ngspice raw files |
 | model/ | the settling model: its equations, the fits to block runs, and the model bench's command |
 | porting/ | the K sweep, the operating-point bench and the two comparisons of the porting note, with their variant cells |
+| mismatch/ | the mismatch shares: one unit of each device group shifted by one sigma of threshold, and the table of the shares |
 | signoff/ | hawfold.toml (the whole buffer), hawfold_core.toml (the drawn core), the locked limits and the pending list |
 | crossings/ | the configuration of the crossing corners, run outside CI |
 | tests/ | pytest cases, their input files in tests/cases/, and planted faults in tests/faults/ |
@@ -123,9 +153,9 @@ CI prints.
 
 | Bench | Rows | Run |
 |---|---|---|
-| settle | settle, slew | follower, switch closed, 0.65 V to 1.15 V and back |
-| gain | gain | open loop with a DC servo, out at 0.6, 0.8, 1.0 and 1.2 V |
-| loop | ugb, pm | loop gain by voltage and current injection at inn; switch closed at out = 0.65, 0.9 and 1.15 V and open at 0.9 V; Gm, Cout and the switch resistance printed at each point, from nets only |
+| settle | settle, slew, slew_3sigma | follower, switch closed, 0.65 V to 1.15 V and back |
+| gain | gain, gain_3sigma | open loop with a DC servo, out at 0.6, 0.8, 1.0 and 1.2 V |
+| loop | ugb, pm, pm_3sigma | loop gain by voltage and current injection at inn; switch closed at out = 0.65, 0.9 and 1.15 V and open at 0.9 V; Gm, Cout and the switch resistance printed at each point, from nets only |
 | offset | offset | follower at 0.9 V, 40 mismatch samples at each corner |
 | iq | iq | supply current of the vdd pin from a transient, enabled and idle |
 | noise | noise | input-referred .noise of the follower, 10 Hz to 1 MHz, source resistor included |
@@ -137,6 +167,12 @@ Every bench drives inp through 1 kOhm with 1 ns edges and loads out with an lvt 
 a 2 pF MIM capacitor. Settling and slew are judged on the capacitor. The band is 0.1% of the step, or
 of the final value for wake. Slew is the mean slope from 20% to 80% of the step.
 
+The rows slew_3sigma, pm_3sigma and gain_3sigma are the project's own. They hold the three thinnest
+rows at mean minus three sigma of 40 fixed-seed mismatch samples at their binding corners (slew at
+ss_cold, ss_hot and ff_hot, phase margin at ff_cold, ff_hot and ss_cold, gain at ss_hot and ss_cold).
+signoff takes a statistic over one value a sample, so the settle, loop and gain benches also print
+the worst figure of their run (slew_worst_vus, pm_worst_deg, gain_worst_db), and these rows judge that.
+
 The specification holds settling, gain, bandwidth, phase margin and slew on the extracted core.
 signoff/hawfold.toml gives hawfold_core its layout with parasitics "c", so every bench of the
 buffer runs the extracted core at the five corners against the locked limits. Benches take figures
@@ -146,7 +182,7 @@ LVS in netgen, extraction, the loop bench's ugb and pm rows, and the core's area
 
 Three planted faults guard the design. tests/faults/cc_without_zero.patch puts the Cc plates on out
 in the schematic and in the layout script, and the phase margin row must catch it.
-tests/faults/tail_reference_ratio.patch draws the tail reference diode at twice its unit, which
-halves every bias current and the model's slew rate, and the slew row must catch it.
+tests/faults/tail_reference_ratio.patch draws the four tail reference units at twice their width,
+which halves every bias current and the model's slew rate, and the slew row must catch it.
 tests/faults/mirror_unit_on_x2.patch lands one M3a unit's drain on x2 in the layout script, and LVS
 must catch it.
