@@ -9,6 +9,7 @@ ibias vref ibias 1u
 
 * ENABLE AT 1 US
 ven en 0 pwl(0 0 1u 0 1.001u {vdd})
+vlp lp 0 {lp*vdd}
 
 * SWITCH
 * Closed from power-up through wake until 8 us, then 2 us open and 2 us closed per
@@ -27,7 +28,7 @@ vin src 0 pwl(0 0.65 9u 0.65 9.001u 1.15 13u 1.15 13.001u 0.65 17u 0.65 17.001u 
 rsrc src inp 1k
 
 * BUFFER AND SAMPLER
-xdut vdd 0 en ibias inp out out hawfold
+xdut vdd 0 en lp ibias inp out out hawfold
 xload out hold sw swb vdd 0 sampler
 
 * The output starts discharged, so wake includes the slew up from 0 V.

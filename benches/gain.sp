@@ -7,13 +7,14 @@ vdd vdd 0 {vdd}
 vref vref 0 {vdd}
 ibias vref ibias 1u
 ven en 0 {vdd}
+vlp lp 0 {lp*vdd}
 
 * OPEN LOOP, SERVO CLOSED AT DC ONLY
 * The servo corner sits near 0.2 pHz. At 1 TOhm the servo loads out at least 10^4 times less than the
 * OTA's own output resistance does.
 vin src 0 0.9
 rsrc src inp 1k
-xdut vdd 0 en ibias inp inn out hawfold
+xdut vdd 0 en lp ibias inp inn out hawfold
 rservo out inn 1t
 cservo inn drive 1
 vdrive drive 0 dc 0 ac 1

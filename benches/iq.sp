@@ -8,11 +8,12 @@ vdd vdd 0 {vdd}
 vref vref 0 {vdd}
 ibias vref ibias 1u
 ven en 0 {vdd}
+vlp lp 0 {lp*vdd}
 
 * FOLLOWER AT MID-RANGE, SWITCH CLOSED
 vin src 0 0.9
 rsrc src inp 1k
-xdut vdd 0 en ibias inp out out hawfold
+xdut vdd 0 en lp ibias inp out out hawfold
 xload out hold vdd 0 vdd 0 sampler
 
 .control

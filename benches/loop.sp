@@ -11,12 +11,13 @@ vdd vdd 0 {vdd}
 vref vref 0 {vdd}
 ibias vref ibias 1u
 ven en 0 {vdd}
+vlp lp 0 {lp*vdd}
 
 * FOLLOWER WITH THE LOOP PROBE
 * vprobe holds inn on out at DC. The voltage and the current injection run as two AC analyses.
 vin src 0 0.9
 rsrc src inp 1k
-xdut vdd 0 en ibias inp inn out hawfold
+xdut vdd 0 en lp ibias inp inn out hawfold
 vprobe inn out dc 0 ac 1
 iprobe 0 inn dc 0 ac 0
 

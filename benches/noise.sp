@@ -7,12 +7,13 @@ vdd vdd 0 {vdd}
 vref vref 0 {vdd}
 ibias vref ibias 1u
 ven en 0 {vdd}
+vlp lp 0 {lp*vdd}
 
 * FOLLOWER AT 0.9 V, SWITCH CLOSED
 * The 1 kOhm source stays noisy, so its own 4 uVrms is part of the total.
 vin src 0 dc 0.9 ac 1
 rsrc src inp 1k
-xdut vdd 0 en ibias inp out out hawfold
+xdut vdd 0 en lp ibias inp out out hawfold
 xload out hold vdd 0 vdd 0 sampler
 
 .control

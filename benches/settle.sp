@@ -7,6 +7,7 @@ vdd vdd 0 {vdd}
 vref vref 0 {vdd}
 ibias vref ibias 1u
 ven en 0 {vdd}
+vlp lp 0 {lp*vdd}
 
 * STIMULUS
 * Edges at 2 us and 5 us give each step a 3 us window, twice the settling limit,
@@ -15,7 +16,7 @@ vin src 0 pwl(0 0.65 2u 0.65 2.001u 1.15 5u 1.15 5.001u 0.65)
 rsrc src inp 1k
 
 * FOLLOWER, SWITCH CLOSED
-xdut vdd 0 en ibias inp out out hawfold
+xdut vdd 0 en lp ibias inp out out hawfold
 xload out hold vdd 0 vdd 0 sampler
 
 .control

@@ -1,4 +1,4 @@
-.subckt hawfold_bias vbn vbnc vcp vcpo vcn vdd vss
+.subckt hawfold_bias vbn lp vbnc vcp vcpo vcn vdd vss
 
 * TAIL REFERENCE, bench current into vbn
 * Four M0 units share the bench current, so the threshold spread of the reference, which
@@ -14,13 +14,41 @@ xmdc_2 vbn vbn vbnd vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd
 xmdc_3 vbn vbn vbnd vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; self-cascode, one per diode unit
 xmdc_4 vbn vbn vbnd vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; self-cascode, one per diode unit
 
+* LOW-POWER REFERENCE UNITS, in while lp is high
+* Eight more units, twice the four above, take two thirds of the bench current, so every copy
+* of vbn carries a third. Their self-cascodes share a node of their own: on vbnd they would
+* pass current in the main mode too.
+xmdl_1 vbndl vbn sl vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; M0 unit, one of eight for lp
+xmdl_2 vbndl vbn sl vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; M0 unit, one of eight for lp
+xmdl_3 vbndl vbn sl vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; M0 unit, one of eight for lp
+xmdl_4 vbndl vbn sl vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; M0 unit, one of eight for lp
+xmdl_5 vbndl vbn sl vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; M0 unit, one of eight for lp
+xmdl_6 vbndl vbn sl vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; M0 unit, one of eight for lp
+xmdl_7 vbndl vbn sl vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; M0 unit, one of eight for lp
+xmdl_8 vbndl vbn sl vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; M0 unit, one of eight for lp
+xmdcl_1 vbn vbn vbndl vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; self-cascode, one per lp unit
+xmdcl_2 vbn vbn vbndl vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; self-cascode, one per lp unit
+xmdcl_3 vbn vbn vbndl vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; self-cascode, one per lp unit
+xmdcl_4 vbn vbn vbndl vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; self-cascode, one per lp unit
+xmdcl_5 vbn vbn vbndl vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; self-cascode, one per lp unit
+xmdcl_6 vbn vbn vbndl vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; self-cascode, one per lp unit
+xmdcl_7 vbn vbn vbndl vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; self-cascode, one per lp unit
+xmdcl_8 vbn vbn vbndl vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; self-cascode, one per lp unit
+xmsl sl lp vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 0.5 mV at 0.67 uA, a 1% shift of the lp copies
+
 * VCP STACK, M11 and M12 cascodes, fed by one NMOS copy of 1 uA
 xmnp_1 vcp vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; M0 unit, 1:1 copy of the reference
 xmnp_2 vcp vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; M0 unit, 1:1 copy of the reference
 xmnp_3 vcp vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; M0 unit, 1:1 copy of the reference
 xmnp_4 vcp vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; M0 unit, 1:1 copy of the reference
 xmpb vcp vcp pt vdd sky130_fd_pr__pfet_01v8_lvt w=6.4 l=1 ad=1.856 as=1.856 pd=13.38 ps=13.38 ; M11 density
-xmpt pt vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; triode, 0.2 V on M3c, M4c; 8.7 um2 against threshold spread
+xmpt pt vcp ptl vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; triode, 0.2 V on M3c, M4c; 8.7 um2 against threshold spread
+
+* The triode's drop sets Vsd of M3c and M4c, so it must hold at a third of the current too:
+* without a third of its conductance in lp, M3c and M4c fall out of saturation and the output
+* branches carry 17% more than a third. The same holds for the two copies below.
+xmptl ptl vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; twice the triode's resistance, in while lp is high
+xmspt ptl lp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; shorts it in the main mode, 1 mV at 1 uA
 
 * VCPO STACK, M5 and M6 cascodes, fed by a second NMOS copy
 * The drop across the poly resistor sets Vsd of M3a and M4a: 0.24 V at ss_cold and 0.26 V
@@ -31,14 +59,24 @@ xmno_2 vcpo vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 
 xmno_3 vcpo vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; M0 unit, 1:1 copy of the reference
 xmno_4 vcpo vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; M0 unit, 1:1 copy of the reference
 xmob vcpo vcpo po vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; M6 density
-xrot vdd po vss sky130_fd_pr__res_high_po w=0.35 l=205 ; about 190 kOhm at tt, flat to within 7% over temperature
+xrot pr po vss sky130_fd_pr__res_high_po w=0.35 l=205 ; about 190 kOhm at tt, flat to within 7% over temperature
+
+* The drop must hold at a third of the current, so two more equal sections are in while lp is
+* high and shorted by a PMOS to vdd in the main mode.
+xrot_lp1 vdd pm vss sky130_fd_pr__res_high_po w=0.35 l=205 ; equal section, so the three track
+xrot_lp2 pm pr vss sky130_fd_pr__res_high_po w=0.35 l=205 ; equal section, so the three track
+xmso pr lp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; under 1 mV at 1 uA in the main mode
 
 * PMOS COPIES OF THE VCP STACK, 0.5 uA each
 * The cascode gates vcn and vbnc need no precision, so their stacks run on half the
 * current and the 1 uA saved goes to the tail.
-xmpt_n ptn vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; half-width copy of the vcp stack
+xmpt_n ptn vcp ptnl vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; half-width copy of the vcp stack
+xmptl_n ptnl vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=4.35 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; half-width copy of the lp triode
+xmspt_n ptnl lp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; half-width copy of the lp switch
 xmpb_n vcn vcp ptn vdd sky130_fd_pr__pfet_01v8_lvt w=3.2 l=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 ; half-width copy of the vcp stack
-xmpt_c ptc vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; half-width copy of the vcp stack
+xmpt_c ptc vcp ptcl vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; half-width copy of the vcp stack
+xmptl_c ptcl vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=4.35 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; half-width copy of the lp triode
+xmspt_c ptcl lp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; half-width copy of the lp switch
 xmpb_c vbnc vcp ptc vdd sky130_fd_pr__pfet_01v8_lvt w=3.2 l=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 ; half-width copy of the vcp stack
 
 * VCN STACK
@@ -50,7 +88,7 @@ xmcb vbnc vbnc ca vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 
 xmca ca vbnc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; triode, 0.1 V for M0 at 0.5 uA
 
 * ESTIMATED WIRING
-cw_vbn vbn vss 20f
+cw_vbn vbn vss 40f
 cw_vbnc vbnc vss 10f
 cw_vcp vcp vdd 15f
 cw_vcpo vcpo vdd 15f

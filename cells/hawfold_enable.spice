@@ -1,8 +1,14 @@
-.subckt hawfold_enable en vbn vbnc vcp vcpo vcn vdd vss
+.subckt hawfold_enable en lp lpb vbn vbnc vcp vcpo vcn vdd vss
 
 * EN INVERTER
 xmi_p enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; minimum inverter, en is a static level
 xmi_n enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; minimum inverter, en is a static level
+
+* LP INVERTER
+* lpb holds the Rz bypass in the core on in the main mode. It is not gated by en: with en low
+* every branch is off, so either mode of the switches draws nothing.
+xml_p lpb lp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; minimum inverter, lp is a static level
+xml_n lpb lp vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; minimum inverter, lp is a static level
 
 * CLAMPS, on while en is low
 * The vbn clamp sinks the whole bench current, so it is sized to hold vbn under 50 mV.

@@ -1,4 +1,4 @@
-.subckt hawfold_output x1 x2 out vcpo vcn vdd vss
+.subckt hawfold_output x1 x2 out vcpo vcn lpb vdd vss
 
 * PMOS CASCODES, p Iu = 2.5 uA
 * Regular devices: at 0.15 V of Vsd, with out at 1.2 V and 1.62 V, their gm/gds is four
@@ -18,9 +18,16 @@ xm10 z2 y1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.
 * The zero near 14 MHz buys back the phase of the g3 and y1 poles with the switch open,
 * so Cc can stay small enough for 3 V/us at ss_hot under mismatch.
 xrz out cz vss sky130_fd_pr__res_high_po w=0.35 l=3.25 ; 4.2 kOhm at tt, zero near 14 MHz; 3.5 um costs 4.7 deg of pm_3sigma at ss_cold
-xcc_1 cz vss sky130_fd_pr__cap_mim_m3_1 w=18 l=18 ; 18 um plate, 0.66 pF
-xcc_2 cz vss sky130_fd_pr__cap_mim_m3_1 w=18 l=18 ; 18 um plate, 0.66 pF
-xcc_3 cz vss sky130_fd_pr__cap_mim_m3_1 w=18 l=18 ; 18 um plate, 0.66 pF
-xcc_4 cz vss sky130_fd_pr__cap_mim_m3_1 w=18 l=18 ; 18 um plate, 0.66 pF
+xcc_1 cz cb sky130_fd_pr__cap_mim_m3_1 w=18 l=18 ; 18 um plate, 0.66 pF
+xcc_2 cz cb sky130_fd_pr__cap_mim_m3_1 w=18 l=18 ; 18 um plate, 0.66 pF
+xcc_3 cz cb sky130_fd_pr__cap_mim_m3_1 w=18 l=18 ; 18 um plate, 0.66 pF
+xcc_4 cz cb sky130_fd_pr__cap_mim_m3_1 w=18 l=18 ; 18 um plate, 0.66 pF
+
+* LOW-POWER ZERO, Rz three times larger while lp is high
+* Gm and the crossover fall by three in lp, so the zero must move down with them. Two more Rz
+* units sit between the bottom plates and vss, shorted by the switch in the main mode.
+xrz_lp1 cb cl vss sky130_fd_pr__res_high_po w=0.35 l=3.25 ; Rz unit, so the three track
+xrz_lp2 cl vss vss sky130_fd_pr__res_high_po w=0.35 l=3.25 ; Rz unit, so the three track
+xsw_rz cb lpb vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; about 60 Ohm at ss_cold, 1.5% of Rz
 
 .ends hawfold_output

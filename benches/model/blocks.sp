@@ -6,6 +6,7 @@ hawfold model blocks: transconductance, output admittance, load and large-signal
 vdd vdd 0 {vdd}
 vref vref 0 {vdd}
 ven en 0 {vdd}
+vlp lp 0 {lp*vdd}
 
 * SMALL-SIGNAL BUFFER, out and inn held
 * Each edge is linearised at its final level, where the 0.1% band is decided.
@@ -14,7 +15,7 @@ vin src 0 dc 1.15
 rsrc src inp 1k
 vinn inn 0 dc 1.15 ac 1
 vout out 0 dc 1.15 ac 0
-xsmall vdd 0 en ibias_small inp inn out hawfold
+xsmall vdd 0 en lp ibias_small inp inn out hawfold
 
 * LARGE-SIGNAL BUFFER, follower with out forced
 * inn is wired to out, so a sweep of out walks the path of a step with inp at its final level.
@@ -22,7 +23,7 @@ ibias_large vref ibias_large 1u
 vstep step 0 dc 1.15 pwl(0 1.15 1u 1.15)
 rstep step inp_large 1k
 vforce out_large 0 dc 1.15 pwl(0 0.65 200n 0.65 450n 1.15 1u 1.15)
-xlarge vdd 0 en ibias_large inp_large out_large out_large hawfold
+xlarge vdd 0 en lp ibias_large inp_large out_large out_large hawfold
 
 * CASCODE GATE PROBE
 * The blocks of the buffer wired as in cells/hawfold.spice, with a 0 V source in vcpo, so
@@ -30,16 +31,16 @@ xlarge vdd 0 en ibias_large inp_large out_large out_large hawfold
 ibias_probe vref ibias_probe 1u
 vin_probe inp_probe 0 dc 1.15
 vgate vcpo_core vcpo_probe dc 0 ac 0
-xcore_probe inp_probe out_probe out_probe ibias_probe vbnc_probe vcp_probe vcpo_core vcn_probe vdd 0 hawfold_core
-xbias_probe ibias_probe vbnc_probe vcp_probe vcpo_probe vcn_probe vdd 0 hawfold_bias
-xenable_probe en ibias_probe vbnc_probe vcp_probe vcpo_probe vcn_probe vdd 0 hawfold_enable
+xcore_probe inp_probe out_probe out_probe ibias_probe vbnc_probe vcp_probe vcpo_core vcn_probe lpb_probe vdd 0 hawfold_core
+xbias_probe ibias_probe lp vbnc_probe vcp_probe vcpo_probe vcn_probe vdd 0 hawfold_bias
+xenable_probe en lp lpb_probe ibias_probe vbnc_probe vcp_probe vcpo_probe vcn_probe vdd 0 hawfold_enable
 vout_probe out_probe 0 dc 1.15
 
 * FOLLOWER FOR NOISE, as the noise bench runs it
 ibias_noise vref ibias_noise 1u
 vnoise noise_source 0 dc 0.9 ac 1
 rnoise noise_source inp_noise 1k
-xnoise vdd 0 en ibias_noise inp_noise out_noise out_noise hawfold
+xnoise vdd 0 en lp ibias_noise inp_noise out_noise out_noise hawfold
 xnoise_load out_noise hold_noise vdd 0 vdd 0 sampler
 
 * SAMPLER, driven alone
