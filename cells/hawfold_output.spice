@@ -17,7 +17,7 @@ xm10 z2 y1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.
 * COMPENSATION, 2.64 pF with a 4.2 kOhm zero resistor
 * The zero near 14 MHz buys back the phase of the g3 and y1 poles with the switch open,
 * so Cc can stay small enough for 3 V/us at ss_hot under mismatch.
-xrz out cz vss sky130_fd_pr__res_high_po w=0.35 l=3.25 ; 4.2 kOhm at tt, zero near 14 MHz; 3.5 um costs 4.7 deg of pm_3sigma at ss_cold
+xrz out cz vss sky130_fd_pr__res_high_po w=0.35 l=3.24 ; 4.2 kOhm at tt with the switch below, zero near 14 MHz; 3.5 um costs 4.7 deg of pm_3sigma at ss_cold
 xcc_1 cz cb sky130_fd_pr__cap_mim_m3_1 w=18 l=18 ; 18 um plate, 0.66 pF
 xcc_2 cz cb sky130_fd_pr__cap_mim_m3_1 w=18 l=18 ; 18 um plate, 0.66 pF
 xcc_3 cz cb sky130_fd_pr__cap_mim_m3_1 w=18 l=18 ; 18 um plate, 0.66 pF
@@ -26,8 +26,8 @@ xcc_4 cz cb sky130_fd_pr__cap_mim_m3_1 w=18 l=18 ; 18 um plate, 0.66 pF
 * LOW-POWER ZERO, Rz three times larger while lp is high
 * Gm and the crossover fall by three in lp, so the zero must move down with them. Two more Rz
 * units sit between the bottom plates and vss, shorted by the switch in the main mode.
-xrz_lp1 cb cl vss sky130_fd_pr__res_high_po w=0.35 l=3.25 ; Rz unit, so the three track
-xrz_lp2 cl vss vss sky130_fd_pr__res_high_po w=0.35 l=3.25 ; Rz unit, so the three track
-xsw_rz cb lpb vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; about 60 Ohm at ss_cold, 1.5% of Rz
+xrz_lp1 cb cl vss sky130_fd_pr__res_high_po w=0.35 l=3.24 ; Rz unit, so the three track
+xrz_lp2 cl vss vss sky130_fd_pr__res_high_po w=0.35 l=3.24 ; Rz unit, so the three track
+xsw_rz cb lpb vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 ad=23.2 as=23.2 pd=160.58 ps=160.58 ; 9 Ohm at ss_cold, which the 0.01 um taken off Rz returns
 
 .ends hawfold_output
