@@ -102,6 +102,7 @@ def variant_config(name, mirror_path):
         "\n"
         "[spice]\n"
         'init = ["set num_threads=1"]\n'
+        'include = ["benches/lp_low.spice"]\n'
         "\n"
         "[[bench]]\n"
         'name = "gain"\n'

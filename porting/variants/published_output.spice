@@ -1,4 +1,4 @@
-.subckt hawfold_output x1 x2 g3 out vcp vcpo vcn vdd vss
+.subckt hawfold_output x1 x2 g3 out vcp vcpo vcn lpb vdd vss
 
 * PUBLISHED DRIVE VARIANT
 * M10 takes its gate from a current copy of g3 in place of y1. The PMOS copy turns the g3
@@ -34,10 +34,15 @@ xmr7 d10 vcn zr vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps
 xmr9 zr d10 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; matches M10
 
 * COMPENSATION, as in the product
-xrz out cz vss sky130_fd_pr__res_high_po w=0.35 l=3.5 ; product size
-xcc_1 cz vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17 ; product size
-xcc_2 cz vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17 ; product size
-xcc_3 cz vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17 ; product size
-xcc_4 cz vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17 ; product size
+xrz out cz vss sky130_fd_pr__res_high_po w=0.35 l=3.24 ; product size
+xcc_1 cz cb sky130_fd_pr__cap_mim_m3_1 w=18 l=18 ; product size
+xcc_2 cz cb sky130_fd_pr__cap_mim_m3_1 w=18 l=18 ; product size
+xcc_3 cz cb sky130_fd_pr__cap_mim_m3_1 w=18 l=18 ; product size
+xcc_4 cz cb sky130_fd_pr__cap_mim_m3_1 w=18 l=18 ; product size
+
+* LOW-POWER ZERO, as in the product
+xrz_lp1 cb cl vss sky130_fd_pr__res_high_po w=0.35 l=3.24 ; product size
+xrz_lp2 cl vss vss sky130_fd_pr__res_high_po w=0.35 l=3.24 ; product size
+xsw_rz cb lpb vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 ad=23.2 as=23.2 pd=160.58 ps=160.58 ; product size
 
 .ends hawfold_output
