@@ -32,7 +32,8 @@ DEVICES = {
     "output_cascode": ("sky130_fd_pr__pfet_01v8", "w 10 l 1 nf 4 topc 1 botc 0"),  # M5 or M6, 40/1 in four fingers
     "n_cascode": ("sky130_fd_pr__nfet_01v8", "w 4 l 0.5 topc 1 botc 0"),  # M7 or M8 as in the schematic
     "load": ("sky130_fd_pr__nfet_01v8", "w 2 l 1 topc 1 botc 0"),  # M9 or M10 as in the schematic
-    "rz": ("sky130_fd_pr__res_high_po_0p35", "l 3.25"),  # Rz, 4.2 kOhm at tt
+    "rz": ("sky130_fd_pr__res_high_po_0p35", "l 3.25"),  # Rz, 4.2 kOhm at tt; also each of the two lp units
+    "switch": ("sky130_fd_pr__nfet_01v8", "w 10 l 0.15 topc 1 botc 0"),  # the Rz switch in one finger, gate contact on top
     "cc": ("sky130_fd_pr__cap_mim_m3_1", "w 18 l 18"),  # one of the four Cc plates
 }
 MOS_OPTIONS = "guard 0 full_metal 1"
@@ -384,6 +385,7 @@ def draw(folder):
     d.ring("p", Box(ring_left, ring_bottom, ring_right + TAP, ring_top))
     d.tap("p", ring_middle, ring_bottom, ring_middle + TAP, ring_top, inset=TAP + 0.1)
     d.label("met1", "vss", ring_left + 0.2, ring_bottom + 0.2)
+    floor = ring_bottom + TAP
     for placed_row in rows.values():
         d.tie_dummy(placed_row[0], placed_row[0].straps[0], ring_left + TAP)
         d.tie_dummy(placed_row[-1], placed_row[-1].straps[-1], ring_middle)
@@ -391,6 +393,32 @@ def draw(folder):
         d.span(levels["vss"], [ring_left + 0.205, ring_middle + 0.205], extra=0.2)
         d.via1(ring_left + 0.205, levels["vss"])
         d.via1(ring_middle + 0.205, levels["vss"])
+
+    # LOW-POWER ZERO
+    # Two more Rz units in series, lp1 under lp2, and the switch that shorts them in the main
+    # mode, in the right column under Rz. The switch's source and the top of lp2 run on met1 to
+    # the ring; its drain and the bottom of lp1 meet on the cb track, which the bottom plates'
+    # met3 reaches from below.
+    cb_y = floor + 0.8
+    switch = d.place("switch", 16.0, cb_y + 0.6 + 5.155)
+    sw_vss, sw_cb = switch.straps
+    d.rect("met1", sw_vss.x0, floor - 0.1, sw_vss.x1, sw_vss.y0 + 0.1)
+    d.strap_to(sw_cb, cb_y)
+    lpb_y = switch.gate_bar.y1 + 0.5
+    d.gate_to(switch, lpb_y)
+    d.span(lpb_y, [switch.gate_bar.cx])
+    d.label("met2", "lpb", switch.gate_bar.cx, lpb_y)
+    lp_x = 20.8
+    lp1 = d.place("rz", lp_x, cb_y + 0.5 + 4.48)
+    lp2 = d.place("rz", lp_x, lp1.bbox.y1 + 0.4 + 4.48)
+    lp1_cb, lp1_cl = sorted(lp1.straps, key=lambda b: b.cy)
+    lp2_cl, lp2_vss = sorted(lp2.straps, key=lambda b: b.cy)
+    d.strap_to(lp1_cb, cb_y)
+    d.rect("met1", lp1_cl.x0, lp1_cl.y1 - 0.3, lp1_cl.x1, lp2_cl.y0 + 0.3)
+    d.rect("met1", lp2_vss.x0, lp2_vss.y1 - 0.3, lp2_vss.x1, lp2.bbox.y1 + 0.5)
+    d.rect("met1", lp2_vss.x0, lp2.bbox.y1 + 0.2, ring_right + 0.2, lp2.bbox.y1 + 0.5)
+    cb_x = 17.2
+    d.span(cb_y, [sw_cb.cx, lp_x], extra=0.2)
 
     # PMOS CHANNEL UNDER THE MIRRORS
     nwell_bottom = ring_top + 1.0
@@ -500,7 +528,7 @@ def draw(folder):
 
     # COMPENSATION CAPACITOR
     # Four plates in two columns, flush with the n-well's right edge. The bottom plates are one
-    # met3 shape on vss, and the top plates are joined on met4 and reach the far end of the zero
+    # met3 shape on cb, and the top plates are joined on met4 and reach the far end of the zero
     # resistor through a via stack.
     cell = d.devices["cc"].bbox
     plate_edge = 0.395                    # cell edge to the met4 top plate
@@ -527,11 +555,8 @@ def draw(folder):
     d.rect("met3", out_x - 0.2, stack_y - 1.4, out_x + 0.2, stack_y - 0.7)
     d.via3(out_x, stack_y - 1.4)
     d.rect("met4", out_x - 0.3, landing, out_x + 0.3, stack_y - 1.4)
-    for x in (ring_left + 2.0, ring_left + 12.0, ring_left + 24.0):
-        d.via1(x, ring_bottom + 0.205)
-        d.rect("met2", x, ring_bottom + 0.045, x + 0.8, ring_bottom + 0.365)
-        d.via2(x + 0.8, ring_bottom + 0.205)
-        d.rect("met3", x + 0.6, landing, x + 1.0, ring_bottom + 0.205)
+    d.rect("met3", cb_x - TRUNK / 2, landing, cb_x + TRUNK / 2, cb_y)
+    d.via2(cb_x, cb_y)
     return d
 
 
