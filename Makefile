@@ -2,6 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := function settle loop gain iq offset noise psrr
+LP_BENCHES := function settle loop gain iq offset toggle
 GDS := build/gds/hawfold_core.gds
 
 .PHONY: all gds typical test pytest signoff pending clean crossings offset-seed layout-png plots ksweep inversion compare spread
@@ -12,10 +13,14 @@ all: typical
 gds:
 	$(PYTHON) layout/hawfold_core.py $(GDS)
 
-# The whole buffer at tt: every bench once, and one table of the results
+# The whole buffer at tt in both modes: every bench once, and a table of the results for each
 typical: gds
 	$(SIGNOFF) sim signoff/hawfold.toml $(BENCHES) model --corner tt --out build/typical
+	$(SIGNOFF) sim signoff/hawfold_lp.toml $(LP_BENCHES) model --corner tt --out build/typical-lp
+	@echo "Main mode, lp low:"
 	@cat build/typical/spec/table.md
+	@echo "Low-power mode, lp high:"
+	@cat build/typical-lp/spec/table.md
 
 test: pytest signoff pending
 
@@ -57,6 +62,7 @@ DATASHEET_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
 
 plots: gds
 	$(SIGNOFF) sim signoff/hawfold.toml $(BENCHES) model --corner $(DATASHEET_CORNERS) -j 4 --out build/datasheet
+	$(SIGNOFF) sim signoff/hawfold_lp.toml $(LP_BENCHES) model --corner $(DATASHEET_CORNERS) -j 4 --out build/datasheet-lp
 	$(PYTHON) doc/plots.py build/datasheet doc/plots
 
 # PORTING NOTE, OUTSIDE CI

@@ -174,8 +174,8 @@ the spread came from, the four attempts that missed and the design that landed.
 
 The three rows are the project's own, in signoff/hawfold.toml. The specification's rows stay
 nominal at the five corners. Each takes samples = 40 and statistic = "3sigma" at its binding
-corners: the two that the issue named, and for slew and pm a third where the `make plots` run found
-the thinnest figure (ff_hot and ss_cold). The sign-off command does not reduce a bench that prints
+corners: two from the mismatch runs above, and for slew and pm a third where the `make plots` run
+found the thinnest figure (ff_hot and ss_cold). The sign-off command does not reduce a bench that prints
 its figure more than once in a run: a row with a statistic on settle.slew_vus, which the settle bench prints once for each edge,
 came back as not measured, with "a statistic needs one value a sample". So the settle, loop and gain
 benches each print one more figure, the worst of their run (slew_worst_vus over both edges,

@@ -32,8 +32,8 @@ DEVICES = {
     "output_cascode": ("sky130_fd_pr__pfet_01v8", "w 10 l 1 nf 4 topc 1 botc 0"),  # M5 or M6, 40/1 in four fingers
     "n_cascode": ("sky130_fd_pr__nfet_01v8", "w 4 l 0.5 topc 1 botc 0"),  # M7 or M8 as in the schematic
     "load": ("sky130_fd_pr__nfet_01v8", "w 2 l 1 topc 1 botc 0"),  # M9 or M10 as in the schematic
-    "rz": ("sky130_fd_pr__res_high_po_0p35", "l 3.25"),  # Rz, 4.2 kOhm at tt; also each of the two lp units
-    "switch": ("sky130_fd_pr__nfet_01v8", "w 10 l 0.15 topc 1 botc 0"),  # the Rz switch in one finger, gate contact on top
+    "rz": ("sky130_fd_pr__res_high_po_0p35", "l 3.24"),  # Rz, 4.2 kOhm at tt; also each of the two lp units
+    "switch": ("sky130_fd_pr__nfet_01v8", "w 10 l 0.15 nf 8 topc 1 botc 1"),  # the Rz switch, 80/0.15 in eight fingers
     "cc": ("sky130_fd_pr__cap_mim_m3_1", "w 18 l 18"),  # one of the four Cc plates
 }
 MOS_OPTIONS = "guard 0 full_metal 1"
@@ -396,18 +396,35 @@ def draw(folder):
 
     # LOW-POWER ZERO
     # Two more Rz units in series, lp1 under lp2, and the switch that shorts them in the main
-    # mode, in the right column under Rz. The switch's source and the top of lp2 run on met1 to
-    # the ring; its drain and the bottom of lp1 meet on the cb track, which the bottom plates'
-    # met3 reaches from below.
+    # mode, in the right column under Rz. At l = 0.15 the generator puts the switch's gate
+    # contacts alternately above and below the fingers, so both rows of pads get a met1 bar,
+    # joined on the left, and the drains and sources leave on met2 tracks across the fingers.
     cb_y = floor + 0.8
-    switch = d.place("switch", 16.0, cb_y + 0.6 + 5.155)
-    sw_vss, sw_cb = switch.straps
-    d.rect("met1", sw_vss.x0, floor - 0.1, sw_vss.x1, sw_vss.y0 + 0.1)
-    d.strap_to(sw_cb, cb_y)
-    lpb_y = switch.gate_bar.y1 + 0.5
-    d.gate_to(switch, lpb_y)
-    d.span(lpb_y, [switch.gate_bar.cx])
-    d.label("met2", "lpb", switch.gate_bar.cx, lpb_y)
+    switch = d.place("switch", 17.0, floor + 6.2)
+    pads_below = [pad for pad in switch.gates if pad.cy < switch.diff.cy]
+    pads_above = [pad for pad in switch.gates if pad.cy > switch.diff.cy]
+    connector_x = switch.straps[0].x0 - 0.24
+    below_y, above_y = min(pad.y0 for pad in pads_below) - 0.3, max(pad.y1 for pad in pads_above) + 0.3
+    d.rect("met1", connector_x - 0.17, below_y, max(pad.x1 for pad in pads_below), max(pad.y1 for pad in pads_below))
+    d.rect("met1", connector_x - 0.17, min(pad.y0 for pad in pads_above), max(pad.x1 for pad in pads_above), above_y)
+    d.rect("met1", connector_x - 0.17, below_y, connector_x, above_y)
+    lpb_x = pads_above[0].cx
+    lpb_y = above_y + 0.4
+    d.rect("met1", lpb_x - STUB / 2, above_y - 0.1, lpb_x + STUB / 2, lpb_y + 0.16)
+    d.via1(lpb_x, lpb_y)
+    d.span(lpb_y, [lpb_x])
+    d.label("met2", "lpb", lpb_x, lpb_y)
+    drain_y, source_y = switch.diff.cy - 2.5, switch.diff.cy + 2.5
+    drains, sources = switch.straps[1::2], switch.straps[0::2]
+    for strap in drains:
+        d.via1(strap.cx, drain_y)
+    for strap in sources:
+        d.via1(strap.cx, source_y)
+    join_x = switch.straps[-1].x1 + 0.5
+    d.span(drain_y, [strap.cx for strap in drains] + [join_x], extra=0.2)
+    d.rect("met2", join_x - TRACK / 2, cb_y - TRACK / 2, join_x + TRACK / 2, drain_y + TRACK / 2)
+    d.span(source_y, [strap.cx for strap in sources] + [ring_right + 0.205], extra=0.2)
+    d.via1(ring_right + 0.205, source_y)
     lp_x = 20.8
     lp1 = d.place("rz", lp_x, cb_y + 0.5 + 4.48)
     lp2 = d.place("rz", lp_x, lp1.bbox.y1 + 0.4 + 4.48)
@@ -418,7 +435,7 @@ def draw(folder):
     d.rect("met1", lp2_vss.x0, lp2_vss.y1 - 0.3, lp2_vss.x1, lp2.bbox.y1 + 0.5)
     d.rect("met1", lp2_vss.x0, lp2.bbox.y1 + 0.2, ring_right + 0.2, lp2.bbox.y1 + 0.5)
     cb_x = 17.2
-    d.span(cb_y, [sw_cb.cx, lp_x], extra=0.2)
+    d.span(cb_y, [cb_x, join_x, lp_x], extra=0.2)
 
     # PMOS CHANNEL UNDER THE MIRRORS
     nwell_bottom = ring_top + 1.0

@@ -84,7 +84,7 @@ Attempt 3: Cc against slew and phase margin
 Attempt 4: met at the named corners, missed at the others
 ---------------------------------------------------------
 
-The design of attempt 3's fix met the six rows at the two corners each that the issue named
+The design of attempt 3's fix met the six rows at the two binding corners first chosen for each
 (extracted, 40 samples a corner): slew 3.51 V/us at ss_cold and 3.18 V/us at ss_hot, switch-open
 margin 64.11 deg at ff_cold and 76.63 deg at ff_hot, gain 66.84 dB at ss_hot and 77.79 dB at
 ss_cold, all at mean minus three sigma. The `make plots` run, which takes every row to all five
