@@ -39,12 +39,15 @@ clean:
 	rm -rf build
 
 # CROSSINGS, OUTSIDE CI
-# The crossing corners live in crossings/hawfold.toml, outside signoff/, so that CI never runs them.
+# The crossing corners live in crossings/, one configuration a mode, outside signoff/, so that CI
+# never runs them.
 CROSSINGS := ss_cold_1v98,ff_hot_1v62,ss_cold_passives_low,ff_hot_passives_high,sf_cold,sf_hot,fs_cold,fs_hot
 
 crossings: gds
 	$(SIGNOFF) sim crossings/hawfold.toml settle gain loop function --corner $(CROSSINGS) --samples 0 -j 3 --out build/crossings
+	$(SIGNOFF) sim crossings/hawfold_lp.toml settle gain loop function toggle --corner $(CROSSINGS) --samples 0 -j 3 --out build/crossings-lp
 	@cat build/crossings/spec/table.md
+	@cat build/crossings-lp/spec/table.md
 
 # Seed 1 draws samples 10001 to 10100, apart from the 40 that CI draws with seed 0
 offset-seed: gds
