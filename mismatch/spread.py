@@ -322,10 +322,25 @@ def read_spread(path):
 
 # RUNS
 
-def bench_post(config, bench):
+def config_benches(config, seen=()):
+    """The [[bench]] entries of a configuration and of the files it includes, which are rooted
+    at the project, as signoff reads them."""
     with open(config, "rb") as handle:
         settings = tomllib.load(handle)
-    for entry in settings.get("bench", []):
+    included = settings.get("include", [])
+    if isinstance(included, str):
+        included = [included]
+    entries = list(settings.get("bench", []))
+    for name in included:
+        path = Path(name)
+        if path in seen:
+            raise SpreadError(f"{config}: includes {name} in a loop")
+        entries += config_benches(path, seen + (path,))
+    return entries
+
+
+def bench_post(config, bench):
+    for entry in config_benches(config):
         if entry.get("name") == bench:
             if "deck" not in entry:
                 raise SpreadError(f"{config}: bench {bench} has no deck, so there is no run.sp to perturb")

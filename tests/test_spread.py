@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 from helpers import run_module
-from mismatch.spread import (SpreadError, check_same_figures, group_sigma, groups, mismatch_constants,
+from mismatch.spread import (SpreadError, bench_post, check_same_figures, group_sigma, groups, mismatch_constants,
                              parse_figures, perturbed, read_spread, run_deck, shares, total_sigma,
                              unit_sigma, worst_instance)
 from mismatch.table import gather
@@ -256,6 +256,23 @@ def test_a_total_that_disagrees_with_its_groups_fails(tmp_path):
     path.write_text((CASES / "loop_ff_cold.csv").read_text().replace("total,,,,,,0.5,", "total,,,,,,0.7,"))
     with pytest.raises(SpreadError, match="total of pm_deg"):
         gather([path])
+
+
+# CONFIGURATIONS
+def test_a_bench_is_found_in_an_included_file(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    (tmp_path / "blocks.toml").write_text('[[bench]]\nname = "settle"\ndeck = "settle.sp"\npost = "measure"\n')
+    (tmp_path / "top.toml").write_text('include = ["blocks.toml"]\n')
+    assert bench_post("top.toml", "settle") == "measure"
+    with pytest.raises(SpreadError, match="no bench loop"):
+        bench_post("top.toml", "loop")
+
+
+def test_an_include_loop_fails(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    (tmp_path / "top.toml").write_text('include = "top.toml"\n')
+    with pytest.raises(SpreadError, match="in a loop"):
+        bench_post("top.toml", "settle")
 
 
 # COMMAND LINES
