@@ -6,31 +6,61 @@ import numpy as np
 from scipy.optimize import least_squares, minimize_scalar
 
 from measure.rawfile import read_plots
-from model.buffer import (FoldingNodes, InputPin, ModelError, NoiseDensity, Onset, OutputNode, Ramp,
-                          Sampler, StaticCurve, Step, Transconductance)
+from scipy.integrate import solve_ivp
+
+from model.buffer import (FoldingNodes, InputPin, LoadMirror, ModelError, NoiseDensity, Onset, OutputNode,
+                          Ramp, Sampler, StaticCurve, Step, Transconductance)
 
 # Fits are judged on the log of the complex ratio, so 0.05 is 5% in size or 3 deg in phase.
 FIT_LIMIT = 0.05
-GM_FIT_TOP_HZ = 60e6
+# Gm is fitted up to the lower folding-node pole, which falls by three in the low-power mode
 GATE_FIT_TOP_HZ = 300e6
 ADMITTANCE_FIT_HZ = (1e2, 1e8)
 # The cascode law is fitted where the node is within this of rest, short of its floor.
 LAW_RANGE_V = 0.3
 LAW_LIMIT_V = 0.01
+LAW_SHARE = 0.33
 
-# Edges of the settle bench's step, in the order the blocks deck visits them
-EDGES = (("rising", 0.65, 1.15), ("falling", 1.15, 0.65))
+# STEPS AND EDGES
+# The settle bench's step and two more of other sizes and levels inside the output range. Each
+# gives a rising and a falling edge, in the order that the blocks deck visits them.
+STEPS = ((0.65, 1.15), (0.8, 1.0), (0.6, 0.9))
+EDGES = tuple(edge for low, high in STEPS for edge in ((low, high), (high, low)))
 PLOTS_PER_EDGE = ("Operating Point", "AC Analysis", "AC Analysis", "AC Analysis",
-                  "DC transfer characteristic", "Transient Analysis", "Transient Analysis")
+                  "Transient Analysis", "Transient Analysis", "Transient Analysis")
+# The static sweep: out ramped up from the low end to the high end and back down, each ramp
+# over SWEEP_RAMP, and read on SWEEP_GRID, inside the ends
+SWEEP_LEVELS = (0.55, 1.25)
+SWEEP_TIMES = (2e-6, 30e-6, 32e-6, 60e-6)
+SWEEP_GRID = np.arange(0.56, 1.24005, 0.001)
+# Where the ramps up and down disagree by more than this, a node is falling onto its floor and
+# is left out of the laws
+SWEEP_LAG_V = 0.01
 NOISE_PLOT = "Noise Spectral Density Curves"
-# The recovery ramp of the blocks deck: out held at the start level, ramped to the final level, held
-RAMP_TIMES = (0.0, 200e-9, 450e-9, 1e-6)
+# y1 sits inside the output block: its name differs once the core is extracted flat
+Y1_NAMES = ("xcore.xout.y1", "xcore.xout_y1")
+# The recovery ramp of the blocks deck: out held at the start level, ramped to the final level
+# at RAMP_RATE, held to the end
+RAMP_RATE = 2e6
+RAMP_START = 200e-9
+RAMP_STOP = 1e-6
 RECOVERY_SPAN = 150e-9
 RECOVERY_POINTS = 301
 # The onset run: inp steps through 1 kOhm with its edge from 100 ns to 101 ns, out held
 ONSET_EDGE = (100e-9, 101e-9)
 ONSET_SPAN = 380e-9
 ONSET_USE = 100e-9
+# y1's law is fitted within 15% in current, from a tenth to three times the current at rest, and
+# its capacitance to the droop of the onset run
+MIRROR_LAW_LIMIT = 0.15
+MIRROR_LAW_RANGE = (0.1, 3.0)
+MIRROR_SPAN = 250e-9
+MIRROR_POINTS = 251
+MIRROR_SWING_V = 0.05
+MIRROR_FIT_LIMIT_V = 0.02
+# The droop is fitted from 5 ns after the input edge, past the kick through the gates
+MIRROR_DELAY = 5e-9
+MIRROR_CAPACITANCE_RANGE = (1e-15, 2e-12)
 
 
 def _log_residual(model, measured):
@@ -80,7 +110,7 @@ def fit_node_pole(frequency, node, gate):
 
 
 # TRANSCONDUCTANCE
-def fit_transconductance(frequency, current, drive, folding_shape):
+def fit_transconductance(frequency, current, drive, folding_shape, top_hz):
     """Gm(s) from the short-circuit output current and the input voltage of one AC run, with the
     folding nodes' poles taken as known.
 
@@ -95,7 +125,7 @@ def fit_transconductance(frequency, current, drive, folding_shape):
     if frequency[0] > 1e3 or abs(np.angle(ratio[0], deg=True)) > 1:
         raise ModelError("transconductance: the sweep does not start flat below 1 kHz")
 
-    inside = frequency <= GM_FIT_TOP_HZ
+    inside = frequency <= top_hz
     s = 2j * np.pi * frequency[inside]
     folding = folding_shape(s)
 
@@ -108,18 +138,20 @@ def fit_transconductance(frequency, current, drive, folding_shape):
     return Transconductance(gm=gm, pole_hz=float(pole), zero_hz=float(zero))
 
 
-def folding_response(pole_left_hz, pole_right_hz):
+def paths_response(pole_left_hz, pole_right_hz):
+    """The two halves of the fold to out, through x1 and x2."""
     def response(s):
         return 0.5 / (1 + s / (2 * np.pi * pole_left_hz)) + 0.5 / (1 + s / (2 * np.pi * pole_right_hz))
     return response
 
 
 # FOLDING NODE LAW
-def fit_folding(curve, left, right, pole_left_hz, pole_right_hz):
+def fit_folding(curve, left, right, pole_left_hz, pole_right_hz, lag=None):
     """Quiescent current and slope of the cascodes' law, from x1 and x2 along the static sweep.
 
     The sweep gives u, so each side carries i0 + a or i0 - a, and x = rest + slope ln(1 +- a/i0)
-    wherever the node is above its floor.
+    wherever the node is above its floor. Points where the ramps up and down of the sweep
+    disagree by lag (x1's, then x2's) are left out.
     """
     left = np.asarray(left, dtype=float)
     right = np.asarray(right, dtype=float)
@@ -128,6 +160,8 @@ def fit_folding(curve, left, right, pole_left_hz, pole_right_hz):
     level = curve.rest()
     rest = 0.5 * (np.interp(level, curve.out, left) + np.interp(level, curve.out, right))
     near = np.concatenate((left, right)) > rest - LAW_RANGE_V
+    if lag is not None:
+        near &= np.abs(np.concatenate(lag)) < SWEEP_LAG_V
     measured = np.concatenate((left, right))
 
     def residual(logs):
@@ -135,9 +169,10 @@ def fit_folding(curve, left, right, pole_left_hz, pole_right_hz):
         fold = np.where(np.abs(curve.current) < 2 * current, curve.current / 2,
                         np.sign(curve.current) * (np.abs(curve.current) - current))
         share = np.concatenate((1 - fold / current, 1 + fold / current))
-        # A side left with under a fifth of its current is near its floor, off the law.
-        used = near & (share > 0.2)
-        return np.where(used, rest + slope * np.log(np.maximum(share, 0.2)) - measured, 0.0)
+        # A side left with under a third of its current is near its floor, off the law. The sweep's
+        # 1 mV points reach into that knee, where the law missed by 9 to 11 mV at ss_cold.
+        used = near & (share > LAW_SHARE)
+        return np.where(used, rest + slope * np.log(np.maximum(share, LAW_SHARE)) - measured, 0.0)
 
     result = least_squares(residual, np.log([2e-6, 0.04]))
     worst = float(np.max(np.abs(result.fun)))
@@ -147,6 +182,77 @@ def fit_folding(curve, left, right, pole_left_hz, pole_right_hz):
     return FoldingNodes(current=float(current), slope=float(slope), rest=float(rest),
                         pole_left_hz=pole_left_hz, pole_right_hz=pole_right_hz,
                         floor_left=float(left.min()), floor_right=float(right.min()))
+
+
+# LOAD MIRROR
+def fit_load_mirror_law(curve, folding, gate, lag):
+    """spec, knee and slope of y1's law, from y1 along the static sweep and the current that the
+    left cascode passes there, i0 - a.
+
+    Where the left side is starved y1 falls off the law onto its floor, so only points where the
+    side keeps a tenth of its current are fitted, up to three times its current at rest. What
+    matters is the droop, and far above rest y1 is a fast node. Points where the ramps up and
+    down disagree by lag, near the fall onto the floor, are left out.
+    """
+    gate = np.asarray(gate, dtype=float)
+    if gate.shape != curve.out.shape or np.shape(lag) != curve.out.shape:
+        raise ModelError("load mirror: y1 is not on the static sweep's points")
+    passed = folding.current - np.array([folding.split(value) for value in curve.current])
+    used = ((passed > MIRROR_LAW_RANGE[0] * folding.current) & (passed < MIRROR_LAW_RANGE[1] * folding.current)
+            & (np.abs(lag) < SWEEP_LAG_V))
+    if used.sum() < 10:
+        raise ModelError("load mirror: under ten points of the static sweep carry current through y1")
+    level, current = gate[used], passed[used]
+    rest = float(np.interp(folding.current, current[np.argsort(current)], level[np.argsort(current)]))
+
+    def residual(parameters):
+        law = LoadMirror(spec=np.exp(parameters[0]), knee=parameters[1], slope=np.exp(parameters[2]),
+                         capacitance=1.0)
+        return np.log(law.current(level) / current)
+
+    result = least_squares(residual, [np.log(folding.current), rest, np.log(0.05)])
+    worst = float(np.max(np.abs(result.fun)))
+    if not result.success or worst > MIRROR_LAW_LIMIT:
+        raise ModelError(f"load mirror: the law misses the current through y1 by {100 * worst:.0f}%")
+    return float(np.exp(result.x[0])), float(result.x[1]), float(np.exp(result.x[2]))
+
+
+def fit_load_mirror_capacitance(law, folding, time, left, gate, start):
+    """Capacitance of y1 from its droop after the input step of the onset run.
+
+    y1 is driven by the current that x1's cascode passes, taken from the run's own x1, and
+    follows C dy/dt = i(x1) - i(y1). Matching y1 over the droop fits the charge that M9 drains
+    while x1 is starved.
+    """
+    time = np.asarray(time, dtype=complex).real
+    left = np.asarray(left, dtype=complex).real
+    gate = np.asarray(gate, dtype=complex).real
+    window = (time >= start) & (time <= start + MIRROR_SPAN)
+    if window.sum() < 10:
+        raise ModelError("load mirror: the onset run ends before y1's droop")
+    grid = np.linspace(start, start + MIRROR_SPAN, MIRROR_POINTS)
+    measured = np.interp(grid, time, gate)
+    if np.ptp(measured) < MIRROR_SWING_V:
+        raise ModelError(f"load mirror: y1 moves by {np.ptp(measured) * 1e3:.0f} mV in the onset run, "
+                         f"too little to fit its capacitance")
+
+    def trajectory(capacitance):
+        def rate(moment, state):
+            return [(folding.cascode(np.interp(moment, time, left)) - law.current(state[0])) / capacitance]
+        solution = solve_ivp(rate, (grid[0], grid[-1]), [measured[0]], method="LSODA", t_eval=grid,
+                             rtol=1e-6, atol=1e-9, max_step=MIRROR_SPAN / 300)
+        if not solution.success or solution.y.shape[1] != grid.size:
+            return np.full_like(grid, np.inf)
+        return solution.y[0]
+
+    result = minimize_scalar(lambda logc: float(np.sum((trajectory(np.exp(logc)) - measured) ** 2)),
+                             bounds=np.log(MIRROR_CAPACITANCE_RANGE), method="bounded",
+                             options={"xatol": 1e-3})
+    capacitance = float(np.exp(result.x))
+    miss = float(np.sqrt(np.mean((trajectory(capacitance) - measured) ** 2)))
+    if not result.success or miss > MIRROR_FIT_LIMIT_V:
+        raise ModelError(f"load mirror: the droop of y1 is missed by {miss * 1e3:.0f} mV rms")
+    return capacitance
 
 
 def fit_junction(step, ramp, time, current):
@@ -183,19 +289,22 @@ def fit_junction(step, ramp, time, current):
 
 
 # ONSET
-def fit_onset(step, time, stimulus, current):
-    """The held buffer's current after the input step, less what the model gives for the same run."""
-    time = np.asarray(time, dtype=complex).real
-    stimulus = np.asarray(stimulus, dtype=complex).real
-    current = np.asarray(current, dtype=complex).real
+def _check_onset_input(time, stimulus, start, final, what):
     before = time < ONSET_EDGE[0]
     after = time > ONSET_EDGE[1]
     if not before.any() or not after.any() or time[-1] < ONSET_EDGE[1] + ONSET_SPAN:
-        raise ModelError("onset: the run does not cover the input step and its span")
-    if (np.max(np.abs(stimulus[before] - step.start)) > 1e-3
-            or np.max(np.abs(stimulus[after] - step.final)) > 1e-3):
-        raise ModelError(f"onset: the input does not step from {step.start} V to {step.final} V "
-                         f"at {ONSET_EDGE[0] * 1e9:.0f} ns")
+        raise ModelError(f"{what}: the onset run does not cover the input step and its span")
+    if np.max(np.abs(stimulus[before] - start)) > 1e-3 or np.max(np.abs(stimulus[after] - final)) > 1e-3:
+        raise ModelError(f"{what}: the input of the onset run does not step from {start:g} V to "
+                         f"{final:g} V at {ONSET_EDGE[0] * 1e9:.0f} ns")
+
+
+def fit_onset(step, time, stimulus, current):
+    """The held buffer's current after the input step, less what the model gives for the same run."""
+    time = np.asarray(time, dtype=complex).real
+    current = np.asarray(current, dtype=complex).real
+    _check_onset_input(time, np.asarray(stimulus, dtype=complex).real, step.start, step.final, "onset")
+    before = time < ONSET_EDGE[0]
     if np.max(np.abs(current[before])) > 0.5e-6:
         raise ModelError("onset: the held buffer is not at rest before the input step")
 
@@ -262,6 +371,31 @@ def fit_sampler(frequency, admittance):
 
 
 # STATIC CURVE
+def static_sweep(time, out, vectors):
+    """The vectors of the sweep run at the points of SWEEP_GRID, each as the mean of the ramp up and
+    the ramp down, and as their difference."""
+    time = np.asarray(time, dtype=complex).real
+    out = np.asarray(out, dtype=complex).real
+    low, high = SWEEP_LEVELS
+    expected = np.interp(time, (0.0,) + SWEEP_TIMES, (low, low, high, high, low))
+    if time[-1] < SWEEP_TIMES[-1] * (1 - 1e-6) or np.max(np.abs(out - expected)) > 1e-3:
+        raise ModelError("static sweep: out does not follow the ramp up and down that the model assumes")
+    ramps = ((time >= SWEEP_TIMES[0]) & (time <= SWEEP_TIMES[1]),
+             (time >= SWEEP_TIMES[2]) & (time <= SWEEP_TIMES[3]))
+    means, differences = [], []
+    for vector in vectors:
+        vector = np.asarray(vector, dtype=complex).real
+        up, down = (np.interp(SWEEP_GRID, *_ascending(out[ramp], vector[ramp])) for ramp in ramps)
+        means.append(0.5 * (up + down))
+        differences.append(up - down)
+    return means, differences
+
+
+def _ascending(level, vector):
+    order = np.argsort(level)
+    return level[order], vector[order]
+
+
 def static_curve(out, current, final):
     """The large-signal current against out, checked to hold the final level inside the sweep."""
     out = np.asarray(out, dtype=complex).real
@@ -286,10 +420,37 @@ def static_curve(out, current, final):
 
 
 # BLOCK RESULTS
+def edge_name(edge):
+    start, final = edge
+    return f"{'rising' if final > start else 'falling'} {start:g} to {final:g} V"
+
+
+def partner(edge):
+    """The other edge of the same step."""
+    if edge[::-1] not in EDGES:
+        raise ModelError(f"the {edge_name(edge)} edge has no partner among the edges the blocks deck runs")
+    return edge[::-1]
+
+
+def ramp_for(edge):
+    start, final = edge
+    arrive = RAMP_START + abs(final - start) / RAMP_RATE
+    return Ramp(times=(0.0, RAMP_START, arrive, RAMP_STOP), levels=(start, start, final, final))
+
+
+def _node(plot, names, path):
+    """The one vector of plot that names one of the spellings of a node."""
+    found = [name for name in names if f"v({name})" in plot]
+    if len(found) != 1:
+        raise ModelError(f"{path}: plot {plot.plotname!r} holds {len(found)} of the vectors "
+                         f"{', '.join(names)}, not one")
+    return plot[f"v({found[0]})"]
+
+
 def read_blocks(path):
-    """One Step an edge, and the buffer's input noise density, from the raw file of the blocks deck."""
+    """One Step for each edge of EDGES, keyed by its (start, final), from the blocks deck's raw file."""
     plots = read_plots(path)
-    expected = PLOTS_PER_EDGE * len(EDGES) + (NOISE_PLOT,)
+    expected = PLOTS_PER_EDGE * len(EDGES)
     names = tuple(plot.plotname for plot in plots)
     if names != expected:
         raise ModelError(f"{path}: holds the plots {', '.join(names) or 'none'}, "
@@ -297,50 +458,89 @@ def read_blocks(path):
 
     steps = {}
     count = len(PLOTS_PER_EDGE)
-    for index, (name, start, final) in enumerate(EDGES):
-        operating, transconductance, output, gate, large, ramp_run, onset_run = \
-            plots[count * index:count * (index + 1)]
+    for index, edge in enumerate(EDGES):
+        start, final = edge
+        name = edge_name(edge)
+        operating, transconductance, output, gate, large = plots[count * index:count * index + 5]
         held = float(operating["v(out)"].real[0])
         if abs(held - final) > 1e-3:
-            raise ModelError(f"{path}: the {name} edge's blocks ran with out at {held:.4f} V, "
-                             f"not at {final} V")
+            raise ModelError(f"{path}: the blocks of the {name} edge ran with out at {held:.4f} V, "
+                             f"not at {final:g} V")
 
         # FOLDING NODES
         gate_frequency = gate["frequency"].real
-        pole_left = fit_node_pole(gate_frequency, gate["v(xcore_probe.x1)"], gate["v(vcpo_core)"])
-        pole_right = fit_node_pole(gate_frequency, gate["v(xcore_probe.x2)"], gate["v(vcpo_core)"])
-        curve, order = static_curve(large["v(v-sweep)"], large["i(vforce)"], final)
-        folding = fit_folding(curve, large["v(xlarge.xcore.x1)"].real[order],
-                              large["v(xlarge.xcore.x2)"].real[order], pole_left, pole_right)
+        pole_left = fit_node_pole(gate_frequency, gate["v(xcore.x1)"], gate["v(vcpo_core)"])
+        pole_right = fit_node_pole(gate_frequency, gate["v(xcore.x2)"], gate["v(vcpo_core)"])
+        (current, left, right, gate), (_, left_lag, right_lag, lag) = static_sweep(
+            large["time"], large["v(out)"],
+            (large["i(vmeter)"], large["v(xcore.x1)"], large["v(xcore.x2)"], _node(large, Y1_NAMES, path)))
+        curve, order = static_curve(SWEEP_GRID, current, final)
+        folding = fit_folding(curve, left[order], right[order], pole_left, pole_right,
+                              lag=(left_lag[order], right_lag[order]))
 
-        # inn is the inverting input, so the current it drives into out is the negative of i(vout).
+        # LOAD MIRROR
+        spec, knee, slope = fit_load_mirror_law(curve, folding, gate[order], lag[order])
+        law = LoadMirror(spec=spec, knee=knee, slope=slope, capacitance=1.0)
+        # y1 droops only on a rising edge, so a falling edge takes its capacitance from the
+        # rising edge of its own step.
+        rising = index if final > start else EDGES.index(partner(edge))
+        droop = plots[count * (rising + 1) - 1]
+        _check_onset_input(droop["time"].real, droop["v(src)"].real, *EDGES[rising], name)
+        capacitance = fit_load_mirror_capacitance(law, folding, droop["time"], droop["v(xcore.x1)"],
+                                                  _node(droop, Y1_NAMES, path), ONSET_EDGE[1] + MIRROR_DELAY)
+        mirror = replace(law, capacitance=capacitance)
+
+        # inn is the inverting input, so the current it drives into out is the negative of i(vmeter).
         frequency = transconductance["frequency"].real
         drive = transconductance["v(inn)"]
+        held = output["v(inn)"] / output["v(out)"]
+        if np.max(np.abs(held)) > 1e-6:
+            raise ModelError(f"{path}: inn moves with out in the output admittance run of the {name} edge")
+        paths = paths_response(pole_left, pole_right)
         step = Step(
             start=start, final=final,
-            transconductance=fit_transconductance(frequency, transconductance["i(vout)"], -drive,
-                                                  folding_response(pole_left, pole_right)),
+            transconductance=fit_transconductance(frequency, transconductance["i(vmeter)"], -drive, paths,
+                                                  min(pole_left, pole_right)),
             folding=folding,
-            output=fit_output(output["frequency"].real, -output["i(vout)"]),
+            mirror=mirror,
+            output=fit_output(output["frequency"].real, -output["i(vmeter)"] / output["v(out)"]),
             inn=fit_input_pin(frequency, -transconductance["i(vinn)"] / drive),
             sampler=fit_sampler(frequency, -transconductance["i(vsample)"]),
             curve=curve)
 
-        # JUNCTIONS FROM THE RAMP
-        ramp = Ramp(times=RAMP_TIMES, levels=(start, start, final, final))
+        steps[edge] = step
+
+    # JUNCTIONS FROM THE FALLING RAMPS
+    # x1 and x2 are drawn alike, so they share cj. It is fitted where x2 alone charges back into
+    # out, after the falling ramp, and the rising edge of the same step takes it. Behind x1 the
+    # ramp's recovery also holds y1 and the mirror gate g3, which a fit of x1 alone would take
+    # as more junction.
+    junctions = {}
+    for index, edge in enumerate(EDGES):
+        if edge[1] > edge[0]:
+            continue
+        ramp_run = plots[count * index + PLOTS_PER_EDGE.index("Transient Analysis") + 1]
+        ramp = ramp_for(edge)
         time = ramp_run["time"].real
-        held = ramp_run["v(out_large)"].real
-        if np.max(np.abs(held - np.array([ramp(moment) for moment in time]))) > 1e-3:
-            raise ModelError(f"{path}: the {name} edge's recovery ramp is not the one the model assumes")
-        junction = fit_junction(step, ramp, time, ramp_run["i(vforce)"])
-        step = replace(step, folding=replace(folding, junction=junction))
+        if np.max(np.abs(ramp_run["v(out)"].real - np.array([ramp(moment) for moment in time]))) > 1e-3:
+            raise ModelError(f"{path}: the recovery ramp of the {edge_name(edge)} edge is not the one "
+                             f"the model assumes")
+        junctions[edge] = fit_junction(steps[edge], ramp, time, ramp_run["i(vmeter)"])
 
-        # ONSET
-        onset = fit_onset(step, onset_run["time"], onset_run["v(step)"], onset_run["i(vforce)"])
-        steps[name] = replace(step, onset=onset)
+    # ONSET
+    for index, edge in enumerate(EDGES):
+        step = steps[edge]
+        junction = junctions[edge if edge[1] < edge[0] else partner(edge)]
+        step = replace(step, folding=replace(step.folding, junction=junction))
+        onset_run = plots[count * (index + 1) - 1]
+        onset = fit_onset(step, onset_run["time"], onset_run["v(src)"], onset_run["i(vmeter)"])
+        steps[edge] = replace(step, onset=onset)
+    return steps
 
-    noise = plots[-1]
-    frequency, density = _checked_sweep(noise["frequency"], noise["inoise_spectrum"], "input noise")
+
+def read_noise(plot):
+    """The buffer's input-referred noise density from the noise plot of the step deck."""
+    frequency, density = _checked_sweep(plot["frequency"], plot["inoise_spectrum"], "input noise")
     if np.any(density.real <= 0):
         raise ModelError("input noise: the density is not positive")
-    return steps, NoiseDensity(frequency=frequency, density=density.real)
+    return NoiseDensity(frequency=frequency, density=density.real)

@@ -79,17 +79,51 @@ class FoldingNodes:
         return self.current * np.exp(exponent)
 
     def rates(self, fold, left, right):
-        """dx1/dt, dx2/dt and the current into out, for the fold current a."""
-        rates = []
+        """dx1/dt, dx2/dt and the currents that the two cascodes pass, for the fold current a."""
+        rates, passed = [], []
         for level, gained, floor, pole in ((left, -fold, self.floor_left, self.pole_left_hz),
                                            (right, fold, self.floor_right, self.pole_right_hz)):
-            passed = self.cascode(level)
-            into = self.current + gained - passed
+            through = self.cascode(level)
+            into = self.current + gained - through
             # The quad device under a starved node leaves saturation, so its pull fades at the floor.
             if into < 0:
                 into *= 1 - np.exp(-max(level - floor, 0.0) / FLOOR_KNEE_V)
-            rates.append(into / (self.junction + self.transit(pole) * passed / self.slope))
-        return rates[0], rates[1], self.cascode(right) - self.cascode(left)
+            rates.append(into / (self.junction + self.transit(pole) * through / self.slope))
+            passed.append(through)
+        return rates[0], rates[1], passed[0], passed[1]
+
+
+@dataclass(frozen=True)
+class LoadMirror:
+    """y1, the gate of the NMOS load mirror M9 and M10 behind the left cascode M5.
+
+    y1 takes the current that M5 passes, and M10 sinks the same current from out. Its law is
+    i = spec ln(1 + exp((y - knee) / (2 slope)))^2, exponential in weak inversion and square in
+    strong. While x1 is starved, y1 droops through M9 alone, and it must be charged back through
+    M5 before M10 sinks again.
+    """
+    spec: float              # A
+    knee: float              # V
+    slope: float             # V, n kT/q in weak inversion
+    capacitance: float       # F, at y1
+
+    def current(self, level):
+        return self.spec * np.logaddexp(0.0, (level - self.knee) / (2 * self.slope)) ** 2
+
+    def level(self, current):
+        """y1 that carries current, the inverse of the law."""
+        if current <= 0:
+            raise ModelError(f"load mirror: no level carries {current:.3g} A")
+        return float(self.knee + 2 * self.slope * np.log(np.expm1(np.sqrt(current / self.spec))))
+
+    def conductance(self, level):
+        argument = (level - self.knee) / (2 * self.slope)
+        logistic = 0.5 * (1 + np.tanh(argument / 2))
+        return float(self.spec * np.logaddexp(0.0, argument) * logistic / self.slope)
+
+    def pole_hz(self, current):
+        """y1's pole while it carries current."""
+        return self.conductance(self.level(current)) / _omega(self.capacitance)
 
 
 @dataclass(frozen=True)
@@ -188,6 +222,7 @@ class Step:
     final: float             # V, inp after the edge
     transconductance: Transconductance
     folding: FoldingNodes
+    mirror: LoadMirror
     output: OutputNode
     inn: InputPin
     sampler: Sampler
@@ -229,41 +264,62 @@ class Step:
         return abs(self.curve.limit(self.start)) / total
 
     # LARGE-SIGNAL STEP
+    def slewing(self, level):
+        """How far the buffer still slews at out = level, as a share of its drive at the start."""
+        share = self.curve(level) / self.curve(self.start)
+        return float(np.clip(share, 0.0, 1.0))
+
     def simulate(self, duration, forced=None, points=6001):
-        """Time, v(hold) and the current that out's source must give, from the edge at t = 0.
+        """Time, v(hold) and the current that out's source must give, from the edge at t = 0."""
+        time, states, given = self.solve(duration, forced, points)
+        return time, states[-1], given
+
+    def solve(self, duration, forced=None, points=6001):
+        """Time, every state and the current that out's source must give, from the edge at t = 0.
 
         States: the mirror path driven by the fold current a, which the static curve sets and
-        limits; x1 and x2; out; cz behind Rz; the part of inn behind node t; and hold behind the
-        switch. forced, a function of time, holds out on a source in place of the follower, and
-        the onset current is then left out, since it is measured with out held.
+        limits; x1, x2 and y1; out; cz behind Rz; the part of inn behind node t; and hold behind
+        the switch. forced, a function of time, holds out on a source in place of the follower,
+        and the onset current is then left out, since it is measured with out held.
         """
         shape = control.tf2ss(self.transconductance.shape())
         a_matrix, b_matrix = np.asarray(shape.A), np.asarray(shape.B).ravel()
         c_matrix, d_term = np.asarray(shape.C).ravel(), float(np.asarray(shape.D).ravel()[0])
         order = a_matrix.shape[0]
-        folding, output, inn, sampler, curve = self.folding, self.output, self.inn, self.sampler, self.curve
+        folding, mirror, output, inn, sampler, curve = (self.folding, self.mirror, self.output, self.inn,
+                                                        self.sampler, self.curve)
         c_out = output.capacitance + inn.capacitance + sampler.stray
 
+        def currents(time, state, out):
+            """The path's drive, the node rates and the buffer's current into out."""
+            path = state[:order]
+            left, right, gate = state[order:order + 3]
+            drive = folding.split(curve(out))
+            fold = c_matrix @ path + d_term * drive
+            left_rate, right_rate, left_passed, right_passed = folding.rates(fold, left, right)
+            sunk = mirror.current(gate)
+            gate_rate = (left_passed - sunk) / mirror.capacitance
+            return drive, left_rate, right_rate, gate_rate, right_passed - sunk
+
         def derivative(time, state):
-            mirror = state[:order]
-            left, right, out, cz, pin, hold = state[order:]
+            out, cz, pin, hold = state[order + 3:]
             if forced is not None:
                 out = forced(time)
-            drive = folding.split(curve(out))
-            fold = c_matrix @ mirror + d_term * drive
-            left_rate, right_rate, current = folding.rates(fold, left, right)
+            drive, left_rate, right_rate, gate_rate, current = currents(time, state, out)
             if forced is None and self.onset is not None:
-                current += self.onset(time)
+                current += self.onset(time) * self.slewing(out)
             into_cc = (out - cz) / output.rz
             into_pin = (out - pin) / inn.tail_resistance
             into_sampler = (out - hold) / sampler.resistance
             out_rate = (current - into_cc - into_pin - into_sampler) / c_out
-            return np.concatenate((a_matrix @ mirror + b_matrix * drive,
-                                   [left_rate, right_rate, 0.0 if forced is not None else out_rate,
+            return np.concatenate((a_matrix @ state[:order] + b_matrix * drive,
+                                   [left_rate, right_rate, gate_rate,
+                                    0.0 if forced is not None else out_rate,
                                     into_cc / output.cc, into_pin / inn.tail_capacitance,
                                     into_sampler / sampler.capacitance]))
 
-        initial = np.concatenate((np.zeros(order), [folding.rest] * 2, [self.start] * 4))
+        initial = np.concatenate((np.zeros(order), [folding.rest] * 2, [mirror.level(folding.current)],
+                                  [self.start] * 4))
         times = np.linspace(0.0, duration, points)
         solution = solve_ivp(derivative, (0.0, duration), initial, method="LSODA", t_eval=times,
                              rtol=1e-8, atol=1e-10, max_step=duration / 3000)
@@ -276,12 +332,12 @@ class Step:
         if forced is not None:
             for index, time in enumerate(solution.t):
                 out = forced(time)
-                left, right, _, cz, pin, _ = solution.y[order:, index]
-                fold = c_matrix @ solution.y[:order, index] + d_term * folding.split(curve(out))
-                current = folding.rates(fold, left, right)[2]
+                state = solution.y[:, index]
+                _, cz, pin, _ = state[order + 3:]
+                current = currents(time, state, out)[-1]
                 given[index] = (current - (out - cz) / output.rz - (out - pin) / inn.tail_resistance
                                 - (output.capacitance + inn.capacitance) * forced.rate(time))
-        return solution.t, solution.y[-1], given
+        return solution.t, solution.y[order:], given
 
     def response(self, duration, points=6001):
         """Time and v(hold) of the follower from the edge."""

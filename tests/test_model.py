@@ -8,9 +8,11 @@ from helpers import run_module, write_raw
 from measure.rawfile import RawFileError
 from measure.settling import Edge, measure_edge
 from model import blocks
-from model.bench import BenchError, transistor_edges
-from model.buffer import (FoldingNodes, InputPin, ModelError, NoiseDensity, OutputNode, Ramp, Sampler,
-                          StaticCurve, Step, Transconductance)
+from measure.rawfile import read_raw
+from model.bench import BenchError, compose, read_steps, transistor_edges, y1_name
+from model.buffer import (FoldingNodes, InputPin, LoadMirror, ModelError, NoiseDensity, OutputNode, Ramp,
+                          Sampler, StaticCurve, Step, Transconductance)
+from scipy.integrate import solve_ivp
 
 FREQUENCY = np.logspace(0, 9, 181)
 S = 2j * np.pi * FREQUENCY
@@ -27,6 +29,13 @@ def linear_curve(gm, final, limit=None):
     return StaticCurve(out=out, current=current)
 
 
+def fast_mirror(current, pole_hz=1e10):
+    """A load mirror at rest at current, with its y1 pole at pole_hz."""
+    law = LoadMirror(spec=current, knee=0.5, slope=0.05, capacitance=1.0)
+    conductance = law.conductance(law.level(current))
+    return replace(law, capacitance=conductance / (2 * np.pi * pole_hz))
+
+
 def ideal_step(gm=100e-6, c_out=10e-12, pole_hz=1e12, start=0.65, final=1.15, limit=None):
     """A follower that is one pole C/gm, with every other part far out of the way."""
     return Step(
@@ -34,6 +43,7 @@ def ideal_step(gm=100e-6, c_out=10e-12, pole_hz=1e12, start=0.65, final=1.15, li
         transconductance=Transconductance(gm=gm, pole_hz=pole_hz, zero_hz=1e15),
         folding=FoldingNodes(current=1e-3, slope=0.05, rest=1.5, pole_left_hz=1e10, pole_right_hz=1e10,
                              floor_left=0.0, floor_right=0.0, junction=1e-15),
+        mirror=fast_mirror(1e-3),
         output=OutputNode(conductance=1e-12, capacitance=c_out, cc=1e-15, rz=10.0),
         inn=InputPin(capacitance=0.0, tail_capacitance=1e-15, tail_resistance=10.0),
         sampler=Sampler(resistance=10.0, capacitance=1e-15, stray=0.0),
@@ -108,20 +118,20 @@ def test_margins_of_a_two_pole_loop():
 
 # FITS WITH KNOWN ANSWERS
 def test_transconductance_fit_recovers_its_poles():
-    folding = blocks.folding_response(45e6, 47e6)
+    folding = blocks.paths_response(45e6, 47e6)
     gm = 230e-6
     current = gm * (1 - S / (2 * np.pi * 93e6)) / (1 + S / (2 * np.pi * 25e6)) * folding(S)
-    fitted = blocks.fit_transconductance(FREQUENCY, current, np.ones_like(S), folding)
+    fitted = blocks.fit_transconductance(FREQUENCY, current, np.ones_like(S), folding, 45e6)
     assert fitted.gm == pytest.approx(gm, rel=1e-3)
     assert fitted.pole_hz == pytest.approx(25e6, rel=0.01)
     assert fitted.zero_hz == pytest.approx(93e6, rel=0.02)
 
 
 def test_transconductance_of_the_wrong_sign_fails():
-    folding = blocks.folding_response(45e6, 47e6)
+    folding = blocks.paths_response(45e6, 47e6)
     current = 230e-6 / (1 + S / (2 * np.pi * 25e6)) * folding(S)
     with pytest.raises(ModelError, match="not positive"):
-        blocks.fit_transconductance(FREQUENCY, -current, np.ones_like(S), folding)
+        blocks.fit_transconductance(FREQUENCY, -current, np.ones_like(S), folding, 45e6)
 
 
 def test_output_fit_recovers_cc_and_rz():
@@ -188,10 +198,190 @@ def test_junction_fit_recovers_the_junction_it_was_given():
     step = replace(step, folding=FoldingNodes(current=2.5e-6, slope=0.05, rest=1.56, pole_left_hz=45e6,
                                               pole_right_hz=47e6, floor_left=0.6, floor_right=0.6,
                                               junction=60e-15),
+                   mirror=fast_mirror(2.5e-6, pole_hz=50e6),
                    output=OutputNode(conductance=1e-8, capacitance=30e-15, cc=2.4e-12, rz=4.4e3))
-    ramp = Ramp(times=blocks.RAMP_TIMES, levels=(0.65, 0.65, 1.15, 1.15))
-    time, _, current = step.simulate(ramp.times[-1], forced=ramp, points=2001)
-    assert blocks.fit_junction(step, ramp, time, current) == pytest.approx(60e-15, rel=0.05)
+    for start, final in ((1.15, 0.65), (0.9, 0.6)):
+        edge = replace(step, start=start, final=final, curve=linear_curve(230e-6, final, 19e-6))
+        ramp = blocks.ramp_for((start, final))
+        time, _, current = edge.simulate(ramp.times[-1], forced=ramp, points=2001)
+        assert blocks.fit_junction(edge, ramp, time, current) == pytest.approx(60e-15, rel=0.05)
+
+
+def test_the_ramp_reaches_its_final_level_at_two_volts_a_microsecond():
+    for start, final, arrive in ((0.65, 1.15, 450e-9), (1.0, 0.8, 300e-9), (0.6, 0.9, 350e-9)):
+        ramp = blocks.ramp_for((start, final))
+        assert ramp.times[2] == pytest.approx(arrive)
+        assert ramp(blocks.RAMP_START) == start and ramp(arrive) == pytest.approx(final)
+        assert ramp.rate(0.5 * (blocks.RAMP_START + arrive)) == pytest.approx(2e6 * np.sign(final - start))
+
+
+# THE EDGES AND THEIR PARTNERS
+def test_the_edges_are_every_step_rising_then_falling():
+    assert blocks.STEPS[0] == (0.65, 1.15)
+    assert blocks.EDGES[:4] == ((0.65, 1.15), (1.15, 0.65), (0.8, 1.0), (1.0, 0.8))
+    sizes = {abs(high - low) for low, high in blocks.STEPS}
+    assert len(sizes) == len(blocks.STEPS)
+    assert all(0.6 <= level <= 1.2 for step in blocks.STEPS for level in step)
+
+
+def test_each_edge_takes_the_other_edge_of_its_own_step():
+    assert blocks.partner((0.65, 1.15)) == (1.15, 0.65)
+    assert blocks.partner((0.9, 0.6)) == (0.6, 0.9)
+    assert blocks.partner((1.0, 0.8)) != (1.15, 0.65)
+    with pytest.raises(ModelError, match="no partner"):
+        blocks.partner((0.7, 1.1))
+
+
+# LOAD MIRROR
+def test_mirror_law_is_exponential_below_its_knee_and_square_above():
+    law = LoadMirror(spec=2e-6, knee=0.6, slope=0.04, capacitance=100e-15)
+    weak = [law.current(law.knee - count * law.slope) for count in (40, 39)]
+    assert weak[1] / weak[0] == pytest.approx(math.e, rel=1e-3)
+    strong = law.current(law.knee + 40 * law.slope)
+    assert strong == pytest.approx(2e-6 * 20 ** 2, rel=1e-3)
+    for current in (1e-9, 2e-6, 50e-6):
+        assert law.current(law.level(current)) == pytest.approx(current, rel=1e-9)
+    level = law.level(3e-6)
+    slope = (law.current(level + 1e-6) - law.current(level - 1e-6)) / 2e-6
+    assert law.conductance(level) == pytest.approx(slope, rel=1e-6)
+    assert law.pole_hz(3e-6) == pytest.approx(slope / (2 * np.pi * 100e-15), rel=1e-6)
+    with pytest.raises(ModelError, match="no level"):
+        law.level(0.0)
+
+
+def test_mirror_law_fit_recovers_the_law_and_leaves_out_the_floor():
+    truth = LoadMirror(spec=5e-6, knee=0.66, slope=0.057, capacitance=1.0)
+    out = np.linspace(0.6, 1.2, 121)
+    current = np.clip(230e-6 * (1.15 - out), -19e-6, 19e-6)
+    curve, _ = blocks.static_curve(out, current, 1.15)
+    folding = FoldingNodes(current=2.9e-6, slope=0.054, rest=1.56, pole_left_hz=64e6, pole_right_hz=70e6,
+                           floor_left=0.5, floor_right=0.5)
+    passed = folding.current - np.array([folding.split(value) for value in current])
+    gate = np.array([truth.level(value) if value > 0 else 0.1 for value in passed])
+    lag = np.zeros_like(out)
+    # Near the fall onto the floor the ramps disagree, and y1 there is off the law.
+    falling = np.flatnonzero(passed > 0)[0]
+    gate[falling:falling + 3] = 0.3
+    lag[falling:falling + 3] = 0.2
+    spec, knee, slope = blocks.fit_load_mirror_law(curve, folding, gate, lag)
+    assert spec == pytest.approx(5e-6, rel=0.02)
+    assert knee == pytest.approx(0.66, abs=2e-3)
+    assert slope == pytest.approx(0.057, rel=0.02)
+    with pytest.raises(ModelError, match="misses the current"):
+        blocks.fit_load_mirror_law(curve, folding, gate, np.zeros_like(out))
+    with pytest.raises(ModelError, match="not on the static sweep"):
+        blocks.fit_load_mirror_law(curve, folding, gate[:-1], lag[:-1])
+
+
+def droop(capacitance, law, folding, start=0.0):
+    """y1 and x1 of an onset run in which x1 falls to its floor at start and y1 droops through M9."""
+    time = np.linspace(0.0, 500e-9, 5001)
+    left = np.where(time < start, folding.rest, folding.floor_left)
+    solution = solve_ivp(lambda moment, state: [(folding.cascode(folding.rest if moment < start else
+                                                                 folding.floor_left)
+                                                 - law.current(state[0])) / capacitance],
+                         (0.0, time[-1]), [law.level(folding.current)], t_eval=time, method="LSODA",
+                         rtol=1e-9, atol=1e-12, max_step=1e-9)
+    return time, left, solution.y[0]
+
+
+def test_mirror_droops_as_the_log_of_time_in_weak_inversion():
+    law = LoadMirror(spec=1.0, knee=2.0, slope=0.04, capacitance=120e-15)
+    folding = FoldingNodes(current=2.9e-6, slope=0.054, rest=1.56, pole_left_hz=64e6, pole_right_hz=70e6,
+                           floor_left=0.5, floor_right=0.5)
+    time, _, gate = droop(120e-15, law, folding)
+    # C dy/dt = -i0 exp((y - y0)/slope) gives y = y0 - slope ln(1 + t i0 / (C slope)).
+    expected = gate[0] - 0.04 * np.log1p(time * 2.9e-6 / (120e-15 * 0.04))
+    assert np.max(np.abs(gate - expected)) < 1e-3
+
+
+def test_mirror_capacitance_fit_recovers_the_droop_it_was_given():
+    law = LoadMirror(spec=5e-6, knee=0.66, slope=0.057, capacitance=1.0)
+    folding = FoldingNodes(current=2.9e-6, slope=0.054, rest=1.56, pole_left_hz=64e6, pole_right_hz=70e6,
+                           floor_left=0.5, floor_right=0.5)
+    for capacitance in (60e-15, 130e-15):
+        time, left, gate = droop(capacitance, law, folding, start=100e-9)
+        fitted = blocks.fit_load_mirror_capacitance(law, folding, time, left, gate, 105e-9)
+        assert fitted == pytest.approx(capacitance, rel=0.02)
+
+
+def test_mirror_capacitance_fit_fails_on_a_y1_that_does_not_droop_or_is_garbled():
+    law = LoadMirror(spec=5e-6, knee=0.66, slope=0.057, capacitance=1.0)
+    folding = FoldingNodes(current=2.9e-6, slope=0.054, rest=1.56, pole_left_hz=64e6, pole_right_hz=70e6,
+                           floor_left=0.5, floor_right=0.5)
+    time, left, gate = droop(100e-15, law, folding, start=100e-9)
+    with pytest.raises(ModelError, match="too little"):
+        blocks.fit_load_mirror_capacitance(law, folding, time, left, np.full_like(gate, gate[0]), 105e-9)
+    with pytest.raises(ModelError, match="missed"):
+        blocks.fit_load_mirror_capacitance(law, folding, time, left, gate[::-1], 105e-9)
+    with pytest.raises(ModelError, match="ends before"):
+        blocks.fit_load_mirror_capacitance(law, folding, time[:1000], left[:1000], gate[:1000], 105e-9)
+
+
+def test_transconductance_is_fitted_up_to_the_lower_node_pole_only():
+    # A third pole of the low-power mode's sort, beyond the fitted form, spoils a fit taken far
+    # above the folding nodes.
+    folding = blocks.paths_response(24e6, 25e6)
+    current = (90e-6 * (1 - S / (2 * np.pi * 40e6)) / (1 + S / (2 * np.pi * 9e6)) * folding(S)
+               / (1 + S / (2 * np.pi * 500e6)))
+    fitted = blocks.fit_transconductance(FREQUENCY, current, np.ones_like(S), folding, 24e6)
+    assert fitted.gm == pytest.approx(90e-6, rel=1e-3)
+    with pytest.raises(ModelError, match="transconductance fit misses"):
+        blocks.fit_transconductance(FREQUENCY, current, np.ones_like(S), folding, 240e6)
+
+
+def test_the_sink_follows_y1_in_a_step():
+    # With x1 starved the sink at out must droop with y1; a follower whose sink held would not
+    # settle as the transistors do.
+    step = ideal_step(gm=230e-6, c_out=0.1e-12, limit=19e-6)
+    step = replace(step, folding=FoldingNodes(current=2.5e-6, slope=0.05, rest=1.56, pole_left_hz=45e6,
+                                              pole_right_hz=47e6, floor_left=0.6, floor_right=0.6,
+                                              junction=50e-15),
+                   mirror=LoadMirror(spec=5e-6, knee=0.66, slope=0.057, capacitance=120e-15),
+                   output=OutputNode(conductance=1e-8, capacitance=30e-15, cc=2.4e-12, rz=4.4e3))
+    time, states, _ = step.solve(300e-9)
+    gate = states[2]
+    rest = step.mirror.level(2.5e-6)
+    assert gate[0] == pytest.approx(rest)
+    assert gate[np.searchsorted(time, 50e-9)] < rest - 0.1
+    assert gate[-1] == pytest.approx(rest, abs=2e-3)
+    falling = replace(step, start=1.15, final=0.65, curve=linear_curve(230e-6, 0.65, 19e-6))
+    time, states, _ = falling.solve(300e-9)
+    assert states[2][np.searchsorted(time, 50e-9)] > rest + 0.05
+
+
+# ONSET
+def test_the_onset_fades_as_the_drive_leaves_its_slewing_value():
+    for start, final in ((0.65, 1.15), (1.15, 0.65)):
+        step = ideal_step(start=start, final=final, limit=None)
+        assert step.slewing(start) == pytest.approx(1.0)
+        assert step.slewing(0.5 * (start + final)) == pytest.approx(0.5)
+        assert step.slewing(final) == pytest.approx(0.0, abs=1e-9)
+        assert step.slewing(final + 0.1 * (final - start)) == 0.0
+        assert step.slewing(start - 0.1 * (final - start)) == 1.0
+
+
+# STATIC SWEEP
+def sweep_run(law, capacitance=2.6e-12):
+    low, high = blocks.SWEEP_LEVELS
+    time = np.linspace(0.0, blocks.SWEEP_TIMES[-1], 30001)
+    out = np.interp(time, (0.0,) + blocks.SWEEP_TIMES, (low, low, high, high, low))
+    return time, out, law(out) - capacitance * np.gradient(out, time)
+
+
+def test_the_static_sweep_cancels_the_current_of_out_capacitance():
+    time, out, current = sweep_run(lambda out: 230e-6 * (1.0 - out))
+    (mean,), (difference,) = blocks.static_sweep(time, out, (current,))
+    assert np.max(np.abs(mean - 230e-6 * (1.0 - blocks.SWEEP_GRID))) < 1e-9
+    assert np.median(difference) == pytest.approx(-2 * 2.6e-12 * 0.7 / 28e-6, rel=0.01)
+
+
+def test_a_static_sweep_off_its_ramp_fails():
+    time, out, current = sweep_run(lambda out: 230e-6 * (1.0 - out))
+    with pytest.raises(ModelError, match="does not follow the ramp"):
+        blocks.static_sweep(time, out + 0.01, (current,))
+    with pytest.raises(ModelError, match="does not follow the ramp"):
+        blocks.static_sweep(time[:20000], out[:20000], (current[:20000],))
 
 
 def test_noise_integrates_a_flat_density_and_a_pole():
@@ -210,7 +400,7 @@ def test_noise_integrates_a_flat_density_and_a_pole():
 # BLOCK RESULTS THAT MUST FAIL
 def operating_point(out):
     return ("Operating Point", {"v(out)": np.array([out]), "v(inp)": np.array([out]),
-                                "i(vout)": np.array([0.0])})
+                                "i(vmeter)": np.array([0.0])})
 
 
 def test_blocks_with_a_plot_missing_fail(tmp_path):
@@ -220,20 +410,19 @@ def test_blocks_with_a_plot_missing_fail(tmp_path):
         blocks.read_blocks(path)
 
 
-def test_blocks_with_their_edges_swapped_fail(tmp_path, monkeypatch):
+def test_blocks_with_their_edges_swapped_fail(tmp_path):
     path = tmp_path / "blocks.raw"
     plots = []
-    for name in blocks.PLOTS_PER_EDGE * len(blocks.EDGES) + (blocks.NOISE_PLOT,):
+    for name in blocks.PLOTS_PER_EDGE * len(blocks.EDGES):
         plots.append((name, {"scale": np.array([0.0, 1.0]), "v(out)": np.array([0.65, 0.65])}))
     write_raw(path, plots)
-    with pytest.raises(ModelError, match="rising edge's blocks ran with out at 0.6500 V, not at 1.15 V"):
+    with pytest.raises(ModelError, match="rising 0.65 to 1.15 V edge ran with out at 0.6500 V, not at 1.15 V"):
         blocks.read_blocks(path)
 
 
 def test_blocks_without_a_vector_fail(tmp_path):
     path = tmp_path / "blocks.raw"
-    plots = [(name, {"scale": np.array([0.0, 1.0])})
-             for name in blocks.PLOTS_PER_EDGE * len(blocks.EDGES) + (blocks.NOISE_PLOT,)]
+    plots = [(name, {"scale": np.array([0.0, 1.0])}) for name in blocks.PLOTS_PER_EDGE * len(blocks.EDGES)]
     write_raw(path, plots)
     with pytest.raises(RawFileError, match="no vector 'v\\(out\\)'"):
         blocks.read_blocks(path)
@@ -241,7 +430,7 @@ def test_blocks_without_a_vector_fail(tmp_path):
 
 def test_truncated_blocks_fail(tmp_path):
     path = tmp_path / "blocks.raw"
-    write_raw(path, [operating_point(1.15), ("AC Analysis", {"frequency": FREQUENCY, "i(vout)": S})])
+    write_raw(path, [operating_point(1.15), ("AC Analysis", {"frequency": FREQUENCY, "i(vmeter)": S})])
     path.write_bytes(path.read_bytes()[:-100])
     with pytest.raises(RawFileError, match="truncated"):
         blocks.read_blocks(path)
@@ -252,13 +441,93 @@ def test_missing_blocks_fail(tmp_path):
         blocks.read_blocks(tmp_path / "blocks.raw")
 
 
+def test_y1_is_read_under_either_spelling_and_not_under_both(tmp_path):
+    path = tmp_path / "sweep.raw"
+    for names, works in ((("v(xcore.xout.y1)",), True), (("v(xcore.xout_y1)",), True),
+                         (("v(xcore.xout.y1)", "v(xcore.xout_y1)"), False), (("v(xcore.y1)",), False)):
+        write_raw(path, [("Transient Analysis", {"time": np.array([0.0, 1.0]),
+                                                 **{name: np.array([0.6, 0.7]) for name in names}})])
+        plot = read_raw(path)
+        if works:
+            assert list(blocks._node(plot, blocks.Y1_NAMES, path)) == [0.6, 0.7]
+        else:
+            with pytest.raises(ModelError, match="not one"):
+                blocks._node(plot, blocks.Y1_NAMES, path)
+
+
+# TRANSISTOR STEPS
+def step_record(low, high, first=2e-6, second=5e-6, tau=50e-9):
+    """The source steps from low to high and back, and hold follows it through one pole."""
+    time = np.linspace(0, 8e-6, 80001)
+    source = np.where((time > first) & (time < second), high, low)
+    hold = np.full_like(time, low)
+    for edge, begin, end in ((first, low, high), (second, high, low)):
+        after = time > edge
+        hold[after] = end + (begin - end) * np.exp(-(time[after] - edge) / tau)
+    return {"time": time, "v(hold)": hold, "v(src)": source}
+
+
 def test_a_transistor_step_falling_first_fails(tmp_path):
-    time = np.linspace(0, 8e-6, 8001)
-    source = np.where((time > 2e-6) & (time < 5e-6), 0.65, 1.15)
     path = tmp_path / "settle.raw"
-    write_raw(path, [("Transient Analysis", {"time": time, "v(hold)": source, "v(src)": source})])
+    record = step_record(1.15, 0.65)
+    write_raw(path, [("Transient Analysis", record)])
     with pytest.raises(BenchError, match="falling, rising, not rising, falling"):
-        transistor_edges(path)
+        transistor_edges(read_raw(path), (0.65, 1.15))
+
+
+def test_a_transistor_step_at_other_levels_fails(tmp_path):
+    path = tmp_path / "steps.raw"
+    write_raw(path, [("Transient Analysis", step_record(0.6, 0.9))])
+    with pytest.raises(BenchError, match="runs from 0.6000 to 0.9000 V, not from 0.8 to 1 V"):
+        transistor_edges(read_raw(path), (0.8, 1.0))
+    time, hold, edges, results = transistor_edges(read_raw(path), (0.6, 0.9))
+    assert [edge.polarity for edge in edges] == ["rising", "falling"]
+
+
+def test_the_steps_deck_must_hold_its_steps_and_then_the_noise(tmp_path):
+    path = tmp_path / "steps.raw"
+    noise = (blocks.NOISE_PLOT, {"frequency": FREQUENCY, "inoise_spectrum": np.full(FREQUENCY.size, 3e-8)})
+    records = [("Transient Analysis", step_record(low, high)) for low, high in blocks.STEPS[1:]]
+    write_raw(path, records + [noise])
+    found, plot = read_steps(path)
+    assert len(found) == len(blocks.STEPS) - 1 and plot.plotname == blocks.NOISE_PLOT
+    write_raw(path, [noise] + records)
+    with pytest.raises(BenchError, match="not Transient Analysis"):
+        read_steps(path)
+    write_raw(path, records[:1] + [noise])
+    with pytest.raises(BenchError, match="holds the plots"):
+        read_steps(path)
+
+
+def test_noise_density_must_be_positive():
+    plot = {"frequency": FREQUENCY, "inoise_spectrum": np.full(FREQUENCY.size, 3e-8)}
+    assert blocks.read_noise(plot).density[0] == pytest.approx(3e-8)
+    plot["inoise_spectrum"] = -plot["inoise_spectrum"]
+    with pytest.raises(ModelError, match="not positive"):
+        blocks.read_noise(plot)
+
+
+# DECKS
+def test_y1_is_named_as_the_netlist_spells_it(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt hawfold_output x1 x2 out\nxm9 z1 y1 vss vss nfet\n.ends\n")
+    assert y1_name(netlist) == "xout.y1"
+    netlist.write_text(".subckt hawfold_core inp inn out\nX1 vss xout_y1 xout_z2 vss nfet\n.ends\n")
+    assert y1_name(netlist) == "xout_y1"
+    netlist.write_text(".subckt hawfold_core inp inn out\nX1 vss net_7 xout_z2 vss nfet\n.ends\n")
+    with pytest.raises(BenchError, match="neither"):
+        y1_name(netlist)
+
+
+def test_compose_sets_the_control_variables_it_is_given(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("title\n.include cells.spice\n.control\n  set y1 = xout.y1\n.endc\n.end\n")
+    text = compose(tmp_path, "deck.sp", "/h.spice", "/n.spice", {"y1": "xout_y1"})
+    lines = text.splitlines()
+    assert lines[:3] == ["title", ".include /h.spice", ".include /n.spice"]
+    assert "  set y1 = xout_y1" in lines and f".include {tmp_path / 'cells.spice'}" in lines
+    with pytest.raises(BenchError, match="sets no y2"):
+        compose(tmp_path, "deck.sp", "/h.spice", "/n.spice", {"y2": "xout_y1"})
 
 
 # THE COMMAND
@@ -269,11 +538,24 @@ def test_bench_outside_signoff_fails():
     assert "settle_error_pct" not in finished.stdout
 
 
-def test_bench_with_a_failing_simulation_fails(tmp_path):
+def test_bench_without_y1_in_its_netlist_fails_before_any_run(tmp_path):
     header = tmp_path / "header.spice"
     netlist = tmp_path / "cells.spice"
     header.write_text(".include nokit/models.spice\n")
     netlist.write_text("* empty\n")
+    environment = {"SIGNOFF_DIR": tmp_path, "SIGNOFF_HEADER": header, "SIGNOFF_NETLIST": netlist,
+                   "SIGNOFF_TEMP": "27", "SPICE_USERINIT_DIR": tmp_path}
+    finished = run_module("model.bench", environment=environment)
+    assert finished.returncode == 1
+    assert "holds neither the output block" in finished.stderr
+    assert "settle_error_pct" not in finished.stdout and not (tmp_path / "blocks.sp").exists()
+
+
+def test_bench_with_a_failing_simulation_fails(tmp_path):
+    header = tmp_path / "header.spice"
+    netlist = tmp_path / "cells.spice"
+    header.write_text(".include nokit/models.spice\n")
+    netlist.write_text(".subckt hawfold_output x1 x2 out\n.ends hawfold_output\n")
     environment = {"SIGNOFF_DIR": tmp_path, "SIGNOFF_HEADER": header, "SIGNOFF_NETLIST": netlist,
                    "SIGNOFF_TEMP": "27", "SPICE_USERINIT_DIR": tmp_path}
     finished = run_module("model.bench", environment=environment)
