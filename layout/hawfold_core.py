@@ -32,7 +32,8 @@ DEVICES = {
     "output_cascode": ("sky130_fd_pr__pfet_01v8", "w 10 l 1 nf 4 topc 1 botc 0"),  # M5 or M6, 40/1 in four fingers
     "n_cascode": ("sky130_fd_pr__nfet_01v8", "w 4 l 0.5 topc 1 botc 0"),  # M7 or M8 as in the schematic
     "load": ("sky130_fd_pr__nfet_01v8", "w 2 l 1 topc 1 botc 0"),  # M9 or M10 as in the schematic
-    "rz": ("sky130_fd_pr__res_high_po_0p35", "l 3.25"),  # Rz, 4.2 kOhm at tt
+    "rz": ("sky130_fd_pr__res_high_po_0p35", "l 3.24"),  # Rz, 4.2 kOhm at tt; also each of the two lp units
+    "switch": ("sky130_fd_pr__nfet_01v8", "w 10 l 0.15 nf 8 topc 1 botc 1"),  # the Rz switch, 80/0.15 in eight fingers
     "cc": ("sky130_fd_pr__cap_mim_m3_1", "w 18 l 18"),  # one of the four Cc plates
 }
 MOS_OPTIONS = "guard 0 full_metal 1"
@@ -384,6 +385,7 @@ def draw(folder):
     d.ring("p", Box(ring_left, ring_bottom, ring_right + TAP, ring_top))
     d.tap("p", ring_middle, ring_bottom, ring_middle + TAP, ring_top, inset=TAP + 0.1)
     d.label("met1", "vss", ring_left + 0.2, ring_bottom + 0.2)
+    floor = ring_bottom + TAP
     for placed_row in rows.values():
         d.tie_dummy(placed_row[0], placed_row[0].straps[0], ring_left + TAP)
         d.tie_dummy(placed_row[-1], placed_row[-1].straps[-1], ring_middle)
@@ -391,6 +393,49 @@ def draw(folder):
         d.span(levels["vss"], [ring_left + 0.205, ring_middle + 0.205], extra=0.2)
         d.via1(ring_left + 0.205, levels["vss"])
         d.via1(ring_middle + 0.205, levels["vss"])
+
+    # LOW-POWER ZERO
+    # Two more Rz units in series, lp1 under lp2, and the switch that shorts them in the main
+    # mode, in the right column under Rz. At l = 0.15 the generator puts the switch's gate
+    # contacts alternately above and below the fingers, so both rows of pads get a met1 bar,
+    # joined on the left, and the drains and sources leave on met2 tracks across the fingers.
+    cb_y = floor + 0.8
+    switch = d.place("switch", 17.0, floor + 6.2)
+    pads_below = [pad for pad in switch.gates if pad.cy < switch.diff.cy]
+    pads_above = [pad for pad in switch.gates if pad.cy > switch.diff.cy]
+    connector_x = switch.straps[0].x0 - 0.24
+    below_y, above_y = min(pad.y0 for pad in pads_below) - 0.3, max(pad.y1 for pad in pads_above) + 0.3
+    d.rect("met1", connector_x - 0.17, below_y, max(pad.x1 for pad in pads_below), max(pad.y1 for pad in pads_below))
+    d.rect("met1", connector_x - 0.17, min(pad.y0 for pad in pads_above), max(pad.x1 for pad in pads_above), above_y)
+    d.rect("met1", connector_x - 0.17, below_y, connector_x, above_y)
+    lpb_x = pads_above[0].cx
+    lpb_y = above_y + 0.4
+    d.rect("met1", lpb_x - STUB / 2, above_y - 0.1, lpb_x + STUB / 2, lpb_y + 0.16)
+    d.via1(lpb_x, lpb_y)
+    d.span(lpb_y, [lpb_x])
+    d.label("met2", "lpb", lpb_x, lpb_y)
+    drain_y, source_y = switch.diff.cy - 2.5, switch.diff.cy + 2.5
+    drains, sources = switch.straps[1::2], switch.straps[0::2]
+    for strap in drains:
+        d.via1(strap.cx, drain_y)
+    for strap in sources:
+        d.via1(strap.cx, source_y)
+    join_x = switch.straps[-1].x1 + 0.5
+    d.span(drain_y, [strap.cx for strap in drains] + [join_x], extra=0.2)
+    d.rect("met2", join_x - TRACK / 2, cb_y - TRACK / 2, join_x + TRACK / 2, drain_y + TRACK / 2)
+    d.span(source_y, [strap.cx for strap in sources] + [ring_right + 0.205], extra=0.2)
+    d.via1(ring_right + 0.205, source_y)
+    lp_x = 20.8
+    lp1 = d.place("rz", lp_x, cb_y + 0.5 + 4.48)
+    lp2 = d.place("rz", lp_x, lp1.bbox.y1 + 0.4 + 4.48)
+    lp1_cb, lp1_cl = sorted(lp1.straps, key=lambda b: b.cy)
+    lp2_cl, lp2_vss = sorted(lp2.straps, key=lambda b: b.cy)
+    d.strap_to(lp1_cb, cb_y)
+    d.rect("met1", lp1_cl.x0, lp1_cl.y1 - 0.3, lp1_cl.x1, lp2_cl.y0 + 0.3)
+    d.rect("met1", lp2_vss.x0, lp2_vss.y1 - 0.3, lp2_vss.x1, lp2.bbox.y1 + 0.5)
+    d.rect("met1", lp2_vss.x0, lp2.bbox.y1 + 0.2, ring_right + 0.2, lp2.bbox.y1 + 0.5)
+    cb_x = 17.2
+    d.span(cb_y, [cb_x, join_x, lp_x], extra=0.2)
 
     # PMOS CHANNEL UNDER THE MIRRORS
     nwell_bottom = ring_top + 1.0
@@ -500,7 +545,7 @@ def draw(folder):
 
     # COMPENSATION CAPACITOR
     # Four plates in two columns, flush with the n-well's right edge. The bottom plates are one
-    # met3 shape on vss, and the top plates are joined on met4 and reach the far end of the zero
+    # met3 shape on cb, and the top plates are joined on met4 and reach the far end of the zero
     # resistor through a via stack.
     cell = d.devices["cc"].bbox
     plate_edge = 0.395                    # cell edge to the met4 top plate
@@ -527,11 +572,8 @@ def draw(folder):
     d.rect("met3", out_x - 0.2, stack_y - 1.4, out_x + 0.2, stack_y - 0.7)
     d.via3(out_x, stack_y - 1.4)
     d.rect("met4", out_x - 0.3, landing, out_x + 0.3, stack_y - 1.4)
-    for x in (ring_left + 2.0, ring_left + 12.0, ring_left + 24.0):
-        d.via1(x, ring_bottom + 0.205)
-        d.rect("met2", x, ring_bottom + 0.045, x + 0.8, ring_bottom + 0.365)
-        d.via2(x + 0.8, ring_bottom + 0.205)
-        d.rect("met3", x + 0.6, landing, x + 1.0, ring_bottom + 0.205)
+    d.rect("met3", cb_x - TRUNK / 2, landing, cb_x + TRUNK / 2, cb_y)
+    d.via2(cb_x, cb_y)
     return d
 
 
