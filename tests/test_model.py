@@ -10,7 +10,7 @@ from measure.settling import Edge, measure_edge
 from model import blocks
 from measure.rawfile import read_raw
 from model.bench import BenchError, compose, read_steps, transistor_edges, y1_name
-from model.buffer import (FoldingNodes, InputPin, LoadMirror, ModelError, NoiseDensity, OutputNode, Ramp,
+from model.buffer import (FoldingNodes, InputPin, LoadMirror, ModelError, NoiseDensity, OutputNode,
                           Sampler, StaticCurve, Step, Transconductance)
 from scipy.integrate import solve_ivp
 
