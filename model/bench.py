@@ -1,4 +1,4 @@
-"""The model bench: block runs, the model's step, the transistors' step, and their agreement."""
+"""The model bench: block runs, the model's steps, the transistors' steps, and their agreement."""
 
 import os
 import re
