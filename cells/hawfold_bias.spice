@@ -51,20 +51,21 @@ xmptl ptl vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4.35 ad=0.29 as=0.29 pd=
 xmspt ptl lp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; shorts it in the main mode, 1 mV at 1 uA
 
 * VCPO STACK, M5 and M6 cascodes, fed by a second NMOS copy
-* The drop across the poly resistor sets Vsd of M3a and M4a: 0.24 V at ss_cold and 0.26 V
-* at ss_hot. A triode device here gave 0.20 V cold, where the slewing mirror units then
-* fall into triode, and 0.28 V hot, which leaves M6 too little with out at 1.2 V.
+* Vsd of M3a and M4a is the resistor's drop plus Vsg(xmob) - Vsg(M6). xmob runs at eight times
+* M6's density, so that part carries a share of the drop that the poly resistor, which follows
+* the passive corner, does not: at ss_hot it keeps the gain at 1.2 V and at ff_hot gives the
+* slewing mirror units room. A triode device here tracked neither.
 xmno_1 vcpo vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; M0 unit, 1:1 copy of the reference
 xmno_2 vcpo vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; M0 unit, 1:1 copy of the reference
 xmno_3 vcpo vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; M0 unit, 1:1 copy of the reference
 xmno_4 vcpo vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; M0 unit, 1:1 copy of the reference
-xmob vcpo vcpo po vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; M6 density
-xrot pr po vss sky130_fd_pr__res_high_po w=0.35 l=205 ; about 190 kOhm at tt, flat to within 7% over temperature
+xmob vcpo vcpo po vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; eight times M6's density
+xrot pr po vss sky130_fd_pr__res_high_po w=0.35 l=135 ; about 125 kOhm at tt, with xmob's share of the drop
 
 * The drop must hold at a third of the current, so two more equal sections are in while lp is
 * high and shorted by a PMOS to vdd in the main mode.
-xrot_lp1 vdd pm vss sky130_fd_pr__res_high_po w=0.35 l=205 ; equal section, so the three track
-xrot_lp2 pm pr vss sky130_fd_pr__res_high_po w=0.35 l=205 ; equal section, so the three track
+xrot_lp1 vdd pm vss sky130_fd_pr__res_high_po w=0.35 l=135 ; equal section, so the three track
+xrot_lp2 pm pr vss sky130_fd_pr__res_high_po w=0.35 l=135 ; equal section, so the three track
 xmso pr lp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; under 1 mV at 1 uA in the main mode
 
 * PMOS COPIES OF THE VCP STACK, 0.5 uA each
