@@ -12,9 +12,9 @@ Cause
 The seed is fixed, but every new device in the netlist shifts the draws of the devices after it,
 so the 40 samples that CI draws are no longer the ones the margins work was sized on. The margins
 work had already found that ff_hot holds only on its own samples (3.005 V/us on samples 41 to 120,
-one sample at 2.96 V/us). The new draw gave a mean of 3.338 V/us with a sigma of 0.121, and the
-lp devices add no spread in the main mode, where they are switched out. The row was thin, not
-broken by the change.
+one sample at 2.96 V/us). The new draw gave a mean of 3.338 V/us with a sigma of 0.121. The lp devices are switched out in
+the main mode, so they should add no spread there, though that was not simulated on its own. The
+row was thin before the change.
 
 In slewing, M4a carries about three times its resting current while Vsg of M6 rises with it, so
 x2 climbs towards vdd and M4a runs out of Vsd. The vcpo resistor that sets that Vsd follows the
