@@ -6,7 +6,8 @@ under 0.3 us on about 21 uA (extracted core, as the results below give them). Th
 datasheet is doc/datasheet.rst. Its core is a
 high modified recycling folded cascode (HMRFC) OTA with an nfet_01v8_lvt input quad, in which the
 recycling mirrors M3b and M4b share node n. A bias generator derives every bias from a 1 uA bench
-current, and a power-down block turns every branch off and leaves the output floating.
+current, and a power-down block turns every branch off and leaves the output floating. A static
+pin, lp, puts the whole buffer on a third of its current for a SAR that converts slowly.
 
 ```
                        vdd
@@ -94,6 +95,7 @@ ff_cold and ff_hot (1.98 V, -40 and 85 C, passives low).
 | vdd | supply | 1.62 to 1.98 V |
 | vss | ground | substrate and return |
 | en | input | enable, active high; low turns every branch off and floats out |
+| lp | input | low-power mode, active high: a third of the supply current, static while enabled |
 | ibias | input | 1 uA reference sunk into the pin; it is the tail gate line vbn |
 | inp | input | signal, from 1 kOhm with 1 ns edges |
 | inn | input | feedback input, tied to out |
@@ -101,8 +103,8 @@ ff_cold and ff_hot (1.98 V, -40 and 85 C, passives low).
 
 ## Running it
 
-The main job draws the core, runs the whole buffer at tt through every bench and prints one table
-of results:
+The main job draws the core, runs the whole buffer at tt through every bench in both modes and
+prints a table of results for each:
 
     make typical
 
@@ -116,8 +118,8 @@ outside CI, and their results are recorded with the commands that made them.
 
 | Target | Runs | Record |
 |---|---|---|
-| `make plots` | every bench and the model at the five corners, then the datasheet's plots into doc/plots/ | doc/datasheet.rst |
-| `make crossings` | settle, gain, loop and function at eight corners that cross the locked ones | doc/crossings.rst |
+| `make plots` | every bench and the model at the five corners in both modes, then the datasheet's plots into doc/plots/ | doc/datasheet.rst |
+| `make crossings` | settle, gain, loop and function at eight corners that cross the locked ones, in both modes (toggle too with lp high) | doc/crossings.rst |
 | `make offset-seed` | the offset row with another seed and 100 samples | doc/crossings.rst |
 | `make inversion` | gm/Id of every device group at tt, ss_cold and ff_hot (schematic) | doc/porting.rst |
 | `make ksweep` | gain and phase margin against the recycling ratio K and r (schematic) | doc/porting.rst |
@@ -140,12 +142,12 @@ CI prints.
 | cells/ | one SPICE subcircuit a block: hawfold_input, hawfold_mirror, hawfold_output, hawfold_bias, hawfold_enable; hawfold_core and hawfold are instances only |
 | layout/ | hawfold_core.py, which draws the core on klayout.db from the kit's Magic device generators into build/gds/, and picture.py for its PNG |
 | benches/ | plain ngspice decks, one a bench, and the sampler load |
-| measure/ | settling, slew and wake measurement from ngspice raw files |
+| measure/ | settling, slew, wake and mode-change measurement from ngspice raw files |
 | model/ | the settling model: its equations, the fits to block runs, and the model bench's command |
 | porting/ | the K sweep, the operating-point bench and the two comparisons of the porting note, with their variant cells |
 | mismatch/ | the mismatch shares: one unit of each device group shifted by one sigma of threshold, and the table of the shares |
-| signoff/ | hawfold.toml (the whole buffer), hawfold_core.toml (the drawn core), the locked limits and the pending list |
-| crossings/ | the configuration of the crossing corners, run outside CI |
+| signoff/ | hawfold.toml (the whole buffer, lp low), hawfold_lp.toml (lp high), hawfold_core.toml (the drawn core), the locked limits and the pending list |
+| crossings/ | the configurations of the crossing corners, one a mode, run outside CI |
 | tests/ | pytest cases, their input files in tests/cases/, and planted faults in tests/faults/ |
 | doc/ | datasheet and its plots (doc/plots.py makes them), model, porting note, design review, layout, crossing runs, the layout picture and notes on design failures |
 
@@ -161,6 +163,7 @@ CI prints.
 | noise | noise | input-referred .noise of the follower, 10 Hz to 1 MHz, source resistor included |
 | psrr | psrr | vdd to out at 10 kHz |
 | function | function_tt, function, wake | whole buffer from power-down, then five sample and hold cycles through 0.65, 1.15, 0.65, 1.15, 0.9 and 0.65 V |
+| toggle | toggle (lp high only) | follower holding 0.9 V with the switch closed, lp raised at 5 us and lowered at 15 us; the output's time back within 0.1% after each edge, and the supply current of each mode |
 | model | model | block runs of the buffer (benches/model/blocks.sp) give the model's parameters at the corner; the model predicts both edges of three steps, and benches/settle.sp and benches/model/steps.sp are run on the same netlists to compare |
 
 Every bench drives inp through 1 kOhm with 1 ns edges and loads out with an lvt transmission gate and
@@ -180,9 +183,16 @@ from nets and sources only, since extraction renumbers devices. signoff/hawfold_
 drawn core itself at tt, ss_hot and ff_cold: DRC in Magic's full rules and the kit's KLayout deck,
 LVS in netgen, extraction, the loop bench's ugb and pm rows, and the core's area against 8,000 um².
 
-Three planted faults guard the design. tests/faults/cc_without_zero.patch puts the Cc plates on out
+Every bench drives lp from the deck parameter lp. signoff/hawfold.toml holds it low through
+benches/lp_low.spice, and signoff/hawfold_lp.toml sets it high from its corners, which are the five
+corners of the main mode. The low-power rows are the project's own, and the
+results below list them with their limits.
+
+Four planted faults guard the design. tests/faults/cc_without_zero.patch puts the Cc top plates on out
 in the schematic and in the layout script, and the phase margin row must catch it.
 tests/faults/tail_reference_ratio.patch draws the four tail reference units at twice their width,
 which halves every bias current and the model's slew rate, and the slew row must catch it.
 tests/faults/mirror_unit_on_x2.patch lands one M3a unit's drain on x2 in the layout script, and LVS
 must catch it.
+tests/faults/lp_switch_polarity.patch wires the bias block's mode pin to the inverted mode, so lp high
+runs the full current, and the low-power configuration's iq row must catch it.
