@@ -21,7 +21,8 @@ signoff/hawfold_lp.toml offset --corner ff_hot --samples 120 -j 4` gave:
      - -0.08
      - 2.90
 
-The main mode gives 1.70 mV at its worst corner in CI's draw (extracted) and 2.04 mV on the
+The same run after the vcpo stack change of doc/failures/slew-ff-hot-draw.rst gave the same
+figures to within 0.01 mV. The main mode gives 1.70 mV at its worst corner in CI's draw (extracted) and 2.04 mV on the
 schematic. The row stays in signoff/pending.
 
 Cause
