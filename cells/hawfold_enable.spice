@@ -7,8 +7,8 @@ xmi_n enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1
 * LP INVERTER
 * lpb holds the Rz bypass in the core on in the main mode. It is not gated by en: with en low
 * every branch is off, so either mode of the switches draws nothing.
-xml_p lpb lp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; minimum inverter, lp is a static level
-xml_n lpb lp vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; minimum inverter, lp is a static level
+xml_p lpb lp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long, so that it leaks little while off with lp high and en low
+xml_n lpb lp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long, as the PMOS
 
 * CLAMPS, on while en is low
 * The vbn clamp sinks the whole bench current, so it is sized to hold vbn under 50 mV.

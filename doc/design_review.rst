@@ -186,3 +186,90 @@ sigma and judges the side that the limit bounds.
 The figures of 6a9369e come from `signoff sim signoff/hawfold.toml BENCH --corner C --samples 40`
 (seed 0), and those of the landed design from the `make plots` run of 2026-12-25 (build/datasheet),
 both extracted and on the same samples that CI's `signoff run` draws.
+
+Low-power mode
+--------------
+
+F1 and F4 come from the review of the plan's low-power section, M4 from a model run on a step it
+was not fitted on, and H3 and V1 from the review of the margins work. N1 to N4 were found while the
+mode was built. Unless a case says otherwise, the figures are from `signoff sim` runs of
+signoff/hawfold_lp.toml and signoff/hawfold.toml on the extracted core at the five corners, on the
+design as it landed (`make plots` gives the same benches on the same netlists; doc/datasheet.rst
+lists its figures).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 28 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - F1
+     - With the bench current at a third and Rz unchanged, the switch-open margin at ff_cold fell to
+       59.8 deg, because Gm and the crossover fall by three and the zero does not.
+     - blocks the lp pm row
+     - Two more Rz units between the Cc bottom plates and vss, shorted by an 80/0.15 switch while
+       lp is low (N2). With lp high the worst phase margin is 71.1 deg (ss_cold, switch open) and
+       73.4 deg at ff_cold.
+     - lp pm row, both switch states, every corner
+   * - F4
+     - lp divides the whole current by three, so a main mode over 21 uA breaks the 7 uA row.
+     - blocks lp iq
+     - The main mode stays at 20.7 uA at tt. With lp high the buffer draws 6.72 uA at tt (N1).
+     - iq rows of both configurations; the toggle bench prints both modes' current
+   * - M4
+     - The settling model held only on the step it was fitted on.
+     - degrades the model's use
+     - The model bench predicts three steps in both modes (doc/model.rst). Its misses stand in
+       doc/failures/model-small-steps.rst and, where the row fails, in signoff/pending.
+     - model rows of both configurations
+   * - H3
+     - Two lp reference units would leave lp at two thirds of the current.
+     - blocks lp iq
+     - Eight units, twice the four of the diode, each with its own self-cascode on a node of their
+       own, switched in at their sources.
+     - lp iq row at tt; tests/faults/lp_switch_polarity.patch inverts the switch and the iq row
+       catches it
+   * - V1
+     - The vcpo resistor's drop falls with its current, so at a third it would leave M3a and M4a
+       about 80 mV.
+     - blocks the lp gain row
+     - Two more equal resistor sections, shorted by a PMOS to vdd while lp is low. With lp high the
+       gain is at least 73.2 dB (ss_hot, 1.2 V).
+     - lp gain row, every corner
+   * - N1
+     - With eight units the buffer drew 7.22 uA with lp high (schematic, tt): the bias triodes lost
+       their drop, M3c and M4c left saturation and the output branches carried 0.39 of their main
+       current instead of 0.33.
+     - blocks lp iq
+     - Each triode of the vcp stack and its two copies gets a switched section of twice its
+       resistance (doc/failures/lp-current-triodes.rst).
+     - lp iq row at tt
+   * - N2
+     - The first Rz switch (10/0.15) cost the main mode 0.96 deg of switch-open margin at ss_cold
+       (schematic).
+     - degrades pm
+     - 80/0.15 switch and the three Rz units at 3.24 um (doc/failures/rz-bypass-resistance.rst).
+       Extracted, before the vcpo change of N4, the main mode's worst margin was 68.99, 69.97 and 77.81 deg at
+       ff_cold, ss_cold and ff_hot, against 69.00, 69.96 and 77.79 deg before the lp parts.
+     - main pm and pm_3sigma rows
+   * - N3
+     - With lp high the offset sigma at ff_hot is 2.45 mV on CI's 40 samples but 3.10 mV on
+       samples 41 to 120: the mirror units run deep in weak inversion at a third of the current.
+     - degrades lp offset, open
+     - None that leaves the main mode as it is (doc/failures/lp-offset-ff-hot.rst, three
+       attempts). Listed in signoff/pending.
+     - lp offset row; 120-sample run recorded in the note
+   * - N4
+     - The lp devices moved CI's mismatch draw, and slew_3sigma at ff_hot missed at 2.974 V/us
+       on the new samples, as the margins work had found on its unseen ones.
+     - blocks slew_3sigma
+     - xmob at eight times M6's density with a 135 um vcpo resistor
+       (doc/failures/slew-ff-hot-draw.rst): 3.09 V/us on CI's samples and 3.12 V/us on samples 41
+       to 120 at ff_hot.
+     - slew_3sigma at ff_hot, ss_hot and ss_cold
+
+With lp low the buffer keeps its rows. The power-down block leaves lp harmless while en is low:
+the lp inverter is static, and every branch that the lp switches reroute is off.
