@@ -52,7 +52,8 @@ NMOS region in a p-tap ring, and the four Cc plates.
      - the out trunk lands on one end and the Cc via stack on the other
    * - xrz_lp1, xrz_lp2, xsw_rz
      - two more instances of the Rz cell, stacked in the NMOS ring's right column under Rz, and
-       the switch, one finger of the kit's nfet_01v8 at 10/0.15, beside them (see Low-power zero)
+       the switch, eight fingers of 10/0.15 of the kit's nfet_01v8, beside them (see Low-power
+       zero)
      - two devices equal to Rz, so the three track, and free space inside the p-tap ring
    * - Cc
      - four cap_mim_m3_1 plates of 18 um in two columns, flush with the n-well's right edge, bottom
@@ -70,49 +71,50 @@ Low-power zero
 In lp mode Rz must be three times larger, so the Cc bottom plates sit on their own node cb, with
 two more Rz units in series from cb to vss and a switch, gated by lpb, across them in the main
 mode. xrz_lp1 (cb to cl) and xrz_lp2 (cl to vss) are two separate instances of the same generator
-entry as Rz (`rz`, res_high_po_0p35 of l 3.25 with its guard ring), one above the other at
+entry as Rz (`rz`, res_high_po_0p35 of l 3.24 with its guard ring), one above the other at
 x = 20.8 um, lp1 below. Drawn as two devices they extract as two resistors equal to Rz, contact
 heads and all, where one device of twice the length would pass LVS (which merges series
 resistors) and still differ from the schematic. Their cells are 0.4 um apart, so that the two
-guard rings' psdm keeps its 0.38 um space. The switch, xsw_rz, is one finger of 10/0.15 from the
-kit's nfet_01v8 generator, at x = 16 um, gate contact on top.
+guard rings' psdm keeps its 0.38 um space.
 
-- cb: the bottom plates' met3 no longer reaches the vss ring. One met3 column at x = 17.2 um
-  rises from the plates across the ring's bottom edge to a met2 track 0.8 um above the ring's
-  inner edge, which holds the switch's drain and the bottom head of lp1. The three met3 columns
+The switch, xsw_rz, is 80/0.15 in eight fingers of the kit's nfet_01v8 generator, at x = 17 um,
+so that it adds about 9 Ohm to Rz at ss_cold (doc/failures/rz-bypass-resistance.rst). At
+l = 0.15 the generator puts the gate contacts alternately above and below the fingers, so the
+straps cannot leave the device on met1.
+
+- Gate: each row of pads has a met1 bar, and a met1 strip on the left joins the two bars. lpb
+  reaches the upper bar through a via and a short met2 track, labelled lpb.
+- Drains and sources: via1s on the straps, inside the diffusion, to two met2 tracks across the
+  fingers. The source track runs right to the ring's right edge (vss).
+- cb: the drain track turns down on met2 at the device's right edge to a met2 track 0.8 um above
+  the ring's inner edge, which holds the bottom head of lp1 and a met3 column at x = 17.2 um. That
+  column rises from the bottom plates' met3 across the ring's bottom edge. The three met3 columns
   that tied the plates to the ring are gone.
-- cl: lp1's top head and lp2's bottom head meet on met1 across their guard rings.
-- vss: the switch's source strap runs down on met1 onto the ring's bottom edge, and lp2's top head
-  runs on met1 onto the ring's right edge.
-- lpb: a short met2 track over the switch's gate contact, labelled lpb.
+- cl: lp1's top head and lp2's bottom head meet on met1 across their guard rings, and lp2's top
+  head runs on met1 onto the ring's right edge.
 
-Nothing that was drawn before moved. The met4 line from Rz to the top plates runs between the
-switch and the two units. `signoff extract signoff/hawfold_core.toml hawfold_core` on 2026-12-26
-gives these three devices beside the old ones::
-
-    X31 xout_cb lpb vss vss sky130_fd_pr__nfet_01v8 ad=2.9 pd=20.58 as=2.9 ps=20.58 w=10 l=0.15
-    X58 net_20_625_n19_975 xout_cb vss sky130_fd_pr__res_high_po_0p35 l=3.25
-    X88 vss net_20_625_n19_975 vss sky130_fd_pr__res_high_po_0p35 l=3.25
-
-and the four MIM plates from xout_cz to xout_cb (cl has no name in the netlist, since no port
-or schematic label reaches it; netgen matches it all the same).
+Nothing that was drawn before moved. `signoff extract signoff/hawfold_core.toml hawfold_core`
+gives the two resistors (res_high_po_0p35, l = 3.24) in series between xout_cb and vss, eight
+nfet_01v8 fingers of 10/0.15 from xout_cb to vss with their gates on lpb, and the four MIM plates
+from xout_cz to xout_cb. cl has no name in the netlist, since no port or schematic label reaches it,
+and netgen matches it all the same.
 
 Checks
 ------
 
 signoff/hawfold_core.toml judges the cell at tt, ss_hot and ff_cold. The run of
-`signoff run signoff/hawfold_core.toml` on 2026-12-26 (SIGNOFF PASS) gives no violation in
-Magic's full rules or the kit's KLayout deck, an LVS match of 105 devices and 11 ports in netgen,
-632.8 fF of wiring capacitance (C only), pm 68.99 deg at ff_cold and ugb 6.64 MHz at ss_hot, and
-its mirror_unit_on_x2 fault caught by LVS. Before the low-power zero the same checks gave 102
-devices, 10 ports and 599 fF; the 34 fF more is almost all cb to vss (32 fF), which the switch
-shorts in the main mode. Each device type was first drawn alone and checked with
-`signoff extract` before it was placed in the core.
+`signoff run signoff/hawfold_core.toml` on 2026-12-26 on this tree (SIGNOFF PASS) gives no
+violation in Magic's full rules or the kit's KLayout deck, an LVS match of 105 devices and 11 ports
+in netgen, 649.5 fF of wiring capacitance (C only), a worst phase margin of 69.38 deg (ff_cold) and
+a lowest UGB of 6.64 MHz (ss_hot), and its mirror_unit_on_x2 fault caught by LVS. Before the
+low-power zero the same checks gave 102 devices, 10 ports and 599 fF. Nearly all of the 50 fF more
+is cb's to vss (42.5 fF), which the switch shorts in the main mode. Each device type was first drawn
+alone and checked with `signoff extract` before it was placed in the core.
 
-The fault tests/faults/cc_without_zero.patch now puts the top plates on out and leaves the bottom
-plates on cb. In a scratch copy with it applied, `make gds` and `signoff sim signoff/hawfold.toml
-loop --corner ff_cold` (out folder /work/runs/layout/fault, 2026-12-26) gave pm 45.0 deg at
-ff_cold, every point of the sweep under 60 deg.
+The fault tests/faults/cc_without_zero.patch puts the top plates on out and leaves the bottom
+plates on cb. Applied to a scratch copy of the first drawing of the low-power zero, `make gds` and
+`signoff sim signoff/hawfold.toml loop --corner ff_cold` gave 45.0 deg at ff_cold, every point of
+the sweep under 60 deg. signoff's faults check of signoff/hawfold.toml reruns it at every corner.
 
 Wiring capacitance
 ------------------
@@ -130,13 +132,13 @@ in the extraction of 2026-12-25, before the low-power zero.
      - Wiring (fF)
      - Note
    * - cz
-     - 132.1
+     - 132.3
      - mostly the MIM plates' edges, which Magic extracts beside the device; since the bottom
-       plates moved to cb, 125.0 fF of it is to cb and 6.9 fF to vss (132.0 fF to vss before)
+       plates moved to cb, 125.1 fF of it is to cb (132.0 fF to vss before)
    * - cb
-     - 157.8
-     - 125.0 fF to cz and 32.2 fF to vss, the bottom plates' met3 over the substrate; shorted to
-       vss by the switch in the main mode
+     - 169.6
+     - 125.1 fF to cz and 42.5 fF to vss, the bottom plates' met3 over the substrate and the
+       switch's tracks; shorted to vss by the switch in the main mode
    * - t
      - 63.4
      - the quad's source straps and tracks
@@ -172,41 +174,9 @@ strap. That took 0.3 fF off g3 and g4 and 0.1 fF off y1, since most of each net'
 in the devices' own straps, and wider track spaces would have cost area for at most 0.5 fF more.
 The cz parasitic adds 5% to Cc.
 
-The low-power zero left the main mode's margins where the schematic change of commit 8b6a144
-put them. The loop bench on the extracted core (`signoff sim signoff/hawfold.toml loop --corner
-ff_cold,ss_cold,ff_hot -j 2`), run on 2026-12-26 on commit 76e117d, old schematic and old layout
-(out folder /work/runs/layout/loop_before), and on this tree (/work/runs/layout/loop_after), gives
-these nominal figures:
-
-.. list-table::
-   :header-rows: 1
-   :widths: 16 21 21 21 21
-
-   * - Corner
-     - pm_deg before
-     - pm_deg after
-     - pm_worst_deg before
-     - pm_worst_deg after
-   * - ff_cold
-     - 69.00 to 71.67
-     - 68.99 to 71.74
-     - 69.00
-     - 68.99
-   * - ss_cold
-     - 69.96 to 84.53
-     - 69.34 to 84.64
-     - 69.96
-     - 69.34
-   * - ff_hot
-     - 77.79 to 78.59
-     - 77.97 to 78.97
-     - 77.79
-     - 77.97
-
-The same bench on the schematic alone (``--schematic --samples 0``, out folders
-/work/runs/layout/loop_before_schematic and loop_after_schematic) moved pm_worst_deg by -0.09, -0.96
-and +0.18 deg at ff_cold, ss_cold and ff_hot between the two commits, so the layout's own share is
-+0.08, +0.34 and +0.00 deg: the fall at ss_cold is the schematic's, and no sensitive net (x1, x2,
-g3, g4, y1, out, t) gained any capacitance. pm_3sigma at ss_cold, from the 40 mismatch samples a
-corner of the two extracted runs, went from 63.97 to 62.07 deg; the schematic runs drew no samples,
-so that fall is not split between the schematic and the layout.
+The low-power zero left the main mode's margins where they were. The loop bench on the extracted
+core (`signoff sim signoff/hawfold.toml loop --corner ff_cold,ss_cold,ff_hot --samples 0`), run on
+commit 76e117d and on the drawn zero with the 80/0.15 switch, before the vcpo change of
+doc/failures/slew-ff-hot-draw.rst, gave a worst phase margin of 69.00 and 68.99 deg at ff_cold,
+69.96 and 69.97 deg at ss_cold, and 77.79 and 77.81 deg at ff_hot. No sensitive net (x1, x2, g3,
+g4, y1, out, t) gained any capacitance.
