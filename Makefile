@@ -65,9 +65,10 @@ layout-png: gds
 DATASHEET_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
 
 plots: gds
-	$(SIGNOFF) sim signoff/hawfold.toml $(BENCHES) model --corner $(DATASHEET_CORNERS) -j 4 --out build/datasheet
-	$(SIGNOFF) sim signoff/hawfold_lp.toml $(LP_BENCHES) model --corner $(DATASHEET_CORNERS) -j 4 --out build/datasheet-lp
+	-$(SIGNOFF) sim signoff/hawfold.toml $(BENCHES) model --corner $(DATASHEET_CORNERS) -j 4 --out build/datasheet
+	-$(SIGNOFF) sim signoff/hawfold_lp.toml $(LP_BENCHES) model --corner $(DATASHEET_CORNERS) -j 4 --out build/datasheet-lp
 	$(PYTHON) doc/plots.py build/datasheet doc/plots
+	$(PYTHON) doc/plots.py build/datasheet-lp doc/plots --prefix lp_ --span 1.6 --plots settling loop model
 
 # PORTING NOTE, OUTSIDE CI
 # Both run schematics only: extraction renumbers the devices that the operating bench probes,

@@ -25,6 +25,8 @@ DPI = 100
 # Edges of the settle bench's stimulus, which the model bench reruns: time in us, from, to
 MODEL_EDGES = ((2.0005, 0.65, 1.15), (5.0005, 1.15, 0.65))
 SOURCE = "extracted core"
+PREFIX = ""              # of the file names, for a second mode
+SPAN_US = 0.8            # time from each edge that the settling and model plots show
 
 
 class PlotError(Exception):
@@ -134,7 +136,7 @@ def title(figure, what, folder):
 
 
 def save(figure, out, name):
-    path = out / f"{name}.png"
+    path = out / f"{PREFIX}{name}.png"
     figure.savefig(path, dpi=DPI)
     plt.close(figure)
     return path
@@ -168,7 +170,7 @@ def plot_settling(run, label, corners, out):
         axes[0, column].set_title(edge, fontsize=9)
         axes[1, column].axhspan(-0.1, 0.1, color="0.85", label="0.1% band")
         axes[1, column].set_ylim(-0.5, 0.5)
-        axes[1, column].set_xlim(-0.05, 0.8)
+        axes[1, column].set_xlim(-0.05, SPAN_US)
         axes[1, column].set_xlabel("time from edge (us)")
         axes[1, column].legend(fontsize=7, loc="upper right")
     axes[0, 0].set_ylabel("v(hold) (V)")
@@ -274,7 +276,7 @@ def plot_model(run, label, corners, out):
     for corner in corners:
         time, transistor, model = model_record(run_folder(run, "model", corner) / "model_step.csv")
         for column, (edge, start, final) in enumerate(MODEL_EDGES):
-            inside = (time >= edge - 0.05) & (time <= edge + 0.8)
+            inside = (time >= edge - 0.05) & (time <= edge + SPAN_US)
             since = time[inside] - edge
             step = final - start
             axes[0, column].plot(since, transistor[inside], color=COLORS[corner], lw=1,
@@ -290,7 +292,7 @@ def plot_model(run, label, corners, out):
         axes[0, column].set_title(name, fontsize=9)
         axes[1, column].axhspan(-0.1, 0.1, color="0.85")
         axes[1, column].set_ylim(-0.5, 0.5)
-        axes[1, column].set_xlim(-0.05, 0.8)
+        axes[1, column].set_xlim(-0.05, SPAN_US)
         axes[1, column].set_xlabel("time from edge (us)")
     axes[0, 1].legend(fontsize=6, ncol=2, loc="upper right")
     axes[0, 0].set_ylabel("v(hold) (V)")
@@ -321,7 +323,11 @@ def main(argv=None):
                         help="plots to make (default: all)")
     parser.add_argument("--corners", default=",".join(CORNERS), help="comma-separated corners")
     parser.add_argument("--offset-samples", type=int, default=40, help="mismatch samples a corner")
+    parser.add_argument("--prefix", default="", help="prefix of the PNG names, e.g. lp_")
+    parser.add_argument("--span", type=float, default=0.8, help="us after each edge in the settling plots")
     arguments = parser.parse_args(argv)
+    global PREFIX, SPAN_US
+    PREFIX, SPAN_US = arguments.prefix, arguments.span
 
     run = Path(arguments.run)
     out = Path(arguments.out)
