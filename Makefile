@@ -60,8 +60,9 @@ layout-png: gds
 	$(PYTHON) layout/picture.py $(GDS) doc/hawfold_core_layout.png
 
 # DATASHEET PLOTS
-# Every bench of the buffer at the five corners on the extracted core, whose spec/table.md the
-# datasheet quotes, then the plots from the same run folder.
+# Every bench of the buffer at the five corners in both modes on the extracted core, whose
+# spec/table.md the datasheet quotes, then the plots from the same run folders. A missed row makes
+# signoff exit 1, and the dash lets the run go on so that every figure is recorded.
 DATASHEET_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
 
 plots: gds
