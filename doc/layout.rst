@@ -14,12 +14,10 @@ Floorplan
 ---------
 
 The core is 52.8 um wide and 114.1 um tall, 6,025 um² with Cc, against the plan's budget of
-8,000 um²: the script's bounding box runs from (-26.41, -67.01) to (26.41, 47.06) um, and the
-run of `signoff run signoff/hawfold_core.toml` on 2026-12-26 gives hawfold_core.area_um2 =
-6025.2 in build/signoff/hawfold_core/report.json. The low-power zero added no area, since it sits
-in free space inside the p-tap ring: the bounding box, and so the 6,025.2 um², are those of the
-core before it. From the top down it holds the PMOS region in its own n-well and n-tap ring, the
-NMOS region in a p-tap ring, and the four Cc plates.
+8,000 um² (hawfold_core.area_um2 of `signoff run signoff/hawfold_core.toml`, 2026-12-26). The
+low-power zero sits in free space inside the p-tap ring and added no area. From the top down the
+core holds the PMOS region in its own n-well and n-tap ring, the NMOS region in a p-tap ring, and
+the four Cc plates.
 
 .. list-table::
    :header-rows: 1
