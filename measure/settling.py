@@ -124,15 +124,11 @@ def measure_edge(time, value, edge, stop, tolerance=1e-3, min_step=1e-6, of_fina
     # interpolated between the last sample outside and the first one inside.
     window_time, window_value = _segment(time, value, start, stop)
     band = tolerance * abs(final if of_final else step)
-    outside = np.flatnonzero(np.abs(window_value - final) > band)
-    if outside.size == 0:
+    exit_time = band_exit(window_time, window_value, final, band)
+    if exit_time is None:
         raise SettlingError("signal is inside the band at the edge, so it did not step")
-    last = outside[-1]
-    if last == len(window_time) - 1:
+    if exit_time == np.inf:
         raise SettlingError(f"did not settle to {tolerance:.2%} by the end of its window")
-    side = np.sign(window_value[last] - final)
-    exit_time = _interpolate(window_time[last], window_value[last],
-                             window_time[last + 1], window_value[last + 1], final + side * band)
     if exit_time > stop - 0.1 * width:
         raise SettlingError(f"did not settle to {tolerance:.2%} within the first 90% of its "
                             f"window, last outside the band at {exit_time * 1e6:.4f} us")
@@ -146,6 +142,19 @@ def measure_edge(time, value, edge, stop, tolerance=1e-3, min_step=1e-6, of_fina
 
     return EdgeResult(edge=edge, stop=stop, polarity=polarity, initial=initial, final=final,
                       settle_us=(exit_time - start) * 1e6, slew_vus=slew * 1e-6)
+
+
+def band_exit(time, value, final, band):
+    """The instant at which value last leaves the band about final, interpolated between the
+    samples either side: None if it never leaves, and infinity if it is still out at the end."""
+    outside = np.flatnonzero(np.abs(value - final) > band)
+    if outside.size == 0:
+        return None
+    last = outside[-1]
+    if last == len(time) - 1:
+        return np.inf
+    side = np.sign(value[last] - final)
+    return _interpolate(time[last], value[last], time[last + 1], value[last + 1], final + side * band)
 
 
 def worst(results):

@@ -8,7 +8,7 @@ import numpy as np
 from measure.command import Parser, run
 from measure.rawfile import read_raw
 from measure.sampling import transitions
-from measure.settling import SettlingError, _checked, _interpolate, _mean, _segment
+from measure.settling import SettlingError, _checked, _mean, _segment, band_exit
 
 # The low-power mode runs on a third of the main current. Under half is the least that shows
 # the pin switched the mode at all.
@@ -25,19 +25,15 @@ def recovery(time, value, edge, stop, tolerance=1e-3):
     final = _mean(time, value, stop - 0.02 * width, stop)
     band = tolerance * abs(final)
     window_time, window_value = _segment(time, value, edge, stop)
-    deviation = np.abs(window_value - final)
-    outside = np.flatnonzero(deviation > band)
-    if outside.size == 0:
-        return 0.0, float(deviation.max()), final
-    last = outside[-1]
-    if last == len(window_time) - 1:
+    deviation = float(np.max(np.abs(window_value - final)))
+    exit_time = band_exit(window_time, window_value, final, band)
+    if exit_time is None:
+        return 0.0, deviation, final
+    if exit_time == np.inf:
         raise SettlingError(f"did not come back within {tolerance:.2%} by the end of its window")
-    side = np.sign(window_value[last] - final)
-    exit_time = _interpolate(window_time[last], window_value[last],
-                             window_time[last + 1], window_value[last + 1], final + side * band)
     if exit_time > stop - 0.1 * width:
         raise SettlingError(f"did not come back within {tolerance:.2%} in the first 90% of its window")
-    return (exit_time - edge) * 1e6, float(deviation.max()), final
+    return (exit_time - edge) * 1e6, deviation, final
 
 
 def mode_currents(time, supply, mode, stops):

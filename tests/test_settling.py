@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from helpers import run_module, write_raw
-from measure.settling import Edge, SettlingError, find_edges, measure_edge, settle_edges, worst
+from measure.settling import Edge, SettlingError, find_edges, measure_edge, settle_edges, worst, band_exit
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -272,3 +272,13 @@ def test_command_line_fails_without_figures(arguments, message):
     assert result.stdout == ""
     lines = result.stderr.strip().splitlines()
     assert len(lines) == 1 and message in lines[0]
+
+
+# BAND EXIT
+
+def test_band_exit_interpolates_the_last_crossing_and_flags_both_ends():
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    value = np.array([1.0, 0.6, 0.2, 0.05, 0.0])
+    assert band_exit(time, value, 0.0, 0.1) == pytest.approx(2.0 + (0.2 - 0.1) / 0.15)
+    assert band_exit(time, value, 0.0, 1.5) is None
+    assert band_exit(time, value[::-1], 0.0, 0.1) == np.inf
