@@ -3,7 +3,9 @@ hawfold datasheet
 
 hawfold is a micropower unity-gain buffer for the sampling input of a SAR ADC on SKY130. It drives
 the ADC's 2 pF sampling capacitor through the SAR's transmission gate and settles a 0.5 V step to
-0.1% in 0.26 us at worst, on 20.7 uA at typical. Its core is a high modified recycling folded
+0.1% in 0.26 us at worst, on 20.7 uA at typical. A static pin, lp, puts the whole buffer on a
+third of its current, 6.7 uA at typical, for a SAR that converts slowly, and it then settles the
+same step in 1.1 us at worst. Its core is a high modified recycling folded
 cascode (HMRFC) OTA with an nfet_01v8_lvt input quad, in which the recycling mirrors M3b and M4b
 share node n. Cc of 2.64 pF with a 4.2 kOhm zero resistor on out keeps the loop stable with the
 switch open. A bias generator derives every bias from a 1 uA reference current, and a power-down
@@ -25,7 +27,8 @@ Block diagram
        |    M7, M9    M8, M10    |
        +-------------------------+
                                     out --[ SAR switch ]-- hold --[ 2 pF ]-- vss
-  hawfold_bias: vbn, vbnc, vcp, vcpo, vcn from ibias     hawfold_enable: en and the clamps
+  hawfold_bias: vbn, vbnc, vcp, vcpo, vcn from ibias, lp units switched in by lp
+  hawfold_enable: en and lp inverters, clamps          Rz x 3 in lp: two units under Cc, lpb switch
 
 .. list-table::
    :header-rows: 1
@@ -38,14 +41,16 @@ Block diagram
    * - hawfold_mirror
      - recycling mirrors M3a/b/c and M4a/b/c (2/1 units), M11a/b and M12a/b around node n
    * - hawfold_output
-     - cascodes M5 to M8, loads M9 and M10 on y1, Rz (res_high_po) and Cc (four cap_mim_m3_1)
+     - cascodes M5 to M8, loads M9 and M10 on y1, Rz (res_high_po) and Cc (four cap_mim_m3_1),
+       and the two Rz units and their switch that make Rz three times larger with lp high
    * - hawfold_bias
-     - vbn, vbnc, vcp, vcpo and vcn from the 1 uA reference
+     - vbn, vbnc, vcp, vcpo and vcn from the 1 uA reference, with the eight reference units and
+       the resistor and triode sections that lp switches
    * - hawfold_enable
-     - en inverter and the clamps that turn every branch off
+     - en and lp inverters and the clamps that turn every branch off
 
 The first three blocks form hawfold_core, which is drawn (doc/layout.rst) and takes 6,025 um²,
-Cc included.
+Cc and the low-power zero included.
 
 Pins
 ----
@@ -66,6 +71,9 @@ Pins
    * - en
      - input
      - enable, active high. Low turns every branch off and floats out.
+   * - lp
+     - input
+     - low-power mode, active high. A static level: with lp high every current is a third.
    * - ibias
      - input
      - 1 uA reference current sunk into the pin
@@ -109,8 +117,8 @@ Performance
 Each figure is the worst over the five corners unless a corner is named. The label says what made
 it. Extracted figures run the whole buffer with the core as Magic extracts it from the layout, with
 wiring capacitance, and the bias and enable blocks as schematics. They come from `make plots`,
-which runs every bench of signoff/hawfold.toml at the five corners (build/datasheet/spec/table.md
-and spec/values.csv). CI's `signoff run signoff/hawfold.toml` runs the same benches on the same
+which runs every bench of signoff/hawfold.toml at the five corners (run of 2026-12-26,
+build/datasheet/spec/table.md and spec/values.csv). CI's `signoff run signoff/hawfold.toml` runs the same benches on the same
 netlists. Schematic figures come from `signoff sim signoff/hawfold.toml ... --schematic --out
 build/schematic` on the same cells, without wire loads. Model figures come from the model bench in
 the same `make plots` run (doc/model.rst). The area comes from the CI run of `signoff run
@@ -128,37 +136,37 @@ signoff/hawfold_core.toml`.
      - Schematic, worst
    * - Settling to 0.1%, 0.65 V to 1.15 V and back, both edges
      - at most 1.5 us
-     - 0.264 us
+     - 0.259 us
      - ff_hot, falling
      - extracted
-     - 0.241 us, ss_hot
+     - 0.240 us, ss_hot
    * - Open-loop DC gain, out 0.6 V to 1.2 V
      - at least 66 dB
-     - 70.2 dB
+     - 69.9 dB
      - ss_hot, 1.2 V
      - extracted
-     - 70.5 dB, ss_hot
+     - 70.2 dB, ss_hot
    * - Unity-gain bandwidth with the load
      - at least 3 MHz
-     - 6.16 MHz
+     - 6.32 MHz
      - ff_hot, 0.65 V
      - extracted
-     - 6.58 MHz, ff_hot
+     - 6.77 MHz, ff_hot
    * - Phase margin, switch closed and open
      - at least 60 deg
-     - 69.0 deg
+     - 69.4 deg
      - ff_cold, switch open
      - extracted
-     - 69.3 deg, ss_cold
+     - 70.9 deg, ss_cold
    * - Slew rate, both edges
      - at least 3 V/us
-     - 3.37 V/us
+     - 3.46 V/us
      - ff_hot, falling
      - extracted
-     - 3.64 V/us, ff_hot
+     - 3.78 V/us, ff_hot
    * - Input offset sigma, 40 fixed-seed samples a corner
      - at most 3 mV
-     - 1.70 mV
+     - 1.79 mV
      - ss_hot
      - extracted
      - 2.04 mV, ff_hot
@@ -167,62 +175,62 @@ signoff/hawfold_core.toml`.
      - 20.7 uA
      - tt, 1.8 V, 27 C
      - extracted
-     - 20.8 uA, tt
+     - 20.7 uA, tt
    * - Input noise, 10 Hz to 1 MHz (stretch)
      - at most 60 uVrms
-     - 35.1 uVrms
+     - 35.0 uVrms
      - ff_hot
      - extracted
-     - 34.8 uVrms, ff_hot
+     - 34.7 uVrms, ff_hot
    * - PSRR at 10 kHz (stretch)
      - at least 50 dB
-     - 90.1 dB
+     - 90.4 dB
      - ff_hot
      - extracted
-     - 91.1 dB, ss_hot
+     - 91.3 dB, ss_hot
    * - Whole buffer from enable, worst sample settling, typical
      - at most 1.5 us
-     - 0.141 us
+     - 0.143 us
      - tt
      - extracted
      - 0.126 us, tt
    * - Whole buffer from enable, worst sample settling
      - at most 1.5 us
-     - 0.183 us
+     - 0.178 us
      - ff_hot
      - extracted
      - 0.164 us, ss_hot
    * - Enable to out within 0.1%
      - at most 5 us
-     - 1.008 us
+     - 1.078 us
      - ss_cold
      - extracted
-     - 0.954 us, ss_cold
-   * - Model settling against the transistors, both edges
+     - 1.017 us, ss_cold
+   * - Model settling against the transistors, every edge of three steps
      - within 15%
-     - +12.9%
-     - ss_hot, rising
+     - MODEL_MAIN
+     -
      - model against extracted
      -
    * - Slew rate, mean minus three sigma of 40 samples (own row)
      - at least 3 V/us
-     - 3.07 V/us
+     - 3.09 V/us
      - ff_hot
      - extracted
-     - 3.27 V/us, ff_hot
+     - 3.37 V/us, ff_hot
    * - Phase margin, mean minus three sigma of 40 samples (own row)
      - at least 60 deg
-     - 63.97 deg
+     - 62.96 deg
      - ss_cold
      - extracted
-     - 59.43 deg, ss_cold (missed on the schematic)
+     - 61.55 deg, ss_cold
    * - Gain, mean minus three sigma of 40 samples (own row)
      - at least 66 dB
-     - 67.29 dB
+     - 67.90 dB
      - ss_hot
      - extracted
-     - 67.98 dB, ss_hot
-   * - Core area, Cc included
+     - 67.90 dB, ss_hot
+   * - Core area, Cc and the low-power zero included
      - at most 8,000 um²
      - 6,025 um²
      -
@@ -252,60 +260,61 @@ open, every gain level. Extracted, from the same `make plots` run:
      - Mean - 3 sigma
    * - Slew rate
      - ss_cold
-     - 4.19 V/us
-     - 4.20 V/us
-     - 0.162
-     - 3.72 V/us
-   * - Slew rate
-     - ss_hot
-     - 3.67 V/us
-     - 3.69 V/us
-     - 0.115
+     - 3.93 V/us
+     - 3.91 V/us
+     - 0.187
      - 3.34 V/us
    * - Slew rate
+     - ss_hot
+     - 3.68 V/us
+     - 3.66 V/us
+     - 0.124
+     - 3.29 V/us
+   * - Slew rate
      - ff_hot
-     - 3.37 V/us
-     - 3.38 V/us
-     - 0.101
-     - 3.07 V/us
+     - 3.46 V/us
+     - 3.43 V/us
+     - 0.115
+     - 3.09 V/us
    * - Phase margin
      - ff_cold
-     - 69.0 deg
-     - 68.53 deg
-     - 1.14
-     - 65.10 deg
+     - 69.4 deg
+     - 69.16 deg
+     - 1.61
+     - 64.33 deg
    * - Phase margin
      - ff_hot
-     - 77.8 deg
-     - 77.69 deg
-     - 0.43
-     - 76.42 deg
+     - 77.6 deg
+     - 77.59 deg
+     - 0.51
+     - 76.05 deg
    * - Phase margin
      - ss_cold
-     - 70.0 deg
-     - 69.38 deg
-     - 1.81
-     - 63.97 deg
+     - 71.0 deg
+     - 70.73 deg
+     - 2.59
+     - 62.96 deg
    * - Gain, out 0.6 V to 1.2 V
      - ss_hot
-     - 70.2 dB
-     - 69.91 dB
-     - 0.875
-     - 67.29 dB
+     - 69.9 dB
+     - 69.79 dB
+     - 0.629
+     - 67.90 dB
    * - Gain, out 0.6 V to 1.2 V
      - ss_cold
-     - 79.6 dB
-     - 79.50 dB
-     - 0.501
-     - 77.99 dB
+     - 80.0 dB
+     - 79.92 dB
+     - 0.347
+     - 78.87 dB
 
-Limits: slew at least 3 V/us, phase margin at least 60 deg, gain at least 66 dB. On the schematic
-the phase margin at ss_cold gives 59.43 deg at mean minus three sigma; the rows are judged on the
-extracted core, whose wiring on out lowers the crossover with the switch open.
+Limits: slew at least 3 V/us, phase margin at least 60 deg, gain at least 66 dB. On samples 41 to
+120, which CI never draws, 120-sample runs of the binding points gave 3.12 V/us at ff_hot, 63.95 deg
+at ss_cold and 67.44 dB at ss_hot at mean minus three sigma (extracted, doc/failures/
+slew-ff-hot-draw.rst).
 
-Figures of merit with CL = 2 pF at the worst corner, ff_hot, on its own supply current of 21.06 uA
-(extracted, same run): FoM1 = UGB CL / I = 6.16 MHz x 2 pF / 21.06 uA = 0.585 MHz pF/uA, and
-FoM2 = SR CL / I = 3.37 V/us x 2 pF / 21.06 uA = 0.320 V/us pF/uA. The supply current at tt is
+Figures of merit with CL = 2 pF at the worst corner, ff_hot, on its own supply current of 21.22 uA
+(extracted, same run): FoM1 = UGB CL / I = 6.32 MHz x 2 pF / 21.22 uA = 0.596 MHz pF/uA, and
+FoM2 = SR CL / I = 3.46 V/us x 2 pF / 21.22 uA = 0.326 V/us pF/uA. The supply current at tt is
 20.7 uA, under the 21 uA that keeps the low-power mode at 7 uA.
 
 The model gives these small-signal and noise figures at the final level of each edge, worst over
@@ -348,6 +357,111 @@ both edges and the five corners (model, `make plots` run).
      - ff_hot
      - not simulated
 
+Low-power mode
+--------------
+
+With lp high, eight more reference units join the four of the tail reference diode, so the
+1 uA reference divides over twelve units and every copy of vbn carries a third of its main
+current: 3.9 uA in the tail and a third in each bias stack. The stacks keep their drops at a third
+of the current, because the vcpo resistor and the triodes of the vcp stack and its copies each get
+switched sections of twice their value, shorted by PMOS switches to vdd while lp is low. The
+crossover falls by three, so Rz must rise by three to keep the switch-open margin: two more Rz
+units sit between the Cc bottom plates and vss, shorted by an 80/0.15 NMOS while lp is low. With
+lp low the buffer is the main design, and its rows above hold.
+
+Extracted figures from the `make plots` run of 2026-12-26 (build/datasheet-lp), worst over the
+five corners unless a corner is named. The rows are the project's own, in
+signoff/hawfold_lp.toml.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 16 14 18 12
+
+   * - Row
+     - Limit
+     - Worst
+     - Where
+     - Label
+   * - Settling to 0.1%, 0.65 V to 1.15 V and back, both edges
+     - at most 1.5 us
+     - 1.082 us
+     - ff_hot, falling
+     - extracted
+   * - Phase margin, switch closed and open
+     - at least 60 deg
+     - 71.1 deg
+     - ss_cold, switch open
+     - extracted
+   * - Open-loop DC gain, out 0.6 V to 1.2 V
+     - at least 66 dB
+     - 73.2 dB
+     - ss_hot, 1.2 V
+     - extracted
+   * - Whole buffer from enable with lp high, worst sample settling
+     - at most 1.5 us
+     - 0.688 us
+     - ff_hot
+     - extracted
+   * - Enable with lp high to out within 0.1%
+     - at most 5 us
+     - 2.19 us
+     - ff_hot
+     - extracted
+   * - lp raised and lowered with out held at 0.9 V, out back within 0.1%
+     - at most 5 us
+     - 0.138 us
+     - ff_hot
+     - extracted
+   * - Quiescent supply current
+     - at most 7 uA
+     - 6.72 uA
+     - tt, 1.8 V, 27 C
+     - extracted
+   * - Input offset sigma, 40 fixed-seed samples a corner
+     - at most 3 mV
+     - 2.45 mV (not met on unseen samples)
+     - ff_hot
+     - extracted
+   * - Model settling against the transistors, every edge of three steps
+     - within 15%
+     - MODEL_LP
+     -
+     - model against extracted
+
+The offset row holds on CI's 40 samples, but on samples 41 to 120 at ff_hot the sigma is 3.10 mV,
+so it stands in signoff/pending. At a third of the current the mirror units run deep in weak
+inversion, where their current spread is largest (doc/failures/lp-offset-ff-hot.rst).
+
+Supply current of each mode (extracted, same runs; specified at tt only):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 16 16 16 16
+
+   * - Mode
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - lp low
+     - 20.69 uA
+     - 19.81 uA
+     - 21.22 uA
+     - 20.08 uA
+     - 21.22 uA
+   * - lp high
+     - 6.72 uA
+     - 6.39 uA
+     - 6.90 uA
+     - 6.51 uA
+     - 7.06 uA
+
+lp is a static level, but it may change while the buffer is enabled. The toggle bench holds out at
+0.9 V with the switch closed and raises and lowers lp: out moves by at most 3.9 mV and is back within
+0.1% in at most 0.14 us on either edge. At the crossing corners (doc/crossings.rst) the
+thinnest low-power figure is the settling at fs_hot, 1.40 us.
+
 Curves
 ------
 
@@ -384,6 +498,16 @@ Every plot comes from the `make plots` run, by doc/plots.py, and names its run f
    The model's settling (dashed) beside the transistors' (solid), five corners (model and
    extracted).
 
+.. figure:: plots/lp_settling.png
+   :width: 720
+
+   Settling with lp high, both edges, five corners (extracted).
+
+.. figure:: plots/lp_loop.png
+   :width: 640
+
+   Loop gain and phase with lp high, switch closed and open at 0.9 V, five corners (extracted).
+
 .. figure:: hawfold_core_layout.png
    :width: 480
 
@@ -396,8 +520,11 @@ With en low the enable block clamps vbn, vbnc and vcn to vss, and vcp and vcpo t
 vbn shunts the reference current, every branch of the buffer is off, and out floats, so a disabled
 buffer does not load a shared SAR input. There is no feedback loop in the bias and no zero-current
 state, so the buffer needs no start-up circuit. After en rises, out is within 0.1% of its final
-level in 0.94 to 1.01 us (wake row, function bench, extracted, `make plots` run), and the first sample that follows
-settles within the function rows above. The disabled current was not measured as a row.
+level in 0.98 to 1.08 us (wake row, function bench, extracted, `make plots` run), and in 1.84 to
+2.19 us with lp high, and the first sample that follows settles within the function rows above.
+lp is not gated by en: with en low every branch that it reroutes is off. The iq bench rerun by hand
+with en low gave at most 1.1 nA at every corner in either mode (extracted core). The disabled
+current is not a row yet.
 
 Application
 -----------
@@ -429,7 +556,9 @@ Not run
 - Resistance was not extracted (capacitance only). Antenna and density rules were not run.
 - The crossing corners (doc/crossings.rst) ran settle, gain, loop and function only. Offset, noise
   and PSRR were not run there.
-- The disabled supply current and the output leakage with en low were not measured.
+- The disabled supply current was measured by hand, not as a row, and the output leakage with en
+  low was not measured.
+- The low-power offset row misses on samples 41 to 120 at ff_hot (signoff/pending).
 - Noise is from .noise, which ngspice has only for the continuous circuit. The noise held on the
   capacitor is the model's estimate, with the switch's noise taken as kT/C.
 - The model describes the follower with the switch closed at the settle step's two final levels.

@@ -2,7 +2,8 @@
 
 hawfold is a micropower unity-gain buffer for the sampling input of a SAR ADC on SKY130. It drives the
 2 pF sampling capacitor through the SAR's transmission gate and settles a 0.5 V step to 0.1% in
-under 0.3 us on about 21 uA (extracted core, as the results below give them). The
+under 0.3 us on about 21 uA, or in 1.1 us on 6.7 uA with lp high (extracted core, as the
+results below give them). The
 datasheet is doc/datasheet.rst. Its core is a
 high modified recycling folded cascode (HMRFC) OTA with an nfet_01v8_lvt input quad, in which the
 recycling mirrors M3b and M4b share node n. A bias generator derives every bias from a 1 uA bench
@@ -28,61 +29,93 @@ pin, lp, puts the whole buffer on a third of its current for a SAR that converts
 
 The core (input quad, recycling mirrors and output branch) is drawn, and every bench runs it as
 Magic extracts it from the layout, with wiring capacitance, inside the buffer. The bias generator
-and the power-down block are still schematics. The extracted column comes from the run `make plots`
-of 2026-12-25 on this tree (build/datasheet/spec/table.md), which runs every bench of
-signoff/hawfold.toml at the five corners on the netlists and fixed seeds that CI's `signoff run
-signoff/hawfold.toml` uses. The schematic column comes from `signoff sim signoff/hawfold.toml
-settle gain loop function iq noise psrr offset --schematic --out build/schematic`, run on the same
-day on the same cells, which carry no wire loads. The model
-row compares the settling model (doc/model.rst), built from block runs of the extracted core, with
-the transistors on that core in the same run. Each figure is the worst over the five corners
-unless a corner is named; the three rows of mean minus three sigma are the worst over their
-binding corners.
+and the power-down block are still schematics. The extracted columns come from the run `make plots`
+of 2026-12-26 on this tree (build/datasheet/spec/table.md and build/datasheet-lp/spec/table.md),
+which runs every bench of signoff/hawfold.toml and signoff/hawfold_lp.toml at the five corners on
+the netlists and fixed seeds that CI's `signoff run` uses. The schematic column comes from `signoff
+sim signoff/hawfold.toml settle gain loop function iq noise psrr offset --schematic --out
+build/schematic`, run on the same day on the same cells, which carry no wire loads. Each figure is
+the worst over the five corners unless a corner is named, and the three rows of mean minus three
+sigma are the worst over their binding corners.
+
+### Main mode, lp low
 
 | Row | Limit | Extracted, worst | Where | Schematic, worst | Where |
 |---|---|---|---|---|---|
-| Settling to 0.1%, 0.65 V to 1.15 V and back | at most 1.5 us | 0.264 us | ff_hot, falling | 0.241 us | ss_hot |
-| Open-loop DC gain, out 0.6 V to 1.2 V | at least 66 dB | 70.2 dB | ss_hot, 1.2 V | 70.5 dB | ss_hot |
-| Unity-gain bandwidth with the load | at least 3 MHz | 6.16 MHz | ff_hot, 0.65 V | 6.58 MHz | ff_hot |
-| Phase margin, switch closed and open | at least 60 deg | 69.0 deg | ff_cold, switch open | 69.3 deg | ss_cold, switch open |
-| Slew rate, both edges | at least 3 V/us | 3.37 V/us | ff_hot, falling | 3.64 V/us | ff_hot |
-| Input offset sigma, 40 samples a corner | at most 3 mV | 1.70 mV | ss_hot | 2.04 mV | ff_hot |
-| Quiescent supply current | at most 36 uA | 20.7 uA | tt, 1.8 V, 27 C | 20.8 uA | tt |
-| Input noise, 10 Hz to 1 MHz (stretch) | at most 60 uVrms | 35.1 uVrms | ff_hot | 34.8 uVrms | ff_hot |
-| PSRR at 10 kHz (stretch) | at least 50 dB | 90.1 dB | ff_hot | 91.1 dB | ss_hot |
-| Whole buffer from enable, worst sample settling, tt | at most 1.5 us | 0.141 us | tt | 0.126 us | tt |
-| Whole buffer from enable, worst sample settling | at most 1.5 us | 0.183 us | ff_hot | 0.164 us | ss_hot |
-| Enable to output within 0.1% | at most 5 us | 1.008 us | ss_cold | 0.954 us | ss_cold |
-| Model settling against the transistors, both edges (model against extracted) | within 15% | +12.9% | ss_hot, rising | | |
-| Slew rate, mean minus three sigma of 40 samples (own row) | at least 3 V/us | 3.07 V/us | ff_hot | 3.27 V/us | ff_hot |
-| Phase margin, mean minus three sigma of 40 samples (own row) | at least 60 deg | 63.97 deg | ss_cold | 59.43 deg, missed on the schematic | ss_cold |
-| Gain, mean minus three sigma of 40 samples (own row) | at least 66 dB | 67.29 dB | ss_hot | 67.98 dB | ss_hot |
+| Settling to 0.1%, 0.65 V to 1.15 V and back | at most 1.5 us | 0.259 us | ff_hot, falling | 0.240 us | ss_hot |
+| Open-loop DC gain, out 0.6 V to 1.2 V | at least 66 dB | 69.9 dB | ss_hot, 1.2 V | 70.2 dB | ss_hot |
+| Unity-gain bandwidth with the load | at least 3 MHz | 6.32 MHz | ff_hot, 0.65 V | 6.77 MHz | ff_hot |
+| Phase margin, switch closed and open | at least 60 deg | 69.4 deg | ff_cold, switch open | 70.9 deg | ss_cold |
+| Slew rate, both edges | at least 3 V/us | 3.46 V/us | ff_hot, falling | 3.78 V/us | ff_hot |
+| Input offset sigma, 40 samples a corner | at most 3 mV | 1.79 mV | ss_hot | 2.04 mV | ff_hot |
+| Quiescent supply current | at most 36 uA | 20.7 uA | tt, 1.8 V, 27 C | 20.7 uA | tt |
+| Input noise, 10 Hz to 1 MHz (stretch) | at most 60 uVrms | 35.0 uVrms | ff_hot | 34.7 uVrms | ff_hot |
+| PSRR at 10 kHz (stretch) | at least 50 dB | 90.4 dB | ff_hot | 91.3 dB | ss_hot |
+| Whole buffer from enable, worst sample settling, tt | at most 1.5 us | 0.143 us | tt | 0.126 us | tt |
+| Whole buffer from enable, worst sample settling | at most 1.5 us | 0.178 us | ff_hot | 0.164 us | ss_hot |
+| Enable to output within 0.1% | at most 5 us | 1.078 us | ss_cold | 1.017 us | ss_cold |
+| Model settling against the transistors, every edge of three steps | within 15% | MODEL_MAIN | | | |
+| Slew rate, mean minus three sigma of 40 samples (own row) | at least 3 V/us | 3.09 V/us | ff_hot | 3.37 V/us | ff_hot |
+| Phase margin, mean minus three sigma of 40 samples (own row) | at least 60 deg | 62.96 deg | ss_cold | 61.55 deg | ss_cold |
+| Gain, mean minus three sigma of 40 samples (own row) | at least 66 dB | 67.90 dB | ss_hot | 67.90 dB | ss_hot |
 
 The three own rows at their binding corners, extracted, from the same `make plots` run (mean and
 sigma of each sample's worst figure over 40 fixed-seed samples):
 
 | Row | Corner | Nominal worst | Mean | Sigma | Mean - 3 sigma |
 |---|---|---|---|---|---|
-| Slew rate | ss_cold | 4.19 V/us | 4.20 V/us | 0.162 | 3.72 V/us |
-| Slew rate | ss_hot | 3.67 V/us | 3.69 V/us | 0.115 | 3.34 V/us |
-| Slew rate | ff_hot | 3.37 V/us | 3.38 V/us | 0.101 | 3.07 V/us |
-| Phase margin | ff_cold | 69.0 deg | 68.53 deg | 1.14 | 65.10 deg |
-| Phase margin | ff_hot | 77.8 deg | 77.69 deg | 0.43 | 76.42 deg |
-| Phase margin | ss_cold | 70.0 deg | 69.38 deg | 1.81 | 63.97 deg |
-| Gain | ss_hot | 70.2 dB | 69.91 dB | 0.875 | 67.29 dB |
-| Gain | ss_cold | 79.6 dB | 79.50 dB | 0.501 | 77.99 dB |
+| Slew rate | ss_cold | 3.93 V/us | 3.91 V/us | 0.187 | 3.34 V/us |
+| Slew rate | ss_hot | 3.68 V/us | 3.66 V/us | 0.124 | 3.29 V/us |
+| Slew rate | ff_hot | 3.46 V/us | 3.43 V/us | 0.115 | 3.09 V/us |
+| Phase margin | ff_cold | 69.4 deg | 69.16 deg | 1.61 | 64.33 deg |
+| Phase margin | ff_hot | 77.6 deg | 77.59 deg | 0.51 | 76.05 deg |
+| Phase margin | ss_cold | 71.0 deg | 70.73 deg | 2.59 | 62.96 deg |
+| Gain | ss_hot | 69.9 dB | 69.79 dB | 0.629 | 67.90 dB |
+| Gain | ss_cold | 80.0 dB | 79.92 dB | 0.347 | 78.87 dB |
 
-The phase margin holds at mean minus three sigma on the extracted core but not on the schematic at
-ss_cold: with the switch open, out carries Cc and its own wiring, and the schematic's lighter out
-crosses higher. The rows are judged on the extracted core, as the specification is.
+On samples 41 to 120, which CI never draws, 120-sample runs of the binding points gave 3.12 V/us
+(ff_hot), 63.95 deg (ss_cold) and 67.44 dB (ss_hot) at mean minus three sigma (extracted,
+`signoff sim ... --samples 120`, doc/failures/slew-ff-hot-draw.rst).
 
 With CL = 2 pF, at the worst corner ff_hot (extracted, same run, its own supply current of
-21.06 uA): FoM1 = UGB CL / I = 6.16 MHz x 2 pF / 21.06 uA = 0.585 MHz pF/uA, and FoM2 =
-SR CL / I = 3.37 V/us x 2 pF / 21.06 uA = 0.320 V/us pF/uA.
+21.22 uA): FoM1 = UGB CL / I = 6.32 MHz x 2 pF / 21.22 uA = 0.596 MHz pF/uA, and FoM2 =
+SR CL / I = 3.46 V/us x 2 pF / 21.22 uA = 0.326 V/us pF/uA.
 
-The drawn core takes 6,025 um² (Cc included) against a budget of 8,000 um², and is clean in Magic's
-full rules and the kit's KLayout deck and matches its schematic in netgen (run of
-`signoff run signoff/hawfold_core.toml` on this tree). Its layout is shown in
+### Low-power mode, lp high
+
+With lp high the whole buffer runs on a third of its current. The rows are the project's own, in
+signoff/hawfold_lp.toml, and are judged at the same five corners.
+
+| Row | Limit | Extracted, worst | Where |
+|---|---|---|---|
+| Settling to 0.1%, 0.65 V to 1.15 V and back | at most 1.5 us | 1.082 us | ff_hot, falling |
+| Phase margin, switch closed and open | at least 60 deg | 71.1 deg | ss_cold, switch open |
+| Open-loop DC gain, out 0.6 V to 1.2 V | at least 66 dB | 73.2 dB | ss_hot, 1.2 V |
+| Whole buffer from enable, worst sample settling | at most 1.5 us | 0.688 us | ff_hot |
+| Enable to output within 0.1% | at most 5 us | 2.19 us | ff_hot |
+| lp raised and lowered with the output held, back within 0.1% | at most 5 us | 0.138 us | ff_hot |
+| Quiescent supply current | at most 7 uA | 6.72 uA | tt, 1.8 V, 27 C |
+| Input offset sigma, 40 samples a corner | at most 3 mV | 2.45 mV | ff_hot |
+| Model settling against the transistors, every edge of three steps | within 15% | MODEL_LP | |
+
+The offset row holds on the 40 samples that CI draws, but samples 41 to 120 at ff_hot give
+3.10 mV, so it stands in signoff/pending as not met (doc/failures/lp-offset-ff-hot.rst).
+
+| Supply current, extracted, `make plots` run | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| lp low | 20.69 uA | 19.81 uA | 21.22 uA | 20.08 uA | 21.22 uA |
+| lp high | 6.72 uA | 6.39 uA | 6.90 uA | 6.51 uA | 7.06 uA |
+
+The supply current is specified at tt only. With en low the buffer draws at most 1.1 nA in either
+mode at every corner (the iq bench rerun by hand with en low, extracted; not a row yet).
+
+### Model on three steps
+
+MODEL_STEPS
+
+The drawn core takes 6,025 um² (Cc and the low-power zero included) against a budget of 8,000 um²,
+and is clean in Magic's full rules and the kit's KLayout deck and matches its schematic in netgen
+(run of `signoff run signoff/hawfold_core.toml` on this tree). Its layout is shown in
 doc/hawfold_core_layout.png and described in doc/layout.rst.
 
 The corners are tt (1.8 V, 27 C), ss_cold and ss_hot (1.62 V, -40 and 85 C, passives high), and
