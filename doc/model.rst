@@ -41,9 +41,18 @@ Equations
 Each edge is modelled with its blocks linearised at its final level, where the band is decided.
 
 - The static current u(out) into out, with inp at the final level and inn on out, carries the slew
-  limit, the finite gain and the offset. The buffer rests where u = 0.
-- Each folding node carries i0 + a or i0 - a, where the fold current a follows u through the mirror
-  path Gm(s)/gm = (1 - s/wz) / (1 + s/wg). u = 2a until one side is starved, then u = i0 + abs(a).
+  limit, the finite gain and the offset. The buffer rests where u = 0. It sets the fold current a:
+  u = 2a until one side is starved, then u = i0 + abs(a).
+- The fold reaches each folding node through the gate of its recycling mirror, g3 for x1 and g4
+  for x2. Each gate runs towards its level on the static sweep at the present out, and each side
+  carries the fold that the static sweep gives at its own gate's level. A gate follows the diode
+  law of its mirror, dv/dt = wg s (exp(-(v - rest)/s) - exp(-(target - rest)/s)), with wg the
+  mirror pole at rest and s the law's slope. The share of the fitted right-half-plane zero,
+  wg/wz of the drive, passes straight and with the opposite sign, so that small signals still
+  see Gm(s)/gm = (1 - s/wz) / (1 + s/wg).
+- Each folding node carries i0 - a - e or i0 + a - e, where e = loss i0 r^2 (1 - r), with
+  r = abs(a)/i0 up to 1, is lost on both sides at part imbalance. It leaves u = 2a, and it is zero
+  at rest and where one side starves.
 - x1 and x2 pass i = i0 exp((x - rest)/slope) through their cascodes and hold
   c(x) = cj + tau i(x)/slope, so that c(rest) sets their measured pole. A starved node falls to its
   floor and must be charged back before its cascode passes current again.
@@ -52,7 +61,8 @@ Each edge is modelled with its blocks linearised at its final level, where the b
   i(y1) = spec ln(1 + exp((y1 - knee)/(2 slope)))^2, exponential in weak inversion and square in
   strong. The buffer's current is i(x2) - i(y1).
 - out carries its own capacitance, Cc behind Rz, the inn pin (part of it behind node t) and the
-  switch with the 2 pF.
+  switch with the 2 pF. Cc's bottom plate sits on vss while the Rz switch is closed. With lp high
+  it sits on the two lp units of Rz (rb), shunted by the plate's own capacitance (cb).
 - In the first 100 ns of an input step the buffer gives what the held-output run measured beyond
   the model (the kick through node t on a rising step, the slow start of a falling one), scaled by
   u(out)/u(start) within 0 and 1.
@@ -65,42 +75,91 @@ same code as the settle bench (measure/settling.py).
 What each term models
 ---------------------
 
-These terms are new with the three steps. The first cut had y1 inside x1, a cj of its own for
-each edge and an onset that ran on after the buffer had stopped slewing.
+The mirror gates, the recovery run from rest, the common loss and the bottom plate are new. They
+replace a linear mirror path and a cj fitted to a ramp from the static slewing state, which
+missed the smaller steps by up to +35.1% (doc/failures/model-small-steps.rst).
 
+- **Mirror gates.** In a follower's step the gate of the starved side's mirror (g3 on a rising
+  edge) loses its pull and rises 0.3 to 0.6 V towards vdd in the main mode, and it must be pulled
+  back down before the starved node can recover. A linear pole brings it back in a few ns
+  whatever its height. As nodes with the diode law, the gates droop and come back as the
+  transistors' do: at ss_cold in the main mode the modelled drooping gate peaks at 1.32 to 1.45 V
+  on the six edges, against 1.18 to 1.50 V for the transistors, and is back within 50 mV of rest
+  0 to 17 ns before them. The law's slope is fitted to g3 and g4 in the onset run, where out is
+  held at the start level and both gates run from rest to their slewing levels, one drooping and
+  one pulled. The fitted slope is 80 to 290 mV, well above n kT/q, because the drooping gate is
+  charged by the other mirror's recycled current through node n as much as by its own diode.
+- **Recovery from rest.** cj is fitted to the current of a held buffer whose inp steps from rest
+  and whose out is ramped from the same instant onto the final level at the model's own slew
+  rate (benches/model/recovery.sp). The starved node, the gates and y1 start from rest and reach
+  the landing as they do in the follower. The old ramp started from the static slewing state,
+  where g3 sits at about 1.5 V and y1 at 0.1 V, which a follower's step never reaches, and cj
+  absorbed the late return of that gate: 106 fF at ss_cold against 88 fF now.
+- **Common loss.** Near the point where a side starves, x1 and x2 both sit lower than the
+  symmetric split gives. In the low-power mode at ss_cold the cascode law missed x1 and x2 by
+  10.8 to 13.1 mV without the term, against its 10 mV limit, and by 3.0 to 3.5 mV with it (loss
+  0.8 to 1.0 there, 0.05 to 0.64 at the other corners, -0.05 to -0.03 at ff_hot with lp high).
+  y1's law is still fitted against i0 - a, without the loss: with it, the fit of y1's droop
+  missed by 21 mV rms at that corner, against its 20 mV limit, in an earlier run of the same
+  command.
+- **Bottom plate.** With lp high the Rz switch is open and the plate of Cc sits on 2 Rz and its own
+  capacitance. Without the term the fit of out's admittance missed by 0.055 to 0.056 at ss_hot and
+  0.050 to 0.051 at ss_cold, against 0.05, with the error at the top of the fitted band. With it,
+  the fit holds to 0.0018. The bench reads the switch from lpb in the operating point, and takes
+  the plate on vss when lpb is high: with the switch closed the plate's two parameters are not set
+  by the admittance, and the wider fit did not converge at tt in the main mode.
 - **y1.** On a rising edge x1 is starved and M5 passes nothing, so y1 droops through M9 and M10
-  stops sinking. When x1 recovers, y1 must be charged back before M10 sinks again. With all of
-  that charge put on x1, the fit of cj on the held ramp came out at 83 to 93 fF for the rising
-  edges against 45 to 46 fF for the falling ones (schematic at tt, the block deck's raw file
-  fitted offline), and the model was slow on every rising edge. The held ramp starts with y1 collapsed to 0.1 V, while in a follower's step it droops only
-  to about 0.45 V, so that charge was never the follower's. y1's law is fitted to y1 along the
-  static sweep, where the left side carries a tenth to three times its current at rest. Its
-  capacitance is fitted to y1's droop in the onset run of the rising edge, from 5 ns after the
-  input edge, with x1 of the same run driving it. y1 does not droop on a falling edge, so the
-  falling edge takes the capacitance of its step's rising edge.
-- **One cj for x1 and x2.** The two nodes are drawn alike. cj is fitted where x2 alone charges
-  back into out, on the falling edge's ramp, and the rising edge of the same step takes it. The
-  rising ramp's recovery holds y1 and the mirror gate g3 as well, which a fit of x1 alone takes as
-  junction.
+  stops sinking. When x1 recovers, y1 must be charged back before M10 sinks again. y1's law is
+  fitted to y1 along the static sweep, where the left side carries a tenth to three times its
+  current at rest. Its capacitance is fitted to y1's droop in the onset run of the rising edge,
+  from 5 ns after the input edge, with x1 of the same run driving it. y1 does not droop on a
+  falling edge, so the falling edge takes the capacitance of its step's rising edge.
+- **One cj for x1 and x2.** The two nodes are drawn alike. cj is fitted on the falling edge's
+  recovery run, where x2 alone charges back into out, and the rising edge of the same step takes
+  it. Behind x1 the recovery also holds y1, which a fit of x1 alone takes as junction.
 - **Onset fade.** The onset is measured with out held at its start. In a step it is scaled by
   how far the drive still is from its start value, so that on a 0.2 V step, which stops slewing
   inside the onset's 100 ns, it does not push on through the landing.
 - **Gm fit range.** Gm is fitted up to the lower folding-node pole. In the low-power mode the nodes
-  sit near 24 MHz, and the fit to 60 MHz missed its 5% limit at every corner.
+  sit near 20 MHz, and a fit to 60 MHz missed its 5% limit at every corner.
+
+The figures of this section come from the runs of the Agreement section, refitted offline on
+their raw files where a fit's residual is quoted, and from steps of the follower run by hand on
+the same extracted netlists with x1, x2, y1, g3 and g4 saved.
 
 y1's small-signal pole is not part of X(s). A fit of y1 against the cascode gate in the AC run
 put it near 195 MHz (schematic at tt, fitted offline), far above the crossover. The droop
-capacitance (51 to 122 fF in the main mode and 15 to 37 fF in the low-power mode on the extracted
-core) would put it at tens of MHz, which the Gm fit could not follow in the low-power mode. The
-large-signal step keeps y1 as a state.
+capacitance would put it at tens of MHz, which the Gm fit could not follow in the low-power mode.
+The large-signal step keeps y1 as a state.
+
+Low-power mode at ff_hot
+------------------------
+
+With lp high at ff_hot the transistors slew at 0.73 V/us against 1.1 to 1.4 V/us elsewhere, and
+the static curve holds it: the model's slew rate there is 0.76 to 0.79 V/us. The cause is in the
+recycling mirrors. g3 and g4 sit at 1.72 V with vdd at 1.98 V, only 18 mV below node n, so M11a
+and M12a run in triode and tie the two gates together through n. Gm falls to 45 uS against
+88 uS at tt. In slewing g3 rises by only 50 mV, M11a turns round and feeds n, and M3a keeps about
+two thirds of its current. The starved node is then pulled by about 0.5 uA. It falls for
+150 to 200 ns, turns at 0.7 to 0.9 V without reaching its 0.64 V floor in the 0.2 V step, and the
+buffer lands on its linear time constant, C/Gm of about 100 ns. The node voltages and device
+currents come from a hand run of the follower on the schematic at ff_hot with lp high, 0.8 V to
+1.0 V, with the device currents saved, and Gm from the runs below.
+
+Before these changes the model dropped the node onto its floor within 70 ns and charged it back
+late, and it landed 9.8 to 33.1% early (runs of the same commands on the tree of commit
+80ff767). With the gates as nodes the small swing of g3 is held as it is, the recovery fitted
+from rest takes cj at 57 fF against 69 fF, and the corner now lands within 10.7%.
 
 Block runs
 ----------
 
 benches/model/blocks.sp runs one copy of the buffer (the core, bias and enable blocks wired as in
 cells/hawfold.spice, with a 0 V source in vcpo) and a sampler alone, for each of the six edges.
-signoff supplies the models, netlists and lp. The bench names y1 as the netlist spells it
-(xout.y1 in the schematic, xout_y1 in the extracted core) and stops if neither is there.
+benches/model/recovery.sp runs the same buffer for each falling edge, after the fits of the
+block runs have given the slew rate. signoff supplies the models, netlists and lp. The bench
+names y1 as the netlist spells it (xout.y1 in the schematic, xout_y1 in the extracted core) and
+stops if neither is there.
 
 .. list-table::
    :header-rows: 1
@@ -108,40 +167,47 @@ signoff supplies the models, netlists and lp. The bench names y1 as the netlist 
 
    * - Run
      - Gives
+   * - operating point at the final level
+     - lpb, which tells whether the Rz switch holds Cc's bottom plate
    * - AC on inn, out held
      - Gm(s) from the short-circuit current, the inn pin's admittance, the sampler's admittance
    * - AC on out, inn and inp held
-     - out's conductance and capacitance, Cc and Rz
+     - out's conductance and capacitance, Cc and Rz, and rb and cb with the switch open
    * - AC on the cascode gate line vcpo
      - the poles of x1 and x2
    * - out ramped at 25 mV/us from 0.55 V to 1.25 V and back, inn on out
-     - the static current u(out), and x1, x2 and y1 along it (laws, floors)
-   * - out ramped at 2 V/us onto the final level, then held
-     - the current with which the starved node charges back; cj is fitted to it by least squares
-   * - inp stepped, out held
-     - the onset current, and y1's droop
+     - the static current u(out), and x1, x2, y1, g3 and g4 along it (laws, floors, the gates'
+       levels)
+   * - from rest, inp stepped, out held at the start level
+     - the onset current, y1's droop and the slope of the gates' diode law
+   * - from rest on each falling edge, inp stepped and out ramped at the model's slew rate, then
+       held for two ramps and at least 300 ns (recovery deck)
+     - the current with which the starved node falls and charges back; cj is fitted to it by
+       least squares over the whole run
    * - .noise of the follower, 10 Hz to 1 GHz (in benches/model/steps.sp)
      - the input-referred noise density
 
 The static curve comes from two slow ramps, not a dc sweep. Under signoff's ngspice settings
 (ngbehavior=hsa) a dc sweep solved every point afresh: at tt one copy's sweep took 14 s against
-2.4 s for the ramps (schematic). The old deck swept four copies that way.
-The mean of the ramp up and the ramp down cancels the current that out's capacitance draws, and
-points where the two disagree by more than 10 mV, near a node's fall onto its floor, are left out of
-the laws.
+2.4 s for the ramps (schematic). The mean of the ramp up and the ramp down cancels the current that
+out's capacitance draws, and points where the two disagree by more than 10 mV, near a node's fall
+onto its floor, are left out of the laws.
 
 A failed simulation, an unread result or a fit that misses its block run by more than its limit
 stops the bench with an error, so the row has no figure. The limits are 5% in log size or phase
-for the AC fits, 10 mV for the cascode law, 15% in current for y1's law and 20 mV rms for y1's
-droop. The fit of cj takes the least-squares best from 2% to the whole of the node's capacitance
-at rest and stops the bench only if it does not converge.
+for the AC fits, 10 mV for the cascode law, 15% in current for y1's law, 20 mV rms for y1's droop
+and a fifth of the gates' swing rms for their diode law (the runs below missed by 4 to 16% of a
+48 to 590 mV swing). The loss is bounded to -2 to 4. The fit of cj takes the least-squares best
+from 2% to the whole of the node's capacitance at rest and stops the bench only if it does not
+converge. A recovery run that does not step inp from rest or does not hold out on the model's
+ramp stops the bench, as does an lpb that is neither low nor high.
 
 Agreement
 ---------
 
-Runs of `signoff sim signoff/hawfold.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 3` and
-the same with signoff/hawfold_lp.toml, on the extracted core after the merge of the drawn lp zero
-(commit b0bda0b). Each cell gives transistors and model in us, then the model's error.
+Runs of `signoff sim signoff/hawfold.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 3`
+and the same with signoff/hawfold_lp.toml, on the extracted core after `make gds`, on this
+tree. Each cell gives transistors and model in us, then the model's error.
 
 .. list-table:: Main mode, extracted core
    :header-rows: 1
@@ -155,40 +221,40 @@ the same with signoff/hawfold_lp.toml, on the extracted core after the merge of 
      - 0.6 to 0.9
      - 0.9 to 0.6
    * - tt
-     - 0.2057, 0.2050, -0.3%
-     - 0.2177, 0.2137, -1.8%
-     - 0.1706, 0.1768, +3.6%
-     - 0.1673, 0.1740, +4.0%
-     - 0.1885, 0.1927, +2.3%
-     - 0.1762, 0.1992, +13.1%
+     - 0.2057, 0.2064, +0.3%
+     - 0.2177, 0.2132, -2.1%
+     - 0.1706, 0.1764, +3.4%
+     - 0.1673, 0.1707, +2.1%
+     - 0.1885, 0.1899, +0.7%
+     - 0.1762, 0.1671, -5.2%
    * - ss_cold
-     - 0.1884, 0.2013, +6.8%
-     - 0.2117, 0.2215, +4.6%
-     - 0.1357, 0.1833, +35.1%
-     - 0.1379, 0.1748, +26.7%
-     - 0.1759, 0.1988, +13.0%
-     - 0.1706, 0.2066, +21.1%
+     - 0.1884, 0.2012, +6.8%
+     - 0.2117, 0.2231, +5.4%
+     - 0.1357, 0.1395, +2.8%
+     - 0.1379, 0.1464, +6.1%
+     - 0.1759, 0.1810, +2.9%
+     - 0.1706, 0.1768, +3.7%
    * - ss_hot
-     - 0.2045, 0.2178, +6.5%
-     - 0.2243, 0.2264, +1.0%
-     - 0.1454, 0.1843, +26.8%
-     - 0.1680, 0.1588, -5.5%
-     - 0.1744, 0.2025, +16.1%
-     - 0.1770, 0.1778, +0.4%
+     - 0.2045, 0.2165, +5.9%
+     - 0.2243, 0.2386, +6.4%
+     - 0.1454, 0.1493, +2.7%
+     - 0.1680, 0.1695, +0.9%
+     - 0.1744, 0.1735, -0.5%
+     - 0.1770, 0.1920, +8.5%
    * - ff_cold
-     - 0.1843, 0.1863, +1.1%
-     - 0.2008, 0.2036, +1.4%
-     - 0.1508, 0.1564, +3.7%
-     - 0.1323, 0.1558, +17.8%
-     - 0.1481, 0.1474, -0.5%
-     - 0.1601, 0.1613, +0.7%
+     - 0.1843, 0.1892, +2.7%
+     - 0.2008, 0.2102, +4.7%
+     - 0.1508, 0.1582, +4.9%
+     - 0.1323, 0.1570, +18.7%
+     - 0.1481, 0.1570, +6.0%
+     - 0.1601, 0.1658, +3.6%
    * - ff_hot
-     - 0.2559, 0.2598, +1.5%
-     - 0.2646, 0.2705, +2.2%
-     - 0.2042, 0.2047, +0.2%
-     - 0.1990, 0.1987, -0.2%
-     - 0.2248, 0.2262, +0.6%
-     - 0.2262, 0.2276, +0.6%
+     - 0.2559, 0.2648, +3.5%
+     - 0.2646, 0.2729, +3.1%
+     - 0.2042, 0.2077, +1.7%
+     - 0.1990, 0.1995, +0.3%
+     - 0.2248, 0.2321, +3.3%
+     - 0.2262, 0.2317, +2.4%
 
 .. list-table:: Low-power mode, extracted core
    :header-rows: 1
@@ -202,55 +268,58 @@ the same with signoff/hawfold_lp.toml, on the extracted core after the merge of 
      - 0.6 to 0.9
      - 0.9 to 0.6
    * - tt
-     - 0.5921, 0.6141, +3.7%
-     - 0.6477, 0.7223, +11.5%
-     - 0.4738, 0.5203, +9.8%
-     - 0.4062, 0.5241, +29.0%
-     - 0.5369, 0.5801, +8.0%
-     - 0.5031, 0.6043, +20.1%
+     - 0.5921, 0.6015, +1.6%
+     - 0.6477, 0.6404, -1.1%
+     - 0.4738, 0.5002, +5.6%
+     - 0.4062, 0.4995, +23.0%
+     - 0.5369, 0.5557, +3.5%
+     - 0.5031, 0.5771, +14.7%
    * - ss_cold
-     - no figure: the cascode law missed x1 and x2 by 13.1 mV
-     -
-     -
-     -
-     -
-     -
+     - 0.5764, 0.6207, +7.7%
+     - 0.6399, 0.6714, +4.9%
+     - 0.4118, 0.4332, +5.2%
+     - 0.4484, 0.4352, -2.9%
+     - 0.4558, 0.4878, +7.0%
+     - 0.5199, 0.5727, +10.2%
    * - ss_hot
-     - no figure: the output admittance fit missed by 0.055
-     -
-     -
-     -
-     -
-     -
+     - 0.7123, 0.7238, +1.6%
+     - 0.7680, 0.7351, -4.3%
+     - 0.5317, 0.5114, -3.8%
+     - 0.5914, 0.5515, -6.7%
+     - 0.5612, 0.5734, +2.2%
+     - 0.6277, 0.5812, -7.4%
    * - ff_cold
-     - 0.5462, 0.5639, +3.2%
-     - 0.5976, 0.6409, +7.2%
-     - 0.4395, 0.4599, +4.6%
-     - 0.4500, 0.4643, +3.2%
-     - 0.4965, 0.5157, +3.9%
-     - 0.4687, 0.5322, +13.5%
+     - 0.5462, 0.5583, +2.2%
+     - 0.5976, 0.5854, -2.0%
+     - 0.4395, 0.4557, +3.7%
+     - 0.4500, 0.4592, +2.0%
+     - 0.4965, 0.5109, +2.9%
+     - 0.4687, 0.5263, +12.3%
    * - ff_hot
-     - 0.9838, 0.8874, -9.8%
-     - 1.0823, 0.8368, -22.7%
-     - 0.7383, 0.4938, -33.1%
-     - 0.7809, 0.5481, -29.8%
-     - 0.7959, 0.6157, -22.6%
-     - 0.8793, 0.6010, -31.6%
+     - 0.9838, 0.9670, -1.7%
+     - 1.0823, 0.9664, -10.7%
+     - 0.7383, 0.7249, -1.8%
+     - 0.7809, 0.7554, -3.3%
+     - 0.7959, 0.7755, -2.6%
+     - 0.8793, 0.8065, -8.3%
 
-In the main mode the settle bench's step is within 7% on both edges at every corner, and the rising
-edge's bias of +3 to +13% is gone. The smaller steps miss the row at ss_cold (up to +35.1%), ss_hot
-(+26.8%) and ff_cold (+17.8%), where the model overshoots by more than the transistors and its tail
-lands later. doc/failures/model-small-steps.rst records what was found. The low-power mode misses
-at tt and ff_hot and gives no figure at ss_cold and ss_hot.
+Both modes give a figure at every corner. 58 of the 60 edges are within 15% and 54 within 10%.
+The row misses on the 1.0 V to 0.8 V edge at ff_cold in the main mode (+18.7%) and with lp high
+at tt (+23.0%). On both the model lands within the band and then leaves it again by a fraction of
+a millivolt, where the transistors stay inside: at ff_cold the model's x2 recovers with an
+overshoot that carries the held value 0.65 mV above 0.8 V about 135 ns after the edge, against
+about 0 mV for the transistors, and at tt with lp high the model's tail reaches -0.25 mV against
+the band's 0.2 mV near 450 ns. doc/failures/model-small-steps.rst records the attempts.
 
 Run time
 --------
 
-The whole bench at one corner (block deck, both step decks, the fits and the six predictions)
-took 83 to 92 s in the main mode and 79 to 84 s in the low-power mode, three corners at a time on a
-shared 8-core machine (the two low-power corners that stopped on a fit took about 50 s). The old
-bench took 5 min 55 s at tt on the schematic, with two edges. None of the block decks above
-printed a failed gmin stepping.
+The whole bench at one corner (block deck, recovery deck, both step decks, the fits and the six
+predictions) took 77 to 88 s in the main mode and 82 to 96 s in the low-power mode, three corners
+at a time on a shared 8-core machine (the runs above). The block deck takes about 40 to 45 s, the
+recovery deck 4 s, the fits 18 to 23 s, most of them the fit of cj, and the two step decks 13 s.
+The old bench took 5 min 55 s at tt on the schematic, with two edges. Every gmin stepping in the
+decks above completed.
 
 Limits
 ------

@@ -10,9 +10,11 @@ import numpy as np
 from measure.command import Parser, run
 from measure.rawfile import read_plots, read_raw
 from measure.settling import Edge, find_edges, measure_edge, settle_edges
-from model.blocks import NOISE_PLOT, STEPS, edge_name, read_blocks, read_noise
+from model.blocks import (NOISE_PLOT, STEPS, edge_name, read_blocks, read_noise, read_recovery,
+                          recovery_settings)
 
 BLOCKS_DECK = "benches/model/blocks.sp"
+RECOVERY_DECK = "benches/model/recovery.sp"
 STEP_DECK = "benches/settle.sp"
 STEPS_DECK = "benches/model/steps.sp"
 STEP_SIGNAL, STEP_STIMULUS = "v(hold)", "v(src)"
@@ -36,7 +38,7 @@ def parse(argv):
 # DECKS
 def compose(root, deck, header, netlist, settings=None):
     """The deck with the corner's models and netlists ahead of its body, its own includes rooted,
-    and each control variable of settings set to its value."""
+    and each control variable or composed vector of settings set to its value."""
     with open(os.path.join(root, deck)) as stream:
         lines = stream.read().splitlines()
     if not lines:
@@ -47,8 +49,11 @@ def compose(root, deck, header, netlist, settings=None):
         words = line.split()
         if len(words) == 2 and words[0].lower() == ".include" and not os.path.isabs(words[1]):
             line = f".include {os.path.join(os.path.abspath(root), words[1])}"
+        indent = line[:len(line) - len(line.lstrip())]
         if len(words) >= 3 and words[0] == "set" and words[2] == "=" and words[1] in unset:
-            line = f"{line[:len(line) - len(line.lstrip())]}set {words[1]} = {unset.pop(words[1])}"
+            line = f"{indent}set {words[1]} = {unset.pop(words[1])}"
+        if len(words) >= 4 and words[0] == "compose" and words[2] == "values" and words[1] in unset:
+            line = f"{indent}compose {words[1]} values {unset.pop(words[1])}"
         body.append(line)
     if unset:
         raise BenchError(f"{deck} sets no {', '.join(unset)}")
@@ -166,10 +171,15 @@ def measure(arguments):
         raise BenchError("SPICE_USERINIT_DIR must be set, as signoff does, for its ngspice settings")
 
     # BLOCK RUNS AND THE MODEL
-    blocks = simulate(directory, "blocks",
-                      compose(arguments.root, BLOCKS_DECK, header, netlist, {"y1": y1_name(netlist)}),
+    # The recovery runs ramp out at the slew rate that the block runs give, so they come second.
+    y1 = y1_name(netlist)
+    blocks = simulate(directory, "blocks", compose(arguments.root, BLOCKS_DECK, header, netlist, {"y1": y1}),
                       "blocks.raw")
     steps = read_blocks(blocks)
+    recovery = simulate(directory, "recovery",
+                        compose(arguments.root, RECOVERY_DECK, header, netlist, {"y1": y1, **recovery_settings(steps)}),
+                        "recovery.raw")
+    steps = read_recovery(steps, blocks, recovery)
 
     # TRANSISTOR STEPS
     settle = simulate(directory, "step", compose(arguments.root, STEP_DECK, header, netlist), "settle.raw")
@@ -199,8 +209,10 @@ def report(results):
               f"Gm {gm.gm * 1e6:.1f} uS, mirror pole {gm.pole_hz / 1e6:.1f} MHz, "
               f"zero {gm.zero_hz / 1e6:.0f} MHz, x1 and x2 poles {folding.pole_left_hz / 1e6:.1f} "
               f"and {folding.pole_right_hz / 1e6:.1f} MHz, cascodes {folding.current * 1e6:.2f} uA "
-              f"with cj {folding.junction * 1e15:.0f} fF, y1 {mirror.capacitance * 1e15:.0f} fF "
-              f"with slope {mirror.slope * 1e3:.1f} mV, switch {step.sampler.resistance:.0f} Ohm")
+              f"with cj {folding.junction * 1e15:.0f} fF and loss {folding.loss:.2f}, "
+              f"gate slope {step.gates.slope * 1e3:.0f} mV, y1 {mirror.capacitance * 1e15:.0f} fF "
+              f"with slope {mirror.slope * 1e3:.1f} mV, Rz {step.output.rz / 1e3:.1f} kOhm and "
+              f"{step.output.bottom_resistance / 1e3:.2f} kOhm under Cc, switch {step.sampler.resistance:.0f} Ohm")
         print(f"model_settle_us = {model.settle_us:.5g}")
         print(f"transistor_settle_us = {measured.settle_us:.5g}")
         print(f"model_slew_vus = {step.slew_rate() * 1e-6:.5g}")

@@ -3,13 +3,12 @@
 from dataclasses import replace
 
 import numpy as np
+from scipy.integrate import solve_ivp
 from scipy.optimize import least_squares, minimize_scalar
 
 from measure.rawfile import read_plots
-from scipy.integrate import solve_ivp
-
-from model.buffer import (FoldingNodes, InputPin, LoadMirror, ModelError, NoiseDensity, Onset, OutputNode,
-                          Ramp, Sampler, StaticCurve, Step, Transconductance)
+from model.buffer import (FoldingNodes, InputPin, LoadMirror, MirrorGates, ModelError, NoiseDensity, Onset,
+                          OutputNode, Ramp, Sampler, StaticCurve, Step, Transconductance)
 
 # Fits are judged on the log of the complex ratio, so 0.05 is 5% in size or 3 deg in phase.
 FIT_LIMIT = 0.05
@@ -20,14 +19,23 @@ ADMITTANCE_FIT_HZ = (1e2, 1e8)
 LAW_RANGE_V = 0.3
 LAW_LIMIT_V = 0.01
 LAW_SHARE = 0.33
+# The gates' diode slope is fitted to g3 and g4 of the onset run, from past the kick of the
+# input edge, within a fifth of their swing rms
+GATE_DELAY = 5e-9
+GATE_POINTS = 301
+GATE_SLOPE_RANGE = (0.005, 1.0)
+GATE_FIT_LIMIT = 0.2
+GATE_SWING_V = 0.02
 
 # STEPS AND EDGES
 # The settle bench's step and two more of other sizes and levels inside the output range. Each
 # gives a rising and a falling edge, in the order that the blocks deck visits them.
 STEPS = ((0.65, 1.15), (0.8, 1.0), (0.6, 0.9))
 EDGES = tuple(edge for low, high in STEPS for edge in ((low, high), (high, low)))
+# cj is fitted on the falling edges, where x2 alone charges back into out
+RECOVERY_EDGES = tuple(edge for edge in EDGES if edge[1] < edge[0])
 PLOTS_PER_EDGE = ("Operating Point", "AC Analysis", "AC Analysis", "AC Analysis",
-                  "Transient Analysis", "Transient Analysis", "Transient Analysis")
+                  "Transient Analysis", "Transient Analysis")
 # The static sweep: out ramped up from the low end to the high end and back down, each ramp
 # over SWEEP_RAMP, and read on SWEEP_GRID, inside the ends
 SWEEP_LEVELS = (0.55, 1.25)
@@ -39,13 +47,12 @@ SWEEP_LAG_V = 0.01
 NOISE_PLOT = "Noise Spectral Density Curves"
 # y1 sits inside the output block: its name differs once the core is extracted flat
 Y1_NAMES = ("xcore.xout.y1", "xcore.xout_y1")
-# The recovery ramp of the blocks deck: out held at the start level, ramped to the final level
-# at RAMP_RATE, held to the end
-RAMP_RATE = 2e6
-RAMP_START = 200e-9
-RAMP_STOP = 1e-6
-RECOVERY_SPAN = 150e-9
-RECOVERY_POINTS = 301
+# The recovery deck: from rest at the start level, inp steps at RECOVERY_EDGE and out is ramped
+# from the same instant to the final level at the model's slew rate, then held. The run lasts
+# two ramps more, and never less than RECOVERY_HOLD after the ramp.
+RECOVERY_EDGE = 100.5e-9
+RECOVERY_HOLD = 300e-9
+RECOVERY_POINTS = 601
 # The onset run: inp steps through 1 kOhm with its edge from 100 ns to 101 ns, out held
 ONSET_EDGE = (100e-9, 101e-9)
 ONSET_SPAN = 380e-9
@@ -147,11 +154,12 @@ def paths_response(pole_left_hz, pole_right_hz):
 
 # FOLDING NODE LAW
 def fit_folding(curve, left, right, pole_left_hz, pole_right_hz, lag=None):
-    """Quiescent current and slope of the cascodes' law, from x1 and x2 along the static sweep.
+    """Quiescent current, slope and common loss of the cascodes' law, from x1 and x2 along the
+    static sweep.
 
-    The sweep gives u, so each side carries i0 + a or i0 - a, and x = rest + slope ln(1 +- a/i0)
-    wherever the node is above its floor. Points where the ramps up and down of the sweep
-    disagree by lag (x1's, then x2's) are left out.
+    The sweep gives u, so each side carries i0 - a - e or i0 + a - e, with e the common loss at
+    part imbalance, and x = rest + slope ln(1 -+ a/i0 - e/i0) wherever the node is above its floor.
+    Points where the ramps up and down of the sweep disagree by lag (x1's, then x2's) are left out.
     """
     left = np.asarray(left, dtype=float)
     right = np.asarray(right, dtype=float)
@@ -164,30 +172,34 @@ def fit_folding(curve, left, right, pole_left_hz, pole_right_hz, lag=None):
         near &= np.abs(np.concatenate(lag)) < SWEEP_LAG_V
     measured = np.concatenate((left, right))
 
-    def residual(logs):
-        current, slope = np.exp(logs)
+    def residual(parameters):
+        current, slope = np.exp(parameters[:2])
         fold = np.where(np.abs(curve.current) < 2 * current, curve.current / 2,
                         np.sign(curve.current) * (np.abs(curve.current) - current))
-        share = np.concatenate((1 - fold / current, 1 + fold / current))
+        imbalance = np.minimum(np.abs(fold) / current, 1.0)
+        loss = parameters[2] * imbalance ** 2 * (1 - imbalance)
+        share = np.concatenate((1 - fold / current - loss, 1 + fold / current - loss))
         # A side left with under a third of its current is near its floor, off the law. The sweep's
         # 1 mV points reach into that knee, where the law missed by 9 to 11 mV at ss_cold.
         used = near & (share > LAW_SHARE)
         return np.where(used, rest + slope * np.log(np.maximum(share, LAW_SHARE)) - measured, 0.0)
 
-    result = least_squares(residual, np.log([2e-6, 0.04]))
+    result = least_squares(residual, [np.log(2e-6), np.log(0.04), 0.0],
+                           bounds=([-np.inf, -np.inf, -2.0], [np.inf, np.inf, 4.0]))
     worst = float(np.max(np.abs(result.fun)))
     if not result.success or worst > LAW_LIMIT_V:
         raise ModelError(f"folding nodes: the cascode law misses x1 and x2 by {worst * 1e3:.1f} mV")
-    current, slope = np.exp(result.x)
+    current, slope = np.exp(result.x[:2])
     return FoldingNodes(current=float(current), slope=float(slope), rest=float(rest),
                         pole_left_hz=pole_left_hz, pole_right_hz=pole_right_hz,
-                        floor_left=float(left.min()), floor_right=float(right.min()))
+                        floor_left=float(left.min()), floor_right=float(right.min()), loss=float(result.x[2]))
 
 
 # LOAD MIRROR
 def fit_load_mirror_law(curve, folding, gate, lag):
     """spec, knee and slope of y1's law, from y1 along the static sweep and the current that the
-    left cascode passes there, i0 - a.
+    fold leaves the left cascode there, i0 - a. The common loss is left out: with it, the law's
+    droop missed y1 by 21 mV rms at ss_cold in the low-power mode, against 11 to 13 mV without.
 
     Where the left side is starved y1 falls off the law onto its floor, so only points where the
     side keeps a tenth of its current are fitted, up to three times its current at rest. What
@@ -256,28 +268,29 @@ def fit_load_mirror_capacitance(law, folding, time, left, gate, start):
 
 
 def fit_junction(step, ramp, time, current):
-    """cj of the folding nodes that gives the held buffer the recovery current of the block run.
+    """cj of the folding nodes that gives the held buffer the current of its recovery run.
 
-    The current is compared over RECOVERY_SPAN from the end of the ramp, where the starved node
-    charges back, so the small current at rest does not weigh in. Matching the waveform, not only
-    its charge, fits the time the node takes to charge back, which sets the overshoot. cj runs up
-    to the node's whole capacitance at rest, where the cascode's channel holds no charge. How well
-    the model then settles is judged by the model row itself, against the transistors.
+    The run starts from rest at the start level: inp steps at t = 0 and out is ramped onto the
+    final level at the model's slew rate, so the starved node falls, the gates part and all of
+    them come back as in the follower's own step. The current is compared over the whole run,
+    which fits the time the node takes to fall and to charge back, and that sets the overshoot.
+    cj runs up to the node's whole capacitance at rest, where the cascode's channel holds no
+    charge. How well the model then settles is judged by the model row itself, against the
+    transistors.
     """
     time = np.asarray(time, dtype=complex).real
     current = np.asarray(current, dtype=complex).real
-    end = ramp.times[2]
-    window = (time >= end) & (time <= end + RECOVERY_SPAN)
-    if window.sum() < 10:
-        raise ModelError("recovery: the ramp run ends before its hold")
-    grid = np.linspace(end, end + RECOVERY_SPAN, RECOVERY_POINTS)
+    end = ramp.times[-1]
+    if time[0] > 1e-9 or time[-1] < end - 1e-9:
+        raise ModelError("recovery: the run does not cover its ramp and hold")
+    grid = np.linspace(0.0, end, RECOVERY_POINTS)
     measured = np.interp(grid, time, current)
     folding = step.folding
     highest = min(folding.capacitance(folding.pole_left_hz), folding.capacitance(folding.pole_right_hz))
 
     def recovery(junction):
         trial = replace(step, folding=replace(folding, junction=junction))
-        model_time, _, model_current = trial.simulate(ramp.times[-1], forced=ramp, points=2001)
+        model_time, _, model_current = trial.simulate(end, forced=ramp, points=2001)
         return np.interp(grid, model_time, model_current)
 
     result = minimize_scalar(lambda junction: float(np.sum((recovery(junction) - measured) ** 2)),
@@ -286,6 +299,63 @@ def fit_junction(step, ramp, time, current):
     if not result.success:
         raise ModelError(f"recovery: the fit of cj did not converge: {result.message}")
     return float(result.x)
+
+
+def recovery_ramp(step):
+    """out of the recovery run, from the input edge at t = 0: at the model's slew rate from the start
+    level to the final level, then held."""
+    size = step.final - step.start
+    arrive = abs(size) / step.slew_rate()
+    stop = arrive + max(2 * arrive, RECOVERY_HOLD)
+    return Ramp(times=(0.0, arrive, stop), levels=(step.start, step.final, step.final))
+
+
+def recovery_settings(steps):
+    """The arrival of each ramp and the end of each run, in s from the start of the recovery deck's
+    runs, in the order of RECOVERY_EDGES."""
+    ramps = [recovery_ramp(steps[edge]) for edge in RECOVERY_EDGES]
+    return {"arrivals": " ".join(f"{RECOVERY_EDGE + ramp.times[1]:.6e}" for ramp in ramps),
+            "stops": " ".join(f"{RECOVERY_EDGE + ramp.times[2]:.6e}" for ramp in ramps)}
+
+
+# MIRROR GATES
+def fit_gate_slope(gates, step, time, left, right):
+    """Slope of the mirrors' diode law, from g3 and g4 after the input step of the onset run, out
+    held at the start level.
+
+    Both gates run from where they are past the edge's kick towards their levels on the static
+    sweep at the start, one pulled and one drooping, and the slope that fits both is taken.
+    """
+    edge = 0.5 * (ONSET_EDGE[0] + ONSET_EDGE[1])
+    time = np.asarray(time, dtype=complex).real - edge
+    levels = [np.asarray(gate, dtype=complex).real for gate in (left, right)]
+    if time[-1] < ONSET_SPAN or time[0] > GATE_DELAY:
+        raise ModelError("mirror gates: the onset run does not cover the span after its input step")
+    grid = np.linspace(GATE_DELAY, ONSET_SPAN, GATE_POINTS)
+    measured = np.concatenate([np.interp(grid, time, level) for level in levels])
+    swing = max(np.ptp(np.interp(grid, time, level)) for level in levels)
+    if swing < GATE_SWING_V:
+        raise ModelError(f"mirror gates: g3 and g4 move by {swing * 1e3:.0f} mV in the onset run, too little "
+                         f"to fit their law")
+    first = [float(np.interp(GATE_DELAY, time, level)) for level in levels]
+    pole_hz = step.transconductance.pole_hz
+
+    def trajectory(slope):
+        trial = replace(gates, slope=slope)
+        solution = solve_ivp(lambda moment, state: trial.rates(state[0], state[1], step.start, pole_hz),
+                             (grid[0], grid[-1]), first, t_eval=grid, method="LSODA", rtol=1e-6, atol=1e-9)
+        if not solution.success or solution.y.shape[1] != grid.size:
+            return np.full(measured.shape, np.inf)
+        return np.concatenate(solution.y)
+
+    result = minimize_scalar(lambda log: float(np.sum((trajectory(np.exp(log)) - measured) ** 2)),
+                             bounds=np.log(GATE_SLOPE_RANGE), method="bounded", options={"xatol": 1e-3})
+    slope = float(np.exp(result.x))
+    miss = float(np.sqrt(np.mean((trajectory(slope) - measured) ** 2)))
+    if not result.success or miss > GATE_FIT_LIMIT * swing:
+        raise ModelError(f"mirror gates: the diode law misses g3 and g4 by {miss * 1e3:.0f} mV rms of a "
+                         f"{swing * 1e3:.0f} mV swing")
+    return replace(gates, slope=slope)
 
 
 # ONSET
@@ -339,14 +409,26 @@ def _lowest(frequency, admittance, what, conductance=False):
     return low.real, low.imag / (2 * np.pi * float(np.real(frequency[0])))
 
 
-def fit_output(frequency, admittance):
-    """Conductance, own capacitance, Cc and Rz of out from its admittance with the inputs held."""
+def fit_output(frequency, admittance, switch_closed):
+    """Conductance, own capacitance, Cc and Rz of out from its admittance with the inputs held, and
+    what holds Cc's bottom plate.
+
+    With the Rz switch closed the plate sits on vss. With it open, in the low-power mode, the two
+    lp units of Rz hold the plate, and the plate's own capacitance shunts them.
+    """
     conductance, capacitance = _lowest(frequency, admittance, "output admittance", conductance=True)
-    conductance, capacitance, cc, rz = _fit_admittance(
+    if switch_closed:
+        conductance, capacitance, cc, rz = _fit_admittance(
+            frequency, admittance, "output admittance",
+            lambda s, g, c, cc, rz: g + s * c + s * cc / (1 + s * rz * cc),
+            [conductance, 0.1e-12, capacitance, 5e3])
+        return OutputNode(conductance=conductance, capacitance=capacitance, cc=cc, rz=rz)
+    conductance, capacitance, cc, rz, rb, cb = _fit_admittance(
         frequency, admittance, "output admittance",
-        lambda s, g, c, cc, rz: g + s * c + s * cc / (1 + s * rz * cc),
-        [conductance, 0.1e-12, capacitance, 5e3])
-    return OutputNode(conductance=conductance, capacitance=capacitance, cc=cc, rz=rz)
+        lambda s, g, c, cc, rz, rb, cb: g + s * c + s * cc / (1 + s * cc * (rz + rb / (1 + s * rb * cb))),
+        [conductance, 0.1e-12, capacitance, 5e3, 5e3, 0.3e-12])
+    return OutputNode(conductance=conductance, capacitance=capacitance, cc=cc, rz=rz, bottom_resistance=rb,
+                      bottom_capacitance=cb)
 
 
 def fit_input_pin(frequency, admittance):
@@ -432,12 +514,6 @@ def partner(edge):
     return edge[::-1]
 
 
-def ramp_for(edge):
-    start, final = edge
-    arrive = RAMP_START + abs(final - start) / RAMP_RATE
-    return Ramp(times=(0.0, RAMP_START, arrive, RAMP_STOP), levels=(start, start, final, final))
-
-
 def _node(plot, names, path):
     """The one vector of plot that names one of the spellings of a node."""
     found = [name for name in names if f"v({name})" in plot]
@@ -447,21 +523,35 @@ def _node(plot, names, path):
     return plot[f"v({found[0]})"]
 
 
-def read_blocks(path):
-    """One Step for each edge of EDGES, keyed by its (start, final), from the blocks deck's raw file."""
+def _read_checked(path, expected, what):
     plots = read_plots(path)
-    expected = PLOTS_PER_EDGE * len(EDGES)
     names = tuple(plot.plotname for plot in plots)
     if names != expected:
-        raise ModelError(f"{path}: holds the plots {', '.join(names) or 'none'}, "
-                         f"not {len(expected)} in the order {', '.join(PLOTS_PER_EDGE)} for each edge")
+        raise ModelError(f"{path}: holds the plots {', '.join(names) or 'none'}, not {len(expected)} {what}")
+    return plots
 
-    steps = {}
+
+def switch_closed(operating, path, name):
+    """Whether the Rz switch is closed, from its gate lpb in the operating point of an edge."""
+    supply = float(operating["v(vdd)"].real[0])
+    gate = float(operating["v(lpb)"].real[0])
+    if supply <= 0 or 0.1 * supply < gate < 0.9 * supply or not -0.1 * supply < gate < 1.1 * supply:
+        raise ModelError(f"{path}: lpb sits at {gate:.3f} V with vdd at {supply:.3f} V in the {name} edge's "
+                         f"operating point, neither low nor high")
+    return gate > 0.5 * supply
+
+
+def read_blocks(path):
+    """One Step for each edge of EDGES, keyed by its (start, final), from the blocks deck's raw file.
+    cj and the onset come later, from the recovery runs (read_recovery)."""
     count = len(PLOTS_PER_EDGE)
+    plots = _read_checked(path, PLOTS_PER_EDGE * len(EDGES),
+                          f"in the order {', '.join(PLOTS_PER_EDGE)} for each edge")
+    steps = {}
     for index, edge in enumerate(EDGES):
         start, final = edge
         name = edge_name(edge)
-        operating, transconductance, output, gate, large = plots[count * index:count * index + 5]
+        operating, transconductance, output, gate, large, onset_run = plots[count * index:count * (index + 1)]
         held = float(operating["v(out)"].real[0])
         if abs(held - final) > 1e-3:
             raise ModelError(f"{path}: the blocks of the {name} edge ran with out at {held:.4f} V, "
@@ -471,9 +561,10 @@ def read_blocks(path):
         gate_frequency = gate["frequency"].real
         pole_left = fit_node_pole(gate_frequency, gate["v(xcore.x1)"], gate["v(vcpo_core)"])
         pole_right = fit_node_pole(gate_frequency, gate["v(xcore.x2)"], gate["v(vcpo_core)"])
-        (current, left, right, gate), (_, left_lag, right_lag, lag) = static_sweep(
+        (current, left, right, gate, left_mirror, right_mirror), (_, left_lag, right_lag, lag, _, _) = static_sweep(
             large["time"], large["v(out)"],
-            (large["i(vmeter)"], large["v(xcore.x1)"], large["v(xcore.x2)"], _node(large, Y1_NAMES, path)))
+            (large["i(vmeter)"], large["v(xcore.x1)"], large["v(xcore.x2)"], _node(large, Y1_NAMES, path),
+             large["v(xcore.g3)"], large["v(xcore.g4)"]))
         curve, order = static_curve(SWEEP_GRID, current, final)
         folding = fit_folding(curve, left[order], right[order], pole_left, pole_right,
                               lag=(left_lag[order], right_lag[order]))
@@ -497,45 +588,77 @@ def read_blocks(path):
         if np.max(np.abs(held)) > 1e-6:
             raise ModelError(f"{path}: inn moves with out in the output admittance run of the {name} edge")
         paths = paths_response(pole_left, pole_right)
+        gates = MirrorGates(out=curve.out, left=left_mirror[order], right=right_mirror[order],
+                            fold=np.array([folding.split(value) for value in curve.current]), rest=curve.rest())
         step = Step(
             start=start, final=final,
             transconductance=fit_transconductance(frequency, transconductance["i(vmeter)"], -drive, paths,
                                                   min(pole_left, pole_right)),
             folding=folding,
             mirror=mirror,
-            output=fit_output(output["frequency"].real, -output["i(vmeter)"] / output["v(out)"]),
+            output=fit_output(output["frequency"].real, -output["i(vmeter)"] / output["v(out)"],
+                              switch_closed(operating, path, name)),
             inn=fit_input_pin(frequency, -transconductance["i(vinn)"] / drive),
             sampler=fit_sampler(frequency, -transconductance["i(vsample)"]),
-            curve=curve)
+            curve=curve,
+            gates=gates)
 
-        steps[edge] = step
+        # MIRROR GATES
+        _check_onset_input(onset_run["time"].real, onset_run["v(src)"].real, start, final, name)
+        gates = fit_gate_slope(gates, step, onset_run["time"], onset_run["v(xcore.g3)"], onset_run["v(xcore.g4)"])
+        steps[edge] = replace(step, gates=gates)
+    return steps
 
-    # JUNCTIONS FROM THE FALLING RAMPS
-    # x1 and x2 are drawn alike, so they share cj. It is fitted where x2 alone charges back into
-    # out, after the falling ramp, and the rising edge of the same step takes it. Behind x1 the
-    # ramp's recovery also holds y1 and the mirror gate g3, which a fit of x1 alone would take
-    # as more junction.
+
+def read_recovery(steps, blocks_path, path):
+    """The steps with cj, from the recovery deck's raw file, and then the onset, from the blocks
+    deck's.
+
+    x1 and x2 are drawn alike, so they share cj. It is fitted where x2 alone charges back into out,
+    on the falling edges, and the rising edge of the same step takes it. Behind x1 the recovery
+    also holds y1, which a fit of x1 alone would take as more junction.
+    """
+    plots = _read_checked(path, ("Transient Analysis",) * len(RECOVERY_EDGES),
+                          "transient runs, one for each falling edge")
     junctions = {}
-    for index, edge in enumerate(EDGES):
-        if edge[1] > edge[0]:
-            continue
-        ramp_run = plots[count * index + PLOTS_PER_EDGE.index("Transient Analysis") + 1]
-        ramp = ramp_for(edge)
-        time = ramp_run["time"].real
-        if np.max(np.abs(ramp_run["v(out)"].real - np.array([ramp(moment) for moment in time]))) > 1e-3:
-            raise ModelError(f"{path}: the recovery ramp of the {edge_name(edge)} edge is not the one "
-                             f"the model assumes")
-        junctions[edge] = fit_junction(steps[edge], ramp, time, ramp_run["i(vmeter)"])
+    for plot, edge in zip(plots, RECOVERY_EDGES):
+        ramp = recovery_ramp(steps[edge])
+        time = plot["time"].real - RECOVERY_EDGE
+        _check_recovery_input(time, plot["v(src)"].real, plot["v(out)"].real, ramp, edge_name(edge))
+        after = time >= 0
+        junctions[edge] = fit_junction(steps[edge], ramp, time[after], plot["i(vmeter)"].real[after])
 
     # ONSET
+    blocks = read_plots(blocks_path)
+    count = len(PLOTS_PER_EDGE)
+    if len(blocks) != count * len(EDGES):
+        raise ModelError(f"{blocks_path}: holds {len(blocks)} plots, not {count * len(EDGES)}")
+    finished = {}
     for index, edge in enumerate(EDGES):
         step = steps[edge]
         junction = junctions[edge if edge[1] < edge[0] else partner(edge)]
         step = replace(step, folding=replace(step.folding, junction=junction))
-        onset_run = plots[count * (index + 1) - 1]
+        onset_run = blocks[count * (index + 1) - 1]
         onset = fit_onset(step, onset_run["time"], onset_run["v(src)"], onset_run["i(vmeter)"])
-        steps[edge] = replace(step, onset=onset)
-    return steps
+        finished[edge] = replace(step, onset=onset)
+    return finished
+
+
+def _check_recovery_input(time, stimulus, out, ramp, name):
+    """The recovery run of an edge must step inp at its edge and hold out on its ramp."""
+    start, final = ramp.levels[0], ramp.levels[-1]
+    before = time < -1e-9
+    after = time > 1e-9
+    if not before.any() or time[-1] < ramp.times[-1] - 1e-9:
+        raise ModelError(f"the recovery run of the {name} edge does not cover its ramp and hold")
+    if (np.max(np.abs(stimulus[before] - start)) > 1e-3 or np.max(np.abs(stimulus[after] - final)) > 1e-3
+            or np.max(np.abs(out[before] - start)) > 1e-3):
+        raise ModelError(f"the recovery run of the {name} edge does not step inp from {start:g} V to "
+                         f"{final:g} V from rest")
+    ramped = np.array([ramp(moment) for moment in time[~before]])
+    if np.max(np.abs(out[~before] - ramped)) > 1e-3:
+        raise ModelError(f"the recovery run of the {name} edge does not hold out on the ramp that the "
+                         f"model assumes")
 
 
 def read_noise(plot):

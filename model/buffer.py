@@ -42,6 +42,9 @@ class FoldingNodes:
     charge, so that c(rest) = i0 / (2 pi f slope) for its pole f. In slewing the starved node
     falls to its floor, where the cascode holds almost no charge, and must be charged back
     before its cascode carries current again.
+
+    At part imbalance both sides carry loss i0 s^2 (1 - s) less than i0 -+ a, with s = |a|/i0,
+    which leaves u = 2a and vanishes at rest and where one side starves.
     """
     current: float           # A, quiescent current of each cascode
     slope: float             # V, of the cascode's exponential law
@@ -51,6 +54,7 @@ class FoldingNodes:
     floor_left: float        # V, lowest x1 on the static sweep
     floor_right: float       # V, lowest x2 on the static sweep
     junction: float = 0.0    # F, cj of each node
+    loss: float = 0.0        # common loss at part imbalance, in i0
 
     def capacitance(self, pole_hz):
         """Node capacitance at rest."""
@@ -74,23 +78,84 @@ class FoldingNodes:
             return current / 2
         return np.sign(current) * (abs(current) - self.current)
 
+    def common_loss(self, fold):
+        share = min(abs(fold) / self.current, 1.0)
+        return self.loss * self.current * share ** 2 * (1 - share)
+
     def cascode(self, level):
         exponent = min((level - self.rest) / self.slope, 20.0)
         return self.current * np.exp(exponent)
 
-    def rates(self, fold, left, right):
-        """dx1/dt, dx2/dt and the currents that the two cascodes pass, for the fold current a."""
+    def rates(self, fold_left, fold_right, left, right):
+        """dx1/dt, dx2/dt and the currents that the two cascodes pass, for the fold that each side
+        carries."""
         rates, passed = [], []
-        for level, gained, floor, pole in ((left, -fold, self.floor_left, self.pole_left_hz),
-                                           (right, fold, self.floor_right, self.pole_right_hz)):
+        for level, fold, sign, floor, pole in ((left, fold_left, -1, self.floor_left, self.pole_left_hz),
+                                               (right, fold_right, 1, self.floor_right, self.pole_right_hz)):
             through = self.cascode(level)
-            into = self.current + gained - through
+            into = self.current + sign * fold - self.common_loss(fold) - through
             # The quad device under a starved node leaves saturation, so its pull fades at the floor.
             if into < 0:
                 into *= 1 - np.exp(-max(level - floor, 0.0) / FLOOR_KNEE_V)
             rates.append(into / (self.junction + self.transit(pole) * through / self.slope))
             passed.append(through)
         return rates[0], rates[1], passed[0], passed[1]
+
+
+@dataclass(frozen=True)
+class MirrorGates:
+    """g3 and g4, the gates of the recycling mirrors, as nodes.
+
+    Along the static sweep each gate has a level and the fold a value, so each side's fold is read
+    from its own gate: g3 rising starves x1, g4 rising starves x2. A gate follows the diode law
+    i = i_rest exp(-(v - rest)/slope) of its mirror and holds the capacitance that puts its pole at
+    the mirror pole at rest:
+
+        dv/dt = 2 pi f slope (exp(-(v - rest)/slope) - exp(-(target - rest)/slope))
+
+    with the target its level on the static sweep at the present out. A gate whose pull has gone
+    droops as the log of time, and one far above its target comes back at the rate that its
+    target's current allows. Without a slope the gates stay linear, dv/dt = 2 pi f (target - v).
+    """
+    out: np.ndarray          # V, the static sweep, ascending
+    left: np.ndarray         # V, g3 along it
+    right: np.ndarray        # V, g4 along it
+    fold: np.ndarray         # A, the static fold along it
+    rest: float              # V, out at rest
+    slope: float = None      # V, of the mirrors' diode law
+
+    def __post_init__(self):
+        shapes = {np.shape(self.out), np.shape(self.left), np.shape(self.right), np.shape(self.fold)}
+        if len(shapes) != 1 or np.ndim(self.out) != 1 or len(self.out) < 10:
+            raise ModelError("mirror gates: g3, g4 and the fold are not on the static sweep's points")
+        if not all(np.all(np.isfinite(vector)) for vector in (self.out, self.left, self.right, self.fold)):
+            raise ModelError("mirror gates: a value is not finite")
+        # The fold must grow as g3 rises and fall as g4 rises, so each map is made monotonic.
+        order = np.argsort(self.left)
+        object.__setattr__(self, "_left_map", (self.left[order], np.maximum.accumulate(self.fold[order])))
+        order = np.argsort(self.right)
+        object.__setattr__(self, "_right_map", (self.right[order], np.minimum.accumulate(self.fold[order])))
+
+    def targets(self, out):
+        """g3 and g4 on the static sweep at out."""
+        return float(np.interp(out, self.out, self.left)), float(np.interp(out, self.out, self.right))
+
+    def folds(self, left, right):
+        """The fold of the left side at g3 = left, and of the right side at g4 = right."""
+        return float(np.interp(left, *self._left_map)), float(np.interp(right, *self._right_map))
+
+    def rates(self, left, right, out, pole_hz):
+        """dg3/dt and dg4/dt."""
+        omega = 2 * np.pi * pole_hz
+        result = []
+        for level, target, rest in zip((left, right), self.targets(out), self.targets(self.rest)):
+            if self.slope is None:
+                result.append(omega * (target - level))
+                continue
+            pull_up = np.exp(-min((level - rest) / self.slope, 50.0))
+            pull_down = np.exp(-min((target - rest) / self.slope, 50.0))
+            result.append(float(omega * self.slope * (pull_up - pull_down)))
+        return result
 
 
 @dataclass(frozen=True)
@@ -128,15 +193,21 @@ class LoadMirror:
 
 @dataclass(frozen=True)
 class OutputNode:
-    """Admittance of out with the inputs held, Y(s) = g + s cp + s cc / (1 + s rz cc)."""
+    """Admittance of out with the inputs held, Y(s) = g + s cp + 1 / (rz + 1/(s cc) + zb), where
+    zb = rb / (1 + s rb cb) is what holds Cc's bottom plate: the lp units of Rz and the plate's own
+    capacitance while lp is high, the closed switch otherwise."""
     conductance: float       # S
     capacitance: float       # F, out's own
     cc: float                # F
     rz: float                # Ohm
+    bottom_resistance: float = 0.0    # Ohm, rb
+    bottom_capacitance: float = 0.0   # F, cb
 
     def admittance(self):
         s = control.tf("s")
-        return self.conductance + s * self.capacitance + s * self.cc / (1 + s * self.rz * self.cc)
+        bottom = self.bottom_resistance / (1 + s * self.bottom_resistance * self.bottom_capacitance)
+        return (self.conductance + s * self.capacitance
+                + s * self.cc / (1 + s * self.cc * (self.rz + bottom)))
 
 
 @dataclass(frozen=True)
@@ -227,7 +298,11 @@ class Step:
     inn: InputPin
     sampler: Sampler
     curve: StaticCurve
+    gates: MirrorGates
     onset: Onset = None
+
+    # Cc is held as the voltage across it and that of its bottom plate
+    STATES = ("g3", "g4", "x1", "x2", "y1", "out", "cc", "bottom", "pin", "hold")
 
     # SMALL-SIGNAL LOOP
     def load(self):
@@ -272,54 +347,56 @@ class Step:
     def simulate(self, duration, forced=None, points=6001):
         """Time, v(hold) and the current that out's source must give, from the edge at t = 0."""
         time, states, given = self.solve(duration, forced, points)
-        return time, states[-1], given
+        return time, states[self.STATES.index("hold")], given
 
     def solve(self, duration, forced=None, points=6001):
-        """Time, every state and the current that out's source must give, from the edge at t = 0.
+        """Time, every state in the order of STATES and the current that out's source must give,
+        from the edge at t = 0.
 
-        States: the mirror path driven by the fold current a, which the static curve sets and
-        limits; x1, x2 and y1; out; cz behind Rz; the part of inn behind node t; and hold behind
-        the switch. forced, a function of time, holds out on a source in place of the follower,
-        and the onset current is then left out, since it is measured with out held.
+        The fold that the static curve sets reaches each side through its mirror gate, less the
+        share the quad passes straight to the nodes (the fitted right-half-plane zero). forced, a
+        function of time, holds out on a source in place of the follower, and the onset current
+        is then left out, since it is measured with out held.
         """
-        shape = control.tf2ss(self.transconductance.shape())
-        a_matrix, b_matrix = np.asarray(shape.A), np.asarray(shape.B).ravel()
-        c_matrix, d_term = np.asarray(shape.C).ravel(), float(np.asarray(shape.D).ravel()[0])
-        order = a_matrix.shape[0]
-        folding, mirror, output, inn, sampler, curve = (self.folding, self.mirror, self.output, self.inn,
-                                                        self.sampler, self.curve)
+        folding, mirror, output, inn, sampler, curve, gates = (self.folding, self.mirror, self.output, self.inn,
+                                                               self.sampler, self.curve, self.gates)
+        pole_hz = self.transconductance.pole_hz
+        feedthrough = self.transconductance.pole_hz / self.transconductance.zero_hz
         c_out = output.capacitance + inn.capacitance + sampler.stray
+        bottom = output.bottom_resistance > 0
 
-        def currents(time, state, out):
-            """The path's drive, the node rates and the buffer's current into out."""
-            path = state[:order]
-            left, right, gate = state[order:order + 3]
+        def currents(state, out):
+            """The gates' and the nodes' rates and the buffer's current into out."""
+            left_gate, right_gate, left, right, gate = state[:5]
             drive = folding.split(curve(out))
-            fold = c_matrix @ path + d_term * drive
-            left_rate, right_rate, left_passed, right_passed = folding.rates(fold, left, right)
+            left_fold, right_fold = ((1 + feedthrough) * fold - feedthrough * drive
+                                     for fold in gates.folds(left_gate, right_gate))
+            gate_rates = gates.rates(left_gate, right_gate, out, pole_hz)
+            left_rate, right_rate, left_passed, right_passed = folding.rates(left_fold, right_fold, left, right)
             sunk = mirror.current(gate)
-            gate_rate = (left_passed - sunk) / mirror.capacitance
-            return drive, left_rate, right_rate, gate_rate, right_passed - sunk
+            return gate_rates + [left_rate, right_rate, (left_passed - sunk) / mirror.capacitance], right_passed - sunk
+
+        def into_cc(out, across, plate):
+            return (out - across - plate) / output.rz
 
         def derivative(time, state):
-            out, cz, pin, hold = state[order + 3:]
+            out, across, plate, pin, hold = state[5:]
             if forced is not None:
                 out = forced(time)
-            drive, left_rate, right_rate, gate_rate, current = currents(time, state, out)
+            rates, current = currents(state, out)
             if forced is None and self.onset is not None:
                 current += self.onset(time) * self.slewing(out)
-            into_cc = (out - cz) / output.rz
+            through_cc = into_cc(out, across, plate)
             into_pin = (out - pin) / inn.tail_resistance
             into_sampler = (out - hold) / sampler.resistance
-            out_rate = (current - into_cc - into_pin - into_sampler) / c_out
-            return np.concatenate((a_matrix @ state[:order] + b_matrix * drive,
-                                   [left_rate, right_rate, gate_rate,
-                                    0.0 if forced is not None else out_rate,
-                                    into_cc / output.cc, into_pin / inn.tail_capacitance,
-                                    into_sampler / sampler.capacitance]))
+            out_rate = (current - through_cc - into_pin - into_sampler) / c_out
+            plate_rate = ((through_cc - plate / output.bottom_resistance) / output.bottom_capacitance
+                          if bottom else 0.0)
+            return np.array(rates + [0.0 if forced is not None else out_rate, through_cc / output.cc, plate_rate,
+                                     into_pin / inn.tail_capacitance, into_sampler / sampler.capacitance])
 
-        initial = np.concatenate((np.zeros(order), [folding.rest] * 2, [mirror.level(folding.current)],
-                                  [self.start] * 4))
+        initial = np.array(list(gates.targets(gates.rest)) + [folding.rest] * 2
+                           + [mirror.level(folding.current), self.start, self.start, 0.0, self.start, self.start])
         times = np.linspace(0.0, duration, points)
         solution = solve_ivp(derivative, (0.0, duration), initial, method="LSODA", t_eval=times,
                              rtol=1e-8, atol=1e-10, max_step=duration / 3000)
@@ -333,11 +410,11 @@ class Step:
             for index, time in enumerate(solution.t):
                 out = forced(time)
                 state = solution.y[:, index]
-                _, cz, pin, _ = state[order + 3:]
-                current = currents(time, state, out)[-1]
-                given[index] = (current - (out - cz) / output.rz - (out - pin) / inn.tail_resistance
+                _, across, plate, pin, _ = state[5:]
+                current = currents(state, out)[1]
+                given[index] = (current - into_cc(out, across, plate) - (out - pin) / inn.tail_resistance
                                 - (output.capacitance + inn.capacitance) * forced.rate(time))
-        return solution.t, solution.y[order:], given
+        return solution.t, solution.y, given
 
     def response(self, duration, points=6001):
         """Time and v(hold) of the follower from the edge."""

@@ -1,6 +1,7 @@
 from dataclasses import replace
 import math
 
+import control
 import numpy as np
 import pytest
 
@@ -10,8 +11,8 @@ from measure.settling import Edge, measure_edge
 from model import blocks
 from measure.rawfile import read_raw
 from model.bench import BenchError, compose, read_steps, transistor_edges, y1_name
-from model.buffer import (FoldingNodes, InputPin, LoadMirror, ModelError, NoiseDensity, OutputNode,
-                          Sampler, StaticCurve, Step, Transconductance)
+from model.buffer import (FoldingNodes, InputPin, LoadMirror, MirrorGates, ModelError, NoiseDensity,
+                          OutputNode, Ramp, Sampler, StaticCurve, Step, Transconductance)
 from scipy.integrate import solve_ivp
 
 FREQUENCY = np.logspace(0, 9, 181)
@@ -36,18 +37,33 @@ def fast_mirror(current, pole_hz=1e10):
     return replace(law, capacitance=conductance / (2 * np.pi * pole_hz))
 
 
+def linear_gates(curve, folding, slope=None, rest_level=0.9, volts_per_amp=1e4):
+    """g3 and g4 that move in proportion to the fold, g3 up and g4 down as the fold grows."""
+    fold = np.array([folding.split(value) for value in curve.current])
+    return MirrorGates(out=curve.out, left=rest_level + volts_per_amp * fold, right=rest_level - volts_per_amp * fold,
+                       fold=fold, rest=curve.rest(), slope=slope)
+
+
 def ideal_step(gm=100e-6, c_out=10e-12, pole_hz=1e12, start=0.65, final=1.15, limit=None):
     """A follower that is one pole C/gm, with every other part far out of the way."""
+    folding = FoldingNodes(current=1e-3, slope=0.05, rest=1.5, pole_left_hz=1e10, pole_right_hz=1e10,
+                           floor_left=0.0, floor_right=0.0, junction=1e-15)
+    curve = linear_curve(gm, final, limit)
     return Step(
         start=start, final=final,
         transconductance=Transconductance(gm=gm, pole_hz=pole_hz, zero_hz=1e15),
-        folding=FoldingNodes(current=1e-3, slope=0.05, rest=1.5, pole_left_hz=1e10, pole_right_hz=1e10,
-                             floor_left=0.0, floor_right=0.0, junction=1e-15),
+        folding=folding,
         mirror=fast_mirror(1e-3),
         output=OutputNode(conductance=1e-12, capacitance=c_out, cc=1e-15, rz=10.0),
         inn=InputPin(capacitance=0.0, tail_capacitance=1e-15, tail_resistance=10.0),
         sampler=Sampler(resistance=10.0, capacitance=1e-15, stray=0.0),
-        curve=linear_curve(gm, final, limit))
+        curve=curve,
+        gates=linear_gates(curve, folding))
+
+
+def with_curve(step, start, final, curve):
+    """The step at other levels, with its gates on the new curve."""
+    return replace(step, start=start, final=final, curve=curve, gates=linear_gates(curve, step.folding))
 
 
 def settle_of(time, value):
@@ -136,17 +152,69 @@ def test_transconductance_of_the_wrong_sign_fails():
 
 def test_output_fit_recovers_cc_and_rz():
     admittance = 2e-8 + S * 30e-15 + S * 2.4e-12 / (1 + S * 4.4e3 * 2.4e-12)
-    fitted = blocks.fit_output(FREQUENCY, admittance)
+    fitted = blocks.fit_output(FREQUENCY, admittance, switch_closed=True)
     assert fitted.conductance == pytest.approx(2e-8, rel=0.01)
     assert fitted.capacitance == pytest.approx(30e-15, rel=0.05)
     assert fitted.cc == pytest.approx(2.4e-12, rel=0.01)
     assert fitted.rz == pytest.approx(4.4e3, rel=0.01)
+    assert fitted.bottom_resistance == 0.0
+
+
+def bottom_plate_admittance(rz=4.7e3, rb=9.4e3, cb=0.17e-12, cc=3.1e-12):
+    return 1.1e-8 + S * 45e-15 + S * cc / (1 + S * cc * (rz + rb / (1 + S * rb * cb)))
+
+
+def test_output_fit_with_the_switch_open_recovers_the_bottom_plate():
+    fitted = blocks.fit_output(FREQUENCY, bottom_plate_admittance(), switch_closed=False)
+    assert fitted.rz == pytest.approx(4.7e3, rel=0.02)
+    assert fitted.bottom_resistance == pytest.approx(9.4e3, rel=0.02)
+    assert fitted.bottom_capacitance == pytest.approx(0.17e-12, rel=0.05)
+    assert fitted.cc == pytest.approx(3.1e-12, rel=0.01)
+    # Rz and its lp units swapped: the plate's pole moves, and the fit sees it.
+    swapped = blocks.fit_output(FREQUENCY, bottom_plate_admittance(rz=9.4e3, rb=4.7e3), switch_closed=False)
+    assert swapped.rz == pytest.approx(9.4e3, rel=0.02)
+    assert swapped.bottom_resistance == pytest.approx(4.7e3, rel=0.02)
+    # Taken as held on vss, the same plate misses the fit's limit.
+    with pytest.raises(ModelError, match="output admittance fit misses"):
+        blocks.fit_output(FREQUENCY, bottom_plate_admittance(), switch_closed=True)
+
+
+def test_the_bottom_plate_holds_the_admittance_and_the_step():
+    node = OutputNode(conductance=1.1e-8, capacitance=45e-15, cc=3.1e-12, rz=4.7e3, bottom_resistance=9.4e3,
+                      bottom_capacitance=0.17e-12)
+    response = control.frequency_response(node.admittance(), 2 * np.pi * FREQUENCY)
+    expected = bottom_plate_admittance()
+    assert np.max(np.abs(np.squeeze(response.complex) / expected - 1)) < 1e-6
+
+    # Out stepped by 10 mV on a source: Cc charges through Rz and its lp units in series, so the
+    # current decays with (rz + rb) cc, against rz cc with the switch closed.
+    step = ideal_step(gm=1e-12, start=1.15, final=1.15)
+    for bottom, tau in ((9.4e3, (4.7e3 + 9.4e3) * 3.1e-12), (0.0, 4.7e3 * 3.1e-12)):
+        trial = replace(step, output=OutputNode(conductance=1e-12, capacitance=1e-15, cc=3.1e-12, rz=4.7e3,
+                                                bottom_resistance=bottom, bottom_capacitance=1e-18 if bottom else 0.0))
+        forced = Ramp(times=(0.0, 1e-10, 400e-9), levels=(1.15, 1.16, 1.16))
+        time, _, given = trial.simulate(400e-9, forced=forced, points=4001)
+        late = (time > 5e-9) & (time < 100e-9)
+        rate = -np.polyfit(time[late], np.log(-given[late]), 1)[0]
+        assert 1 / rate == pytest.approx(tau, rel=0.02)
 
 
 def test_output_fit_of_the_wrong_sign_fails():
     admittance = 2e-8 + S * 2.4e-12
-    with pytest.raises(ModelError, match="sign"):
-        blocks.fit_output(FREQUENCY, -admittance)
+    for closed in (True, False):
+        with pytest.raises(ModelError, match="sign"):
+            blocks.fit_output(FREQUENCY, -admittance, switch_closed=closed)
+
+
+def test_the_switch_is_read_from_lpb():
+    def operating(gate, supply=1.8):
+        return {"v(lpb)": np.array([gate]), "v(vdd)": np.array([supply])}
+    assert blocks.switch_closed(operating(1.8), "blocks.raw", "rising") is True
+    assert blocks.switch_closed(operating(0.0), "blocks.raw", "rising") is False
+    assert blocks.switch_closed(operating(1.62, supply=1.62), "blocks.raw", "rising") is True
+    for gate in (0.9, 2.5, -0.5):
+        with pytest.raises(ModelError, match="neither low nor high"):
+            blocks.switch_closed(operating(gate), "blocks.raw", "rising")
 
 
 def test_inn_and_sampler_fits_recover_their_parts():
@@ -178,41 +246,110 @@ def test_static_curve_rests_at_its_zero_and_checks_its_sign():
         blocks.static_curve(out, current, 0.65)
 
 
-def test_folding_fit_recovers_the_cascode_law():
+def folding_sweep(truth):
+    """x1 and x2 along a static sweep that follow the cascode law of truth, common loss included."""
     out = np.linspace(0.6, 1.2, 121)
     current = np.clip(230e-6 * (1.15 - out), -19e-6, 19e-6)
     curve, _ = blocks.static_curve(out, current, 1.15)
+    fold = np.array([truth.split(value) for value in current])
+    loss = np.array([truth.common_loss(value) for value in fold])
+    left = truth.rest + truth.slope * np.log(np.clip(1 - (fold + loss) / truth.current, 1e-9, None))
+    right = truth.rest + truth.slope * np.log(np.clip(1 + (fold - loss) / truth.current, 1e-9, None))
+    return curve, np.maximum(left, 0.6), np.maximum(right, 0.6)
+
+
+def test_folding_fit_recovers_the_cascode_law():
     truth = FoldingNodes(current=2.5e-6, slope=0.05, rest=1.56, pole_left_hz=45e6, pole_right_hz=47e6,
                          floor_left=0.6, floor_right=0.6)
-    fold = np.array([truth.split(value) for value in current])
-    left = truth.rest + truth.slope * np.log(np.clip(1 - fold / truth.current, 1e-9, None))
-    right = truth.rest + truth.slope * np.log(np.clip(1 + fold / truth.current, 1e-9, None))
-    fitted = blocks.fit_folding(curve, np.maximum(left, 0.6), np.maximum(right, 0.6), 45e6, 47e6)
+    curve, left, right = folding_sweep(truth)
+    fitted = blocks.fit_folding(curve, left, right, 45e6, 47e6)
     assert fitted.current == pytest.approx(2.5e-6, rel=0.02)
     assert fitted.slope == pytest.approx(0.05, rel=0.02)
     assert fitted.floor_left == pytest.approx(0.6)
+    assert fitted.loss == pytest.approx(0.0, abs=0.02)
+
+
+def test_folding_fit_recovers_the_common_loss():
+    for loss in (0.9, 0.3):
+        truth = FoldingNodes(current=0.9e-6, slope=0.039, rest=1.376, pole_left_hz=17e6, pole_right_hz=18e6,
+                             floor_left=0.6, floor_right=0.6, loss=loss)
+        curve, left, right = folding_sweep(truth)
+        fitted = blocks.fit_folding(curve, left, right, 17e6, 18e6)
+        assert fitted.loss == pytest.approx(loss, abs=0.03)
+        assert fitted.current == pytest.approx(0.9e-6, rel=0.02)
+    # x1 and x2 swapped carry the fold the wrong way, which no loss can take up.
+    curve, left, right = folding_sweep(replace(truth, loss=0.9))
+    with pytest.raises(ModelError, match="misses x1 and x2"):
+        blocks.fit_folding(curve, right, left, 17e6, 18e6)
+
+
+def test_the_common_loss_leaves_u_and_vanishes_at_rest_and_at_starving():
+    folding = FoldingNodes(current=1e-6, slope=0.04, rest=1.5, pole_left_hz=20e6, pole_right_hz=20e6,
+                           floor_left=0.5, floor_right=0.5, loss=0.9)
+    assert folding.common_loss(0.0) == 0.0
+    assert folding.common_loss(1e-6) == pytest.approx(0.0, abs=1e-18)
+    assert folding.common_loss(3e-6) == 0.0
+    assert folding.common_loss(2e-6 / 3) == pytest.approx(0.9 * 1e-6 * 4 / 27)
+    assert folding.common_loss(-2e-6 / 3) == folding.common_loss(2e-6 / 3)
+    # Both sides lose the same, so their difference is still 2a. Each node at the level that
+    # passes its own current is at rest.
+    fold = 0.4e-6
+    loss = folding.common_loss(fold)
+    left = folding.rest + folding.slope * np.log((1e-6 - fold - loss) / 1e-6)
+    right = folding.rest + folding.slope * np.log((1e-6 + fold - loss) / 1e-6)
+    left_rate, right_rate, left_passed, right_passed = folding.rates(fold, fold, left, right)
+    assert left_rate == pytest.approx(0.0, abs=1e-3) and right_rate == pytest.approx(0.0, abs=1e-3)
+    assert right_passed - left_passed == pytest.approx(2 * fold, rel=1e-9)
+    assert right_passed + left_passed == pytest.approx(2e-6 - 2 * loss, rel=1e-9)
 
 
 def test_junction_fit_recovers_the_junction_it_was_given():
     step = ideal_step(gm=230e-6, c_out=0.1e-12, limit=19e-6)
-    step = replace(step, folding=FoldingNodes(current=2.5e-6, slope=0.05, rest=1.56, pole_left_hz=45e6,
-                                              pole_right_hz=47e6, floor_left=0.6, floor_right=0.6,
-                                              junction=60e-15),
-                   mirror=fast_mirror(2.5e-6, pole_hz=50e6),
+    folding = FoldingNodes(current=2.5e-6, slope=0.05, rest=1.56, pole_left_hz=45e6, pole_right_hz=47e6,
+                           floor_left=0.6, floor_right=0.6)
+    step = replace(step, folding=folding, mirror=fast_mirror(2.5e-6, pole_hz=50e6),
                    output=OutputNode(conductance=1e-8, capacitance=30e-15, cc=2.4e-12, rz=4.4e3))
-    for start, final in ((1.15, 0.65), (0.9, 0.6)):
-        edge = replace(step, start=start, final=final, curve=linear_curve(230e-6, final, 19e-6))
-        ramp = blocks.ramp_for((start, final))
+    for (start, final), junction in (((1.15, 0.65), 60e-15), ((0.9, 0.6), 95e-15)):
+        edge = with_curve(step, start, final, linear_curve(230e-6, final, 19e-6))
+        edge = replace(edge, folding=replace(folding, junction=junction))
+        assert edge.gates.fold[0] == pytest.approx(folding.split(edge.curve.current[0]))
+        ramp = blocks.recovery_ramp(edge)
         time, _, current = edge.simulate(ramp.times[-1], forced=ramp, points=2001)
-        assert blocks.fit_junction(edge, ramp, time, current) == pytest.approx(60e-15, rel=0.05)
+        fitted = blocks.fit_junction(replace(edge, folding=folding), ramp, time, current)
+        assert fitted == pytest.approx(junction, rel=0.05)
+    with pytest.raises(ModelError, match="does not cover"):
+        blocks.fit_junction(replace(edge, folding=folding), ramp, time[:1000], current[:1000])
 
 
-def test_the_ramp_reaches_its_final_level_at_two_volts_a_microsecond():
-    for start, final, arrive in ((0.65, 1.15, 450e-9), (1.0, 0.8, 300e-9), (0.6, 0.9, 350e-9)):
-        ramp = blocks.ramp_for((start, final))
-        assert ramp.times[2] == pytest.approx(arrive)
-        assert ramp(blocks.RAMP_START) == start and ramp(arrive) == pytest.approx(final)
-        assert ramp.rate(0.5 * (blocks.RAMP_START + arrive)) == pytest.approx(2e6 * np.sign(final - start))
+def test_the_recovery_ramp_runs_at_the_slew_rate_and_holds_two_ramps_more():
+    # 5 uA into about 10 pF is 0.5 V/us, so 0.5 V takes 1 us and the run ends 2 us after it.
+    for start, final, size in ((0.65, 1.15, 0.5), (1.15, 0.65, 0.5), (0.8, 1.0, 0.2)):
+        step = ideal_step(start=start, final=final, limit=5e-6)
+        rate = step.slew_rate()
+        assert rate == pytest.approx(5e-6 / (10e-12 + 1e-15 + 1e-15 + 1e-15), rel=1e-9)
+        ramp = blocks.recovery_ramp(step)
+        assert ramp.times[1] == pytest.approx(size / rate)
+        assert ramp.times[2] == pytest.approx(3 * size / rate)
+        assert ramp(0.0) == start and ramp(ramp.times[1]) == pytest.approx(final)
+        assert ramp.rate(0.5 * ramp.times[1]) == pytest.approx(rate * np.sign(final - start))
+    # A short ramp still holds RECOVERY_HOLD after it.
+    fast = blocks.recovery_ramp(ideal_step(gm=1e-3, start=1.0, final=0.8, limit=200e-6))
+    assert fast.times[2] - fast.times[1] == pytest.approx(blocks.RECOVERY_HOLD)
+
+
+def test_recovery_settings_list_every_falling_edge_in_order_from_the_deck_edge():
+    assert blocks.RECOVERY_EDGES == ((1.15, 0.65), (1.0, 0.8), (0.9, 0.6))
+    steps = {edge: ideal_step(start=edge[0], final=edge[1], limit=(2 + index) * 1e-6)
+             for index, edge in enumerate(blocks.EDGES)}
+    settings = blocks.recovery_settings(steps)
+    arrivals = [float(value) for value in settings["arrivals"].split()]
+    stops = [float(value) for value in settings["stops"].split()]
+    assert len(arrivals) == len(stops) == len(blocks.RECOVERY_EDGES)
+    for edge, arrival, stop in zip(blocks.RECOVERY_EDGES, arrivals, stops):
+        ramp = blocks.recovery_ramp(steps[edge])
+        assert arrival == pytest.approx(blocks.RECOVERY_EDGE + ramp.times[1], rel=1e-6)
+        assert stop == pytest.approx(blocks.RECOVERY_EDGE + ramp.times[2], rel=1e-6)
+    assert arrivals[0] != arrivals[1]
 
 
 # THE EDGES AND THEIR PARTNERS
@@ -339,15 +476,121 @@ def test_the_sink_follows_y1_in_a_step():
                                               junction=50e-15),
                    mirror=LoadMirror(spec=5e-6, knee=0.66, slope=0.057, capacitance=120e-15),
                    output=OutputNode(conductance=1e-8, capacitance=30e-15, cc=2.4e-12, rz=4.4e3))
+    step = with_curve(step, step.start, step.final, step.curve)
+    y1 = Step.STATES.index("y1")
     time, states, _ = step.solve(300e-9)
-    gate = states[2]
+    gate = states[y1]
     rest = step.mirror.level(2.5e-6)
     assert gate[0] == pytest.approx(rest)
     assert gate[np.searchsorted(time, 50e-9)] < rest - 0.1
     assert gate[-1] == pytest.approx(rest, abs=2e-3)
-    falling = replace(step, start=1.15, final=0.65, curve=linear_curve(230e-6, 0.65, 19e-6))
+    falling = with_curve(step, 1.15, 0.65, linear_curve(230e-6, 0.65, 19e-6))
     time, states, _ = falling.solve(300e-9)
-    assert states[2][np.searchsorted(time, 50e-9)] > rest + 0.05
+    assert states[y1][np.searchsorted(time, 50e-9)] > rest + 0.05
+
+
+# MIRROR GATES
+def sweep_gates(slope=0.05):
+    """Gates on a static sweep around 1.0 V: g3 climbs 0.6 V and g4 falls 0.15 V as the fold grows."""
+    out = np.linspace(0.55, 1.25, 141)
+    fold = np.clip(150e-6 * (1.0 - out), -20e-6, 20e-6)
+    share = fold / 20e-6
+    left = 0.88 + 0.6 * np.clip(share, 0, None) - 0.15 * np.clip(-share, 0, None)
+    right = 0.88 + 0.6 * np.clip(-share, 0, None) - 0.15 * np.clip(share, 0, None)
+    return MirrorGates(out=out, left=left, right=right, fold=fold, rest=1.0, slope=slope)
+
+
+def test_a_gate_whose_pull_has_gone_droops_as_the_log_of_time():
+    gates = sweep_gates()
+    pole_hz, slope = 30e6, 0.05
+    omega = 2 * np.pi * pole_hz
+    # With out held far below rest, g3's target is 0.6 V up, where its pull has all but gone:
+    # dv/dt = w s exp(-(v - rest)/s), so v = rest + s ln(1 + w t) until it nears its target.
+    time = np.linspace(0.0, 20e-9, 201)
+    solution = solve_ivp(lambda t, v: gates.rates(v[0], v[1], 0.6, pole_hz), (0.0, time[-1]), [0.88, 0.88],
+                         t_eval=time, method="LSODA", rtol=1e-9, atol=1e-12)
+    expected = 0.88 + slope * np.log1p(omega * time)
+    assert np.max(np.abs(solution.y[0] - expected)) < 2e-3
+    # g4 is pulled down to its target 0.15 V below rest, so it is there first.
+    assert solution.y[1][-1] == pytest.approx(0.73, abs=2e-3)
+    assert solution.y[1][20] < 0.88 - 0.1
+
+
+def test_a_gate_is_linear_near_rest_and_comes_back_at_its_target_current():
+    gates = sweep_gates()
+    omega = 2 * np.pi * 30e6
+    left, right = gates.targets(0.9999)
+    rates = gates.rates(0.88, 0.88, 0.9999, 30e6)
+    assert rates[0] == pytest.approx(omega * (left - 0.88), rel=0.01)
+    assert rates[1] == pytest.approx(omega * (right - 0.88), rel=0.01)
+    assert rates[0] > 0 > rates[1]
+    # Far above a target 20 mV up, the gate comes down at w s exp(-0.02/s), the rate its
+    # target's current allows, whatever its height.
+    target = 0.9
+    out = 1.0 - 20e-6 * (0.02 / 0.6) / 150e-6
+    assert gates.targets(out)[0] == pytest.approx(target, abs=1e-6)
+    for level in (1.3, 1.45):
+        assert gates.rates(level, 0.88, out, 30e6)[0] == pytest.approx(-omega * 0.05 * np.exp(-0.4), rel=0.01)
+    linear = replace(gates, slope=None)
+    assert linear.rates(1.3, 0.88, out, 30e6)[0] == pytest.approx(omega * (target - 1.3))
+
+
+def test_each_side_reads_its_fold_from_its_own_gate():
+    gates = sweep_gates()
+    for out in (0.9, 0.97, 1.0, 1.05, 1.2):
+        fold = float(np.interp(out, gates.out, gates.fold))
+        assert gates.folds(*gates.targets(out)) == pytest.approx((fold, fold), abs=1e-9)
+    # On a rising edge g3 climbs and starves x1; read the other way round, the fold turns over.
+    left, right = gates.targets(0.9)
+    assert gates.folds(left, right)[0] == pytest.approx(15e-6)
+    assert gates.folds(right, left)[0] < 0 < gates.folds(right, left)[1] + 30e-6
+    assert gates.folds(right, left)[1] == pytest.approx(-15e-6)
+
+
+def test_gates_off_the_static_sweep_fail():
+    gates = sweep_gates()
+    with pytest.raises(ModelError, match="not on the static sweep"):
+        MirrorGates(out=gates.out, left=gates.left[:-1], right=gates.right, fold=gates.fold, rest=1.0)
+    with pytest.raises(ModelError, match="not finite"):
+        MirrorGates(out=gates.out, left=np.where(gates.out > 1.1, np.nan, gates.left), right=gates.right,
+                    fold=gates.fold, rest=1.0)
+
+
+def onset_gates(slope, start=0.8, final=1.0, pole_hz=30e6):
+    """g3 and g4 of an onset run with out held at start and inp stepped at ONSET_EDGE, by the law."""
+    gates = sweep_gates(slope)
+    edge = 0.5 * sum(blocks.ONSET_EDGE)
+    time = np.linspace(0.0, blocks.ONSET_EDGE[0] + 400e-9, 8001)
+    after = time >= edge
+    solution = solve_ivp(lambda t, v: gates.rates(v[0], v[1], start, pole_hz), (0.0, time[-1] - edge),
+                         gates.targets(gates.rest), t_eval=time[after] - edge, method="LSODA",
+                         rtol=1e-9, atol=1e-12)
+    left = np.full(time.shape, 0.88)
+    right = np.full(time.shape, 0.88)
+    left[after], right[after] = solution.y
+    return time, left, right
+
+
+def test_gate_slope_fit_recovers_the_slope_it_was_given():
+    step = replace(ideal_step(start=0.8, final=1.0), transconductance=Transconductance(gm=100e-6, pole_hz=30e6,
+                                                                                        zero_hz=1e15))
+    for slope in (0.04, 0.12):
+        time, left, right = onset_gates(slope)
+        fitted = blocks.fit_gate_slope(replace(sweep_gates(), slope=None), step, time, left, right)
+        assert fitted.slope == pytest.approx(slope, rel=0.03)
+
+
+def test_gate_slope_fit_fails_on_gates_that_do_not_move_or_a_short_run():
+    step = replace(ideal_step(start=0.8, final=1.0), transconductance=Transconductance(gm=100e-6, pole_hz=30e6,
+                                                                                        zero_hz=1e15))
+    time, left, right = onset_gates(0.05)
+    gates = replace(sweep_gates(), slope=None)
+    with pytest.raises(ModelError, match="too little"):
+        blocks.fit_gate_slope(gates, step, time, np.full_like(left, 0.88), np.full_like(right, 0.88))
+    with pytest.raises(ModelError, match="does not cover"):
+        blocks.fit_gate_slope(gates, step, time[:3000], left[:3000], right[:3000])
+    with pytest.raises(ModelError, match="misses g3 and g4"):
+        blocks.fit_gate_slope(gates, step, time, right, left)
 
 
 # ONSET
@@ -455,6 +698,39 @@ def test_y1_is_read_under_either_spelling_and_not_under_both(tmp_path):
                 blocks._node(plot, blocks.Y1_NAMES, path)
 
 
+# RECOVERY RUNS
+def recovery_runs(steps, shift=0.0, late=0.0):
+    """The recovery deck's runs of every edge, with out on the model's ramp moved by shift after
+    the edge and inp stepped late."""
+    runs = []
+    for edge in blocks.RECOVERY_EDGES:
+        ramp = blocks.recovery_ramp(steps[edge])
+        time = np.linspace(0.0, blocks.RECOVERY_EDGE + ramp.times[-1], 4001)
+        after = time - blocks.RECOVERY_EDGE
+        out = np.array([ramp(max(moment, 0.0)) for moment in after]) + np.where(after > 0, shift, 0.0)
+        source = np.where(after > late, edge[1], edge[0])
+        runs.append(("Transient Analysis", {"time": time, "v(out)": out, "v(src)": source,
+                                            "i(vmeter)": np.zeros_like(time)}))
+    return runs
+
+
+def test_recovery_runs_off_their_ramp_or_stepped_late_or_missing_fail(tmp_path):
+    steps = {edge: ideal_step(start=edge[0], final=edge[1], limit=5e-6) for edge in blocks.EDGES}
+    path = tmp_path / "recovery.raw"
+    blocks_path = tmp_path / "blocks.raw"
+    write_raw(path, recovery_runs(steps, shift=0.01))
+    with pytest.raises(ModelError, match="does not hold out on the ramp"):
+        blocks.read_recovery(steps, blocks_path, path)
+    write_raw(path, recovery_runs(steps, late=50e-9))
+    with pytest.raises(ModelError, match="does not step inp"):
+        blocks.read_recovery(steps, blocks_path, path)
+    write_raw(path, recovery_runs(steps)[:-1])
+    with pytest.raises(ModelError, match="not 3 transient runs"):
+        blocks.read_recovery(steps, blocks_path, path)
+    with pytest.raises(RawFileError, match="cannot read"):
+        blocks.read_recovery(steps, blocks_path, tmp_path / "none.raw")
+
+
 # TRANSISTOR STEPS
 def step_record(low, high, first=2e-6, second=5e-6, tau=50e-9):
     """The source steps from low to high and back, and hold follows it through one pole."""
@@ -517,6 +793,16 @@ def test_y1_is_named_as_the_netlist_spells_it(tmp_path):
     netlist.write_text(".subckt hawfold_core inp inn out\nX1 vss net_7 xout_z2 vss nfet\n.ends\n")
     with pytest.raises(BenchError, match="neither"):
         y1_name(netlist)
+
+
+def test_compose_sets_the_composed_vectors_it_is_given(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("title\n.control\ncompose arrivals values 300n 300n\n  compose stops values 1u 1u\n.endc\n.end\n")
+    text = compose(tmp_path, "deck.sp", "/h.spice", "/n.spice", {"arrivals": "2.3e-07 1.9e-07", "stops": "6e-07 5e-07"})
+    lines = text.splitlines()
+    assert "compose arrivals values 2.3e-07 1.9e-07" in lines and "  compose stops values 6e-07 5e-07" in lines
+    with pytest.raises(BenchError, match="sets no starts"):
+        compose(tmp_path, "deck.sp", "/h.spice", "/n.spice", {"starts": "0.65 1.15"})
 
 
 def test_compose_sets_the_control_variables_it_is_given(tmp_path):

@@ -47,8 +47,9 @@ while edge < length(finals)
   alter @vforce[pwl] = [ 0 $&final 1u $&final ]
 
   * OPERATING POINT AT THE FINAL LEVEL
+  * lpb tells whether the Rz switch holds Cc's bottom plate.
   op
-  write blocks.raw v(out) v(inp) i(vmeter)
+  write blocks.raw v(out) v(inp) i(vmeter) v(lpb) v(vdd)
 
   * TRANSCONDUCTANCE FROM INN, AND THE LOADS ON OUT
   * In the follower inn hangs on out, so the inn pin's admittance is part of out's load.
@@ -80,21 +81,16 @@ while edge < length(finals)
   tran 20n 60u 0 20n
   write blocks.raw v(out) i(vmeter) v(xcore.x1) v(xcore.x2) v(xcore.$y1) v(xcore.g3) v(xcore.g4)
 
-  * RECOVERY OF THE STARVED NODES
-  * out is ramped onto its final level at 2 V/us and held, and the charge that the buffer still
-  * gives after the ramp is what the starved nodes take back.
-  let arrive = 200n + abs(final - start) / 2e6
-  alter @vforce[pwl] = [ 0 $&start 200n $&start $&arrive $&final 1u $&final ]
-  tran 0.5n 1u 0 1n
-  write blocks.raw v(out) i(vmeter) v(xcore.x1) v(xcore.x2) v(xcore.$y1) v(xcore.g3) v(xcore.g4)
-
   * ONSET OF THE SLEWING CURRENT
-  * out is held at the start level and inp steps as the settle bench steps it. What the buffer
-  * gives in the first tens of ns, from node t and the mirror gates, is beyond the static curve.
+  * From rest at the start level, out is held there and inp steps as the settle bench steps it.
+  * What the buffer gives in the first tens of ns, from node t, is beyond the static curve, and
+  * g3 and g4 run to their slewing levels, which fits the mirrors' diode law.
+  alter vin dc = start
+  alter vforce dc = start
   alter @vin[pwl] = [ 0 $&start 100n $&start 101n $&final 500n $&final ]
   alter @vforce[pwl] = [ 0 $&start 500n $&start ]
   tran 0.1n 500n 0 0.2n
-  write blocks.raw v(src) i(vmeter) v(xcore.x1) v(xcore.$y1)
+  write blocks.raw v(src) i(vmeter) v(xcore.x1) v(xcore.$y1) v(xcore.g3) v(xcore.g4)
 
   let edge = edge + 1
 end

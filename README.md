@@ -161,7 +161,7 @@ CI prints.
 | noise | noise | input-referred .noise of the follower, 10 Hz to 1 MHz, source resistor included |
 | psrr | psrr | vdd to out at 10 kHz |
 | function | function_tt, function, wake | whole buffer from power-down, then five sample and hold cycles through 0.65, 1.15, 0.65, 1.15, 0.9 and 0.65 V |
-| model | model | block runs of the buffer (benches/model/blocks.sp) give the model's parameters at the corner; the model predicts both edges of three steps, and benches/settle.sp and benches/model/steps.sp are run on the same netlists to compare |
+| model | model | block runs of the buffer (benches/model/blocks.sp, then benches/model/recovery.sp at the model's slew rate) give the model's parameters at the corner; the model predicts both edges of three steps, and benches/settle.sp and benches/model/steps.sp are run on the same netlists to compare |
 
 Every bench drives inp through 1 kOhm with 1 ns edges and loads out with an lvt transmission gate and
 a 2 pF MIM capacitor. Settling and slew are judged on the capacitor. The band is 0.1% of the step, or
