@@ -102,8 +102,8 @@ missed the smaller steps by up to +35.1% (doc/failures/model-small-steps.rst).
   y1's law is still fitted against i0 - a, without the loss: with it, the fit of y1's droop
   missed by 21 mV rms at that corner, against its 20 mV limit, in an earlier run of the same
   command.
-- **Bottom plate.** With lp high the Rz switch is open and the plate of Cc sits on 2 Rz and its own
-  capacitance. Without the term the fit of out's admittance missed by 0.055 to 0.056 at ss_hot and
+- **Bottom plate.** With lp high the Rz switch is open and the bottom plate of Cc sits on the two lp
+  units of Rz and its own capacitance. Without the term the fit of out's admittance missed by 0.055 to 0.056 at ss_hot and
   0.050 to 0.051 at ss_cold, against 0.05, with the error at the top of the fitted band. With it,
   the fit holds to 0.0018. The bench reads the switch from lpb in the operating point, and takes
   the plate on vss when lpb is high: with the switch closed the plate's two parameters are not set
@@ -121,7 +121,7 @@ missed the smaller steps by up to +35.1% (doc/failures/model-small-steps.rst).
   how far the drive still is from its start value, so that on a 0.2 V step, which stops slewing
   inside the onset's 100 ns, it does not push on through the landing.
 - **Gm fit range.** Gm is fitted up to the lower folding-node pole. In the low-power mode the nodes
-  sit near 20 MHz, and a fit to 60 MHz missed its 5% limit at every corner.
+  sit near 24 MHz, and the fit to 60 MHz missed its 5% limit at every corner.
 
 The figures of this section come from the runs of the Agreement section, refitted offline on
 their raw files where a fit's residual is quoted, and from steps of the follower run by hand on
