@@ -69,7 +69,7 @@ plots: gds
 	-$(SIGNOFF) sim signoff/hawfold.toml $(BENCHES) model --corner $(DATASHEET_CORNERS) -j 4 --out build/datasheet
 	-$(SIGNOFF) sim signoff/hawfold_lp.toml $(LP_BENCHES) model --corner $(DATASHEET_CORNERS) -j 4 --out build/datasheet-lp
 	$(PYTHON) doc/plots.py build/datasheet doc/plots
-	$(PYTHON) doc/plots.py build/datasheet-lp doc/plots --prefix lp_ --span 1.6 --plots settling loop model
+	$(PYTHON) doc/plots.py build/datasheet-lp doc/plots --prefix lp_ --span 1.6 --plots settling loop
 
 # PORTING NOTE, OUTSIDE CI
 # Both run schematics only: extraction renumbers the devices that the operating bench probes,

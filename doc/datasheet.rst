@@ -208,8 +208,8 @@ signoff/hawfold_core.toml`.
      - 1.017 us, ss_cold
    * - Model settling against the transistors, every edge of three steps
      - within 15%
-     - MODEL_MAIN
-     -
+     - -14.4%
+     - tt, 0.9 V to 0.6 V
      - model against extracted
      -
    * - Slew rate, mean minus three sigma of 40 samples (own row)
@@ -317,8 +317,8 @@ Figures of merit with CL = 2 pF at the worst corner, ff_hot, on its own supply c
 FoM2 = SR CL / I = 3.46 V/us x 2 pF / 21.22 uA = 0.326 V/us pF/uA. The supply current at tt is
 20.7 uA, under the 21 uA that keeps the low-power mode at 7 uA.
 
-The model gives these small-signal and noise figures at the final level of each edge, worst over
-both edges and the five corners (model, `make plots` run).
+The model gives these small-signal and noise figures at the final level of each edge of the
+specified step, worst over both edges and the five corners (model, `make plots` run).
 
 .. list-table::
    :header-rows: 1
@@ -329,33 +329,123 @@ both edges and the five corners (model, `make plots` run).
      - Where
      - Transistors
    * - Crossover, switch closed
-     - 6.17 MHz
+     - 6.33 MHz
      - ff_hot, 0.65 V
-     - 6.16 MHz at 0.65 V (loop bench, ff_hot)
+     - 6.32 MHz at 0.65 V (loop bench, ff_hot)
    * - Phase margin, switch closed
-     - 71.5 deg
+     - 71.7 deg
      - ff_cold, 0.65 V
-     - 71.5 deg at 0.65 V (loop bench, ff_cold)
+     - 71.7 deg at 0.65 V (loop bench, ff_cold)
    * - Slew rate from the static current
-     - 3.47 V/us
+     - 3.67 V/us
      - ff_hot, rising
-     - 3.42 V/us rising, 3.37 V/us falling (settle bench, ff_hot)
+     - 3.52 V/us rising, 3.46 V/us falling (settle bench, ff_hot)
    * - DC gain at 0.65 V and 1.15 V
      - 75.5 dB
      - ss_hot, 1.15 V
-     - 70.2 dB at 1.2 V (gain bench)
+     - 69.9 dB at 1.2 V (gain bench)
    * - Static error of the follower
-     - -0.055 mV
+     - -0.051 mV
      - ff_hot, 1.15 V
      -
    * - Input noise, 10 Hz to 1 MHz
-     - 35.1 uVrms
+     - 35.0 uVrms
      - ff_hot
-     - 35.1 uVrms (noise bench)
+     - 35.0 uVrms (noise bench)
    * - Noise held on the 2 pF capacitor
-     - 129 uVrms
+     - 130 uVrms
      - ff_hot
      - not simulated
+
+The model bench predicts three steps at every corner in both modes and compares each edge with the
+transistors on the same extracted netlists. Its error on the 0.1% settling time of each edge, in the
+same `make plots` run:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 13 13 13 13 13
+
+   * - Mode, corner
+     - 0.65 to 1.15 V
+     - 1.15 to 0.65 V
+     - 0.8 to 1.0 V
+     - 1.0 to 0.8 V
+     - 0.6 to 0.9 V
+     - 0.9 to 0.6 V
+   * - lp low, tt
+     - -0.3%
+     - -2.6%
+     - +3.3%
+     - -0.3%
+     - +0.6%
+     - -14.4%
+   * - lp low, ss_cold
+     - +6.4%
+     - +5.0%
+     - -3.4%
+     - +4.3%
+     - +4.9%
+     - +3.5%
+   * - lp low, ss_hot
+     - +5.0%
+     - +6.1%
+     - +2.0%
+     - +1.5%
+     - -0.0%
+     - +8.2%
+   * - lp low, ff_cold
+     - +1.9%
+     - +3.4%
+     - +3.9%
+     - +4.8%
+     - -1.2%
+     - +1.7%
+   * - lp low, ff_hot
+     - +3.2%
+     - +1.5%
+     - +1.6%
+     - -2.0%
+     - +4.0%
+     - +1.6%
+   * - lp high, tt
+     - +1.1%
+     - -0.8%
+     - +4.4%
+     - +21.5%
+     - +2.1%
+     - +13.8%
+   * - lp high, ss_cold
+     - +5.8%
+     - +0.2%
+     - +6.5%
+     - -1.5%
+     - +6.0%
+     - +15.2%
+   * - lp high, ss_hot
+     - +2.0%
+     - -3.9%
+     - -2.7%
+     - -5.6%
+     - +2.3%
+     - -6.5%
+   * - lp high, ff_cold
+     - +1.5%
+     - -1.2%
+     - +2.8%
+     - +1.3%
+     - +2.2%
+     - +10.7%
+   * - lp high, ff_hot
+     - no figure
+     -
+     -
+     -
+     -
+     -
+
+With lp low every edge is within the row's 15%. With lp high the model misses at tt and ss_cold on
+the falling edges of the smaller steps, and at ff_hot its cascode-law fit stops the bench; that row
+stands in signoff/pending (doc/failures/model-small-steps.rst).
 
 Low-power mode
 --------------
@@ -424,8 +514,8 @@ signoff/hawfold_lp.toml.
      - extracted
    * - Model settling against the transistors, every edge of three steps
      - within 15%
-     - MODEL_LP
-     -
+     - +21.5% (missed), no figure at ff_hot
+     - tt, 1.0 V to 0.8 V
      - model against extracted
 
 The offset row holds on CI's 40 samples, but on samples 41 to 120 at ff_hot the sigma is 3.10 mV,

@@ -149,7 +149,8 @@ currents come from a hand run of the follower on the schematic at ff_hot with lp
 Before these changes the model dropped the node onto its floor within 70 ns and charged it back
 late, and it landed 9.8 to 33.1% early (runs of the same commands on the tree of commit
 80ff767). With the gates as nodes the small swing of g3 is held as it is, the recovery fitted
-from rest takes cj at 57 fF against 69 fF, and the corner now lands within 10.7%.
+from rest takes cj at 57 fF against 69 fF, and the corner landed within 10.7% in those runs. After
+the vcpo stack change the cascode-law fit stops the bench at this corner (see Agreement).
 
 Block runs
 ----------
@@ -205,9 +206,10 @@ ramp stops the bench, as does an lpb that is neither low nor high.
 Agreement
 ---------
 
-Runs of `signoff sim signoff/hawfold.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 3`
-and the same with signoff/hawfold_lp.toml, on the extracted core after `make gds`, on this
-tree. Each cell gives transistors and model in us, then the model's error.
+From the `make plots` run of 2026-12-26 on this tree (build/datasheet/spec/model and
+build/datasheet-lp/spec/model), which runs the model bench of signoff/hawfold.toml and
+signoff/hawfold_lp.toml at the five corners on the extracted core, as CI does. Each cell gives
+transistors and model in us, then the model's error.
 
 .. list-table:: Main mode, extracted core
    :header-rows: 1
@@ -221,40 +223,40 @@ tree. Each cell gives transistors and model in us, then the model's error.
      - 0.6 to 0.9
      - 0.9 to 0.6
    * - tt
-     - 0.2057, 0.2064, +0.3%
-     - 0.2177, 0.2132, -2.1%
-     - 0.1706, 0.1764, +3.4%
-     - 0.1673, 0.1707, +2.1%
-     - 0.1885, 0.1899, +0.7%
-     - 0.1762, 0.1671, -5.2%
+     - 0.2087, 0.2081, -0.3%
+     - 0.2208, 0.2151, -2.6%
+     - 0.1712, 0.1769, +3.3%
+     - 0.1719, 0.1715, -0.3%
+     - 0.1895, 0.1908, +0.6%
+     - 0.1969, 0.1686, -14.4%
    * - ss_cold
-     - 0.1884, 0.2012, +6.8%
-     - 0.2117, 0.2231, +5.4%
-     - 0.1357, 0.1395, +2.8%
-     - 0.1379, 0.1464, +6.1%
-     - 0.1759, 0.1810, +2.9%
-     - 0.1706, 0.1768, +3.7%
+     - 0.1992, 0.2120, +6.4%
+     - 0.2213, 0.2325, +5.0%
+     - 0.1460, 0.1411, -3.4%
+     - 0.1436, 0.1498, +4.3%
+     - 0.1836, 0.1926, +4.9%
+     - 0.1778, 0.1840, +3.5%
    * - ss_hot
-     - 0.2045, 0.2165, +5.9%
-     - 0.2243, 0.2386, +6.4%
-     - 0.1454, 0.1493, +2.7%
-     - 0.1680, 0.1695, +0.9%
-     - 0.1744, 0.1735, -0.5%
-     - 0.1770, 0.1920, +8.5%
+     - 0.2044, 0.2146, +5.0%
+     - 0.2242, 0.2379, +6.1%
+     - 0.1457, 0.1486, +2.0%
+     - 0.1668, 0.1692, +1.5%
+     - 0.1745, 0.1745, -0.0%
+     - 0.1774, 0.1919, +8.2%
    * - ff_cold
-     - 0.1843, 0.1892, +2.7%
-     - 0.2008, 0.2102, +4.7%
-     - 0.1508, 0.1582, +4.9%
-     - 0.1323, 0.1570, +18.7%
-     - 0.1481, 0.1570, +6.0%
-     - 0.1601, 0.1658, +3.6%
+     - 0.1932, 0.1970, +1.9%
+     - 0.2089, 0.2160, +3.4%
+     - 0.1536, 0.1596, +3.9%
+     - 0.1381, 0.1447, +4.8%
+     - 0.1563, 0.1545, -1.2%
+     - 0.1666, 0.1694, +1.7%
    * - ff_hot
-     - 0.2559, 0.2648, +3.5%
-     - 0.2646, 0.2729, +3.1%
-     - 0.2042, 0.2077, +1.7%
-     - 0.1990, 0.1995, +0.3%
-     - 0.2248, 0.2321, +3.3%
-     - 0.2262, 0.2317, +2.4%
+     - 0.2473, 0.2552, +3.2%
+     - 0.2592, 0.2633, +1.5%
+     - 0.1982, 0.2014, +1.6%
+     - 0.1969, 0.1929, -2.0%
+     - 0.2181, 0.2268, +4.0%
+     - 0.2229, 0.2265, +1.6%
 
 .. list-table:: Low-power mode, extracted core
    :header-rows: 1
@@ -268,55 +270,60 @@ tree. Each cell gives transistors and model in us, then the model's error.
      - 0.6 to 0.9
      - 0.9 to 0.6
    * - tt
-     - 0.5921, 0.6015, +1.6%
-     - 0.6477, 0.6404, -1.1%
-     - 0.4738, 0.5002, +5.6%
-     - 0.4062, 0.4995, +23.0%
-     - 0.5369, 0.5557, +3.5%
-     - 0.5031, 0.5771, +14.7%
+     - 0.6119, 0.6188, +1.1%
+     - 0.6658, 0.6602, -0.8%
+     - 0.4835, 0.5049, +4.4%
+     - 0.4174, 0.5073, +21.5%
+     - 0.5493, 0.5608, +2.1%
+     - 0.5169, 0.5884, +13.8%
    * - ss_cold
-     - 0.5764, 0.6207, +7.7%
-     - 0.6399, 0.6714, +4.9%
-     - 0.4118, 0.4332, +5.2%
-     - 0.4484, 0.4352, -2.9%
-     - 0.4558, 0.4878, +7.0%
-     - 0.5199, 0.5727, +10.2%
+     - 0.6129, 0.6485, +5.8%
+     - 0.6726, 0.6736, +0.2%
+     - 0.4214, 0.4487, +6.5%
+     - 0.4600, 0.4529, -1.5%
+     - 0.4822, 0.5111, +6.0%
+     - 0.5137, 0.5920, +15.2%
    * - ss_hot
-     - 0.7123, 0.7238, +1.6%
-     - 0.7680, 0.7351, -4.3%
-     - 0.5317, 0.5114, -3.8%
-     - 0.5914, 0.5515, -6.7%
-     - 0.5612, 0.5734, +2.2%
-     - 0.6277, 0.5812, -7.4%
+     - 0.7244, 0.7389, +2.0%
+     - 0.7772, 0.7472, -3.9%
+     - 0.5349, 0.5204, -2.7%
+     - 0.5922, 0.5591, -5.6%
+     - 0.5678, 0.5807, +2.3%
+     - 0.6310, 0.5899, -6.5%
    * - ff_cold
-     - 0.5462, 0.5583, +2.2%
-     - 0.5976, 0.5854, -2.0%
-     - 0.4395, 0.4557, +3.7%
-     - 0.4500, 0.4592, +2.0%
-     - 0.4965, 0.5109, +2.9%
-     - 0.4687, 0.5263, +12.3%
+     - 0.5794, 0.5882, +1.5%
+     - 0.6276, 0.6202, -1.2%
+     - 0.4542, 0.4670, +2.8%
+     - 0.4676, 0.4737, +1.3%
+     - 0.5149, 0.5262, +2.2%
+     - 0.4927, 0.5456, +10.7%
    * - ff_hot
-     - 0.9838, 0.9670, -1.7%
-     - 1.0823, 0.9664, -10.7%
-     - 0.7383, 0.7249, -1.8%
-     - 0.7809, 0.7554, -3.3%
-     - 0.7959, 0.7755, -2.6%
-     - 0.8793, 0.8065, -8.3%
+     - no figure: the cascode-law fit missed x1 and x2 by 13.7 mV
+     -
+     -
+     -
+     -
+     -
 
-Both modes give a figure at every corner. 58 of the 60 edges are within 15% and 54 within 10%.
-The row misses on the 1.0 V to 0.8 V edge at ff_cold in the main mode (+18.7%) and with lp high
-at tt (+23.0%). On both the model lands within the band and then leaves it again by a fraction of
-a millivolt, where the transistors stay inside: at ff_cold the model's x2 recovers with an
-overshoot that carries the held value 0.65 mV above 0.8 V about 135 ns after the edge, against
-about 0 mV for the transistors, and at tt with lp high the model's tail reaches -0.25 mV against
-the band's 0.2 mV near 450 ns. doc/failures/model-small-steps.rst records the attempts.
+With lp low all 30 edges are within 15%, the thinnest -14.4% at tt on the 0.9 V to 0.6 V edge. With
+lp high 22 of the 24 edges that gave a figure are within 15%. The row misses at tt on the 1.0 V to
+0.8 V edge (+21.5%) and at ss_cold on the 0.9 V to 0.6 V edge (+15.2%), and at ff_hot the fit of
+the cascode law misses x1 and x2 by 13.7 mV, so the bench gives no figure there. The runs of the
+same commands on the tree before the vcpo stack change (xmob at eight times M6's density, a 135 um
+resistor) gave a figure at ff_hot, within 10.7%, and missed instead at main ff_cold (+18.7%) and lp
+tt (+23.0%). The change moved the folding nodes' operating point, and at lp ff_hot the law's fit no
+longer holds. Its cause there was not traced. On the edges that miss,
+the model lands within the band and then leaves it again by a fraction of a millivolt, where the
+transistors stay inside. doc/failures/model-small-steps.rst records the attempts, and the
+low-power row stands in signoff/pending.
 
 Run time
 --------
 
 The whole bench at one corner (block deck, recovery deck, both step decks, the fits and the six
 predictions) took 77 to 88 s in the main mode and 82 to 96 s in the low-power mode, three corners
-at a time on a shared 8-core machine (the runs above). The block deck takes about 40 to 45 s, the
+at a time on a shared 8-core machine (runs of the same commands on the tree before the vcpo stack
+change, whose figures the Agreement section no longer quotes). The block deck takes about 40 to 45 s, the
 recovery deck 4 s, the fits 18 to 23 s, most of them the fit of cj, and the two step decks 13 s.
 The old bench took 5 min 55 s at tt on the schematic, with two edges. Every gmin stepping in the
 decks above completed.

@@ -95,3 +95,12 @@ Open
   read point by point from the sweep has not been tried.
 - The restoring conductance of attempt 4 needs a sweep slow enough in the region where the
   starved node hangs between its floor and rest, or a run of its own.
+
+After the vcpo stack change
+---------------------------
+
+The vcpo stack then changed (doc/failures/slew-ff-hot-draw.rst). In the `make plots` run of
+2026-12-26 on the tree with attempt 3 and that change, the main mode holds on every edge, the
+thinnest -14.4% (tt, 0.9 V to 0.6 V). With lp high the row misses at tt (+21.5%, 1.0 V to 0.8 V)
+and ss_cold (+15.2%, 0.9 V to 0.6 V), and at ff_hot the fit of the cascode law misses x1 and x2 by
+13.7 mV, so the bench gives no figure. The low-power model row stands in signoff/pending.

@@ -54,7 +54,7 @@ sigma are the worst over their binding corners.
 | Whole buffer from enable, worst sample settling, tt | at most 1.5 us | 0.143 us | tt | 0.126 us | tt |
 | Whole buffer from enable, worst sample settling | at most 1.5 us | 0.178 us | ff_hot | 0.164 us | ss_hot |
 | Enable to output within 0.1% | at most 5 us | 1.078 us | ss_cold | 1.017 us | ss_cold |
-| Model settling against the transistors, every edge of three steps | within 15% | MODEL_MAIN | | | |
+| Model settling against the transistors, every edge of three steps | within 15% | -14.4% | tt, 0.9 V to 0.6 V | | |
 | Slew rate, mean minus three sigma of 40 samples (own row) | at least 3 V/us | 3.09 V/us | ff_hot | 3.37 V/us | ff_hot |
 | Phase margin, mean minus three sigma of 40 samples (own row) | at least 60 deg | 62.96 deg | ss_cold | 61.55 deg | ss_cold |
 | Gain, mean minus three sigma of 40 samples (own row) | at least 66 dB | 67.90 dB | ss_hot | 67.90 dB | ss_hot |
@@ -96,7 +96,7 @@ signoff/hawfold_lp.toml, and are judged at the same five corners.
 | lp raised and lowered with the output held, back within 0.1% | at most 5 us | 0.138 us | ff_hot |
 | Quiescent supply current | at most 7 uA | 6.72 uA | tt, 1.8 V, 27 C |
 | Input offset sigma, 40 samples a corner | at most 3 mV | 2.45 mV | ff_hot |
-| Model settling against the transistors, every edge of three steps | within 15% | MODEL_LP | |
+| Model settling against the transistors, every edge of three steps | within 15% | +21.5%, and no figure at ff_hot (missed) | tt, 1.0 V to 0.8 V |
 
 The offset row holds on the 40 samples that CI draws, but samples 41 to 120 at ff_hot give
 3.10 mV, so it stands in signoff/pending as not met (doc/failures/lp-offset-ff-hot.rst).
@@ -111,7 +111,27 @@ mode at every corner (the iq bench rerun by hand with en low, extracted; not a r
 
 ### Model on three steps
 
-MODEL_STEPS
+The model bench (doc/model.rst) predicts three steps at every corner and compares each edge with
+the transistors on the same extracted netlists, in the same `make plots` run. The table gives the
+model's error, 100 (model - transistors) / transistors, on the 0.1% settling time of each edge.
+
+| Mode, corner | 0.65 to 1.15 V | 1.15 to 0.65 V | 0.8 to 1.0 V | 1.0 to 0.8 V | 0.6 to 0.9 V | 0.9 to 0.6 V |
+|---|---|---|---|---|---|---|
+| lp low, tt | -0.3% | -2.6% | +3.3% | -0.3% | +0.6% | -14.4% |
+| lp low, ss_cold | +6.4% | +5.0% | -3.4% | +4.3% | +4.9% | +3.5% |
+| lp low, ss_hot | +5.0% | +6.1% | +2.0% | +1.5% | -0.0% | +8.2% |
+| lp low, ff_cold | +1.9% | +3.4% | +3.9% | +4.8% | -1.2% | +1.7% |
+| lp low, ff_hot | +3.2% | +1.5% | +1.6% | -2.0% | +4.0% | +1.6% |
+| lp high, tt | +1.1% | -0.8% | +4.4% | +21.5% | +2.1% | +13.8% |
+| lp high, ss_cold | +5.8% | +0.2% | +6.5% | -1.5% | +6.0% | +15.2% |
+| lp high, ss_hot | +2.0% | -3.9% | -2.7% | -5.6% | +2.3% | -6.5% |
+| lp high, ff_cold | +1.5% | -1.2% | +2.8% | +1.3% | +2.2% | +10.7% |
+| lp high, ff_hot | no figure | | | | | |
+
+With lp low every edge is within 15%, the thinnest -14.4% at tt on the 0.9 V to 0.6 V edge. With
+lp high three points miss: +21.5% at tt (1.0 V to 0.8 V), +15.2% at ss_cold (0.9 V to 0.6 V), and
+ff_hot, where the fit of the cascode law misses x1 and x2 by 13.7 mV and the bench gives no figure.
+The low-power model row stands in signoff/pending (doc/failures/model-small-steps.rst).
 
 The drawn core takes 6,025 um² (Cc and the low-power zero included) against a budget of 8,000 um²,
 and is clean in Magic's full rules and the kit's KLayout deck and matches its schematic in netgen
