@@ -336,7 +336,8 @@ Limits
 - The noise on the sampled value adds the input density through the model's closed loop, up to
   1 GHz, to kT/C of the 2 pF. The switch's own noise is taken as kT/C, an estimate.
 - The fault tests/faults/tail_reference_ratio.patch halves the bias currents. In a `signoff sim`
-  run of the settle and model benches at tt and ss_cold with the patch applied, the model's slew
+  run of the settle and model benches at tt and ss_cold with the patch applied, on the two-edge
+  model of commit 6a9369e and not rerun on the present model or bias, the model's slew
   rate at tt fell from 3.84 to 1.72 V/us and its crossover from 7.6 to 3.5 MHz, and its settling
   stayed within 7% of the transistors (+6.9% rising, -5.0% falling, near 0.5 us). At ss_cold the
   transconductance fit missed its 5% limit under the fault (0.066), so the model gave no figure
