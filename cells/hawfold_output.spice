@@ -16,7 +16,7 @@ xm10 z2 y1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.
 
 * COMPENSATION, 2.64 pF with a 4.2 kOhm zero resistor
 * The zero near 14 MHz buys back the phase of the g3 and y1 poles with the switch open,
-* so Cc can stay small enough for 3 V/us at ss_hot under mismatch.
+* so Cc can stay small enough for 3 V/us at ss_hot and ff_hot under mismatch.
 xrz out cz vss sky130_fd_pr__res_high_po w=0.35 l=3.24 ; 4.2 kOhm at tt with the switch below, zero near 14 MHz; 3.5 um costs 4.7 deg of pm_3sigma at ss_cold
 xcc_1 cz cb sky130_fd_pr__cap_mim_m3_1 w=18 l=18 ; 18 um plate, 0.66 pF
 xcc_2 cz cb sky130_fd_pr__cap_mim_m3_1 w=18 l=18 ; 18 um plate, 0.66 pF
