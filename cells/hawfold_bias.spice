@@ -17,15 +17,17 @@ xmdc_4 vbn vbn vbnd vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd
 * LOW-POWER REFERENCE UNITS, in while lp is high
 * Eight more units, twice the four above, take two thirds of the bench current, so every copy
 * of vbn carries a third. Their self-cascodes share a node of their own: on vbnd they would
-* pass current in the main mode too.
-xmdl_1 vbndl vbn sl vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; M0 unit, one of eight for lp
-xmdl_2 vbndl vbn sl vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; M0 unit, one of eight for lp
-xmdl_3 vbndl vbn sl vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; M0 unit, one of eight for lp
-xmdl_4 vbndl vbn sl vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; M0 unit, one of eight for lp
-xmdl_5 vbndl vbn sl vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; M0 unit, one of eight for lp
-xmdl_6 vbndl vbn sl vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; M0 unit, one of eight for lp
-xmdl_7 vbndl vbn sl vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; M0 unit, one of eight for lp
-xmdl_8 vbndl vbn sl vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; M0 unit, one of eight for lp
+* pass current in the main mode too. The switch sits between the units' drains and that node,
+* so that every unit's source is on vss and the twelve share one diffusion row with the tail's
+* pitch; at the drain its drop falls on the self-cascode and leaves the units' Vgs alone.
+xmdl_1 vbnds vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; M0 unit, one of eight for lp
+xmdl_2 vbnds vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; M0 unit, one of eight for lp
+xmdl_3 vbnds vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; M0 unit, one of eight for lp
+xmdl_4 vbnds vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; M0 unit, one of eight for lp
+xmdl_5 vbnds vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; M0 unit, one of eight for lp
+xmdl_6 vbnds vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; M0 unit, one of eight for lp
+xmdl_7 vbnds vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; M0 unit, one of eight for lp
+xmdl_8 vbnds vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; M0 unit, one of eight for lp
 xmdcl_1 vbn vbn vbndl vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; self-cascode, one per lp unit
 xmdcl_2 vbn vbn vbndl vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; self-cascode, one per lp unit
 xmdcl_3 vbn vbn vbndl vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; self-cascode, one per lp unit
@@ -34,7 +36,7 @@ xmdcl_5 vbn vbn vbndl vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 
 xmdcl_6 vbn vbn vbndl vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; self-cascode, one per lp unit
 xmdcl_7 vbn vbn vbndl vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; self-cascode, one per lp unit
 xmdcl_8 vbn vbn vbndl vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; self-cascode, one per lp unit
-xmsl sl lp vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 0.5 mV at 0.67 uA, a 1% shift of the lp copies
+xmsl vbndl lp vbnds vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 0.5 mV at 0.67 uA, taken from the self-cascode's headroom
 
 * VCP STACK, M11 and M12 cascodes, fed by one NMOS copy of 1 uA
 xmnp_1 vcp vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; M0 unit, 1:1 copy of the reference
@@ -87,12 +89,5 @@ xmna na vcn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.
 * VBNC STACK
 xmcb vbnc vbnc ca vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; M0c density at 0.5 uA
 xmca ca vbnc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; triode, 0.1 V for M0 at 0.5 uA
-
-* ESTIMATED WIRING
-cw_vbn vbn vss 40f
-cw_vbnc vbnc vss 10f
-cw_vcp vcp vdd 15f
-cw_vcpo vcpo vdd 15f
-cw_vcn vcn vss 15f
 
 .ends hawfold_bias

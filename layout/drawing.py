@@ -15,7 +15,7 @@ LAYERS = {
     "met1": (68, 20), "via1": (68, 44), "met2": (69, 20), "via2": (69, 44),
     "met3": (70, 20), "via3": (70, 44), "met4": (71, 20),
 }
-LABELS = {"met1": (68, 5), "met2": (69, 5)}
+LABELS = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
 
 MOS_OPTIONS = "guard 0 full_metal 1"
 
@@ -147,8 +147,13 @@ class Drawing:
         self.top.insert(db.DCellInstArray(device.cell.cell_index(), db.DTrans(0, flip, snap(x), snap(y))))
         return Placed(device, snap(x), snap(y), flip)
 
+    def place_top(self, name, x, top):
+        """Place a device with the top of its diffusion at height top."""
+        return self.place(name, x, top - self.devices[name].diff.y1)
+
     # VIAS
     def square(self, layer, x, y, half):
+        x, y = snap(x), snap(y)
         self.rect(layer, x - half, y - half, x + half, y + half)
 
     def via1(self, x, y):
@@ -165,6 +170,13 @@ class Drawing:
         self.square("via3", x, y, 0.1)
         self.square("met3", x, y, 0.2)
         self.square("met4", x, y, 0.2)
+
+    def stack(self, x, y, upper="met3"):
+        """Vias from met1 up to upper at one point."""
+        self.via1(x, y)
+        self.via2(x, y)
+        if upper == "met4":
+            self.via3(x, y)
 
     # WIRES
     def track(self, x0, x1, y):
