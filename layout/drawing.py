@@ -151,6 +151,10 @@ class Drawing:
         """Place a device with the top of its diffusion at height top."""
         return self.place(name, x, top - self.devices[name].diff.y1)
 
+    def place_bottom(self, name, x, bottom):
+        """Place a device with the bottom of its diffusion at height bottom."""
+        return self.place(name, x, bottom - self.devices[name].diff.y0)
+
     # VIAS
     def square(self, layer, x, y, half):
         x, y = snap(x), snap(y)
