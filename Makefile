@@ -3,15 +3,20 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := function settle loop gain iq offset noise psrr
 LP_BENCHES := function settle loop gain iq offset toggle
-GDS := build/gds/hawfold_core.gds
+BLOCKS := hawfold_core hawfold_bias hawfold_enable
+BLOCK_GDS := $(BLOCKS:%=build/gds/%.gds)
+GDS := build/gds/hawfold.gds
 
 .PHONY: all gds typical test pytest signoff pending clean crossings offset-seed layout-png plots ksweep inversion compare spread
 
 all: typical
 
-# The core's layout, remade on every call because it takes a second
+# The three blocks and the macro that places them, remade on every call because they take seconds
 gds:
-	$(PYTHON) layout/hawfold_core.py $(GDS)
+	$(PYTHON) layout/hawfold_core.py build/gds/hawfold_core.gds
+	$(PYTHON) layout/hawfold_bias.py build/gds/hawfold_bias.gds
+	$(PYTHON) layout/hawfold_enable.py build/gds/hawfold_enable.gds
+	$(PYTHON) layout/hawfold.py $(GDS) $(BLOCK_GDS)
 
 # The whole buffer at tt in both modes: every bench once, and a table of the results for each
 typical: gds
@@ -55,9 +60,10 @@ offset-seed: gds
 	$(SIGNOFF) sim signoff/hawfold.toml offset --corner ss_hot --samples 100 --seed 1 -j 3 --out build/offset-seed
 	@cat build/offset-seed/spec/table.md
 
-# The layout picture in doc/, from the GDS that make gds writes
+# The layout pictures in doc/, from the GDS that make gds writes
 layout-png: gds
-	$(PYTHON) layout/picture.py $(GDS) doc/hawfold_core_layout.png
+	$(PYTHON) layout/picture.py build/gds/hawfold_core.gds doc/hawfold_core_layout.png
+	$(PYTHON) layout/picture.py $(GDS) doc/hawfold_layout.png --width 620
 
 # DATASHEET PLOTS
 # Every bench of the buffer at the five corners in both modes on the extracted core, whose

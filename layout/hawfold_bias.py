@@ -42,9 +42,9 @@ VBN_X = -7.0                            # the core's vbn trunk
 # VERTICALS IN THE LEFT COLUMN (met3) AND LINES ACROSS THE BAND (met4)
 RISER = {"vdd": -20.3, "pr": -19.6, "po": -18.82, "lp": -17.8, "vcp": -17.1, "vcpo": -16.4}
 LINE = {"vdd": -28.485, "lp": -29.2, "vcp": -29.9}
-LINE_TOP = {"lpb": -30.6, "vbnc": -31.3, "vcn": -32.0}   # drawn by the macro, listed for its routes
+LINE_TOP = {"lpb": -30.6, "vbnc": -31.3}   # drawn by the macro, listed for its routes
 LEFT_TAP_X = -17.0
-LEFT_WELL_BOTTOM = -17.0
+LEFT_WELL_BOTTOM = -16.85
 
 
 def bar(d, pads):
@@ -281,7 +281,7 @@ def draw(folder):
     d.span(gate_level, [output_x["vbnc"], xmcb.gate_bar.cx, xmca.gate_bar.cx])
     d.span(gate_level, [xmna.gate_bar.cx, xmnb.gate_bar.cx, output_x["vcn"]])
     riser(d, output_x["vbnc"], [levels["b"], gate_level, s2], [LINE_TOP["vbnc"]])
-    riser(d, output_x["vcn"], [levels["b"], gate_level, s2], [LINE_TOP["vcn"]])
+    d.trunk(output_x["vcn"], [levels["b"], gate_level, s2])
     d.label("met3", "vbnc", output_x["vbnc"], levels["b"])
     d.label("met3", "vcn", output_x["vcn"], levels["b"])
 
