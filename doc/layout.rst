@@ -1,11 +1,16 @@
-Core layout
-===========
+Layout
+======
 
-The OTA core (the input quad with its tail, the recycling mirrors with node n, and the output branch
-with Rz, Cc and the low-power zero) is drawn as one cell, hawfold_core, by layout/hawfold_core.py.
-The script runs the kit's own Magic device generators in batch, one device a size, and places and
-wires them with klayout.db. `make gds` writes build/gds/hawfold_core.gds, which is never committed.
-The bias generator and the power-down block are not drawn.
+The buffer is drawn as four cells, each by one script in layout/: the OTA core (the input quad with
+its tail, the recycling mirrors with node n, and the output branch with Rz, Cc and the low-power
+zero) as hawfold_core, the bias generator as hawfold_bias, the power-down block as hawfold_enable,
+and the macro hawfold, which places the three and routes them inside its supply ring. The block
+scripts run the kit's own Magic device generators in batch, one device a size, and place and wire
+them with klayout.db. Every device cell carries its block's name, so the names stay unique in the
+macro. All four cells share the core's coordinates, and the macro places the three blocks at the
+origin. `make gds` writes build/gds/hawfold_core.gds, hawfold_bias.gds, hawfold_enable.gds and
+hawfold.gds, which are never committed. The core comes first below, then the two blocks and the
+macro (see Bias, power-down block and macro).
 
 .. image:: hawfold_core_layout.png
    :width: 280
@@ -13,9 +18,11 @@ The bias generator and the power-down block are not drawn.
 Floorplan
 ---------
 
-The core is 52.8 um wide and 114.1 um tall, 6,025 um² with Cc, against the plan's budget of
-8,000 um² (hawfold_core.area_um2 of `signoff run signoff/hawfold_core.toml`, 2026-12-26). The
-low-power zero sits in free space inside the p-tap ring and added no area. From the top down the
+The core is 52.8 um wide and 130.1 um tall, 6,870 um² with Cc, against the plan's budget of
+8,000 um² (hawfold_core.area_um2 of `signoff run signoff/hawfold_core.toml --only drc,lvs`,
+2026-12-26, commit 5206e84). That includes the band of about 17 um (BIAS_ROOM, 16 um, in
+layout/hawfold_core.py, plus 1 um) left free between the p-tap ring and Cc for the bias block. The low-power zero sits
+in free space inside the p-tap ring and added no area. From the top down the
 core holds the PMOS region in its own n-well and n-tap ring, the NMOS region in a p-tap ring, and
 the four Cc plates.
 
@@ -178,3 +185,193 @@ commit 76e117d and on the drawn zero with the 80/0.15 switch, before the vcpo ch
 doc/failures/slew-ff-hot-draw.rst, gave a worst phase margin of 69.00 and 68.99 deg at ff_cold,
 69.96 and 69.97 deg at ss_cold, and 77.79 and 77.81 deg at ff_hot. No sensitive net (x1, x2, g3,
 g4, y1, out, t) gained any capacitance.
+
+Bias, power-down block and macro
+--------------------------------
+
+The bias generator and the power-down block fill the space that the core leaves inside its own
+bounding box: the 17 um band between the core's p-tap ring and Cc, and the 11 um column left of the
+NMOS region and of Cc. The macro adds only its supply ring and pins around the core's outline.
+
+.. image:: hawfold_layout.png
+   :width: 280
+
+The pictures of the core and of the macro are written by `make layout-png` from the GDS of
+`make gds`.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 40 38
+
+   * - Group
+     - Arrangement
+     - Why
+   * - tail reference, xmd and xmdl
+     - one nfet_01v8 row of fourteen 4/1 fingers centred under the tail rows at x = -5 um, with the
+       tail's generator entry, pitch (1.29 um) and gate contacts on top; a dummy at each end, the
+       four main units in the middle fingers and four lp units on each side; the diffusion's top
+       is 0.79 um below the core's p-tap ring
+     - the reference sees the tail's gradient over 1.8 um and no edge effect; every source is on
+       vss, so the row shares its diffusion
+   * - self-cascodes, xmdc and xmdcl, and xmsl
+     - one nfet_01v8_lvt row of twelve 4/0.5 fingers under the reference row, drains run up into
+       the gate bar; xmsl at the row's right end
+     - vbnd and vbndl stay inside the band; xmsl sits on the drain side (below)
+   * - copies, xmnp and xmno
+     - one row of ten 4/1 fingers with a dummy at each end under the self-cascodes, vcp on the
+       left pair of drains and vcpo on the right
+     - same unit and pitch as the reference
+   * - vbn
+     - one met3 trunk at x = -7 um, the core's own vbn trunk carried on down through the three
+       gate bars, with met3 vss shields 0.75 um either side
+     - vbn runs between vss wherever it runs
+   * - PMOS group
+     - an n-well of its own right of the reference row, in three columns, one for each stack fed
+       from vcp (vbnc, vcp, vcn): the cascode diode and lp switch on top, the triode under them,
+       the lp triode at the bottom; xmpb is four fingers of 1.6/1, xmpb_n and xmpb_c two each,
+       xmspt two 2/0.15 devices in parallel
+     - each stack's inner nodes stay in its column, and no row is over 2 um high, so the group
+       fits the band
+   * - vcn and vbnc NMOS stacks
+     - one row under the PMOS group, gates on top
+     - their outputs join the PMOS columns' trunks, which the macro's risers continue
+   * - vcpo resistor
+     - nine straight res_high_po segments of 0.35 by RESISTOR_SEGMENT (45 um), side by side in one
+       guard ring (the generator's nx 9), in the left column beside Cc; joined in series on met1,
+       three to a section, with vdd and pr at the top and pm and po at the bottom
+     - the only space 50 um long; pm and pr can be reached for the sections' switch
+   * - xmob and xmso
+     - their own n-well in the left column above the power-down block; xmso is two 2/0.15 devices
+     - next to the vcp and vcpo risers; xmob stays one generator entry
+   * - power-down block
+     - the left column above the vbn line: NMOS with gates up, PMOS with gates down, facing a
+       channel that holds the enb, en and lp tracks; xmc_bn's drain runs straight down onto the
+       vbn line
+     - every clamp is within a few um of its node's riser; en and lp leave the channel as pins
+   * - supply ring
+     - vss inside, vdd outside, each 1.2 um on met3 and met4 joined by via3; 0.6 um from the
+       blocks on the left and top, 1.4 um below and right, where Cc's plate reaches the core's
+       edge; met2 straps onto every tap ring
+     - met2 pins and straps cross under both rings
+
+The lp units' switch xmsl now sits between their drains (node vbnds) and their self-cascodes'
+sources (vbndl), not between their sources and vss, so that all twelve sources share the row's vss
+diffusion. The iq bench at tt on the schematic (`signoff sim signoff/hawfold.toml iq --corner tt`
+and the same with signoff/hawfold_lp.toml, 2026-12-26) gave 20.686 uA in the main mode and
+6.722 uA with lp high before the move, and 20.687 uA and 6.675 uA after it.
+
+The vcpo resistor's schematic still holds three 135 um devices. LVS merges series resistors, so the
+nine drawn segments match it, but only the extracted benches see their 18 contact heads. The
+segment length is the one constant RESISTOR_SEGMENT in layout/hawfold_bias.py.
+
+Routes between the blocks run in the macro cell:
+
+- vbn continues on met3 from the reference row's gate bar up to the core's trunk, between the two
+  shields, and leaves on met2 at the gate bar's height to the ibias pin, with the reference row's
+  vss track below it and a vss track over the core's p-tap ring above. It crosses neither inp nor
+  out.
+- vbnc and lpb cross the band on met4 from the power-down block's risers. vbnc rises at x = 5 um
+  and lpb at x = 14.2 um into the core. Both lines end left of the core's met3 and met4 at
+  x = 17 to 18.6 um.
+- vcn rises right of the core's p-tap ring at x = 23.755 um to the M7 and M8 gate track. The clamp
+  reaches it on a met2 line at y = 19.35 um, in the gap between the core's two rings.
+- vcp and vcpo rise in the left column from the copies row through the power-down block into the
+  core's PMOS region, and reach the core's tracks on met2 at y = 41.75 and 45.75 um.
+
+Each block alone has its ports labelled on metal in its own cell and passes DRC and LVS against its
+own schematic file. This was run with configurations of kind analog in a scratch folder outside the
+repository (`signoff run ... --only drc,lvs`, 2026-12-26).
+
+Pins
+----
+
+Every pin is labelled on metal in the top cell. The macro spans x = -30.01 to 30.81 um and
+y = -87.41 to 50.66 um in the core's coordinates.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 22 22 42
+
+   * - Pin
+     - Edge
+     - Metal
+     - Place
+   * - vdd
+     - outer ring
+     - met3 and met4
+     - the whole outline
+   * - vss
+     - inner ring
+     - met3 and met4
+     - 1.8 um inside the vdd ring
+   * - en
+     - left
+     - met2
+     - y = -23.07 um, the power-down block's en track
+   * - lp
+     - left
+     - met2
+     - y = -22.43 um, the power-down block's lp track
+   * - ibias
+     - left
+     - met2
+     - y = -28.16 um, the vbn line between its two vss shields
+   * - inp
+     - right
+     - met2
+     - y = 5.835 um, the core's inp track carried out of the quad's channel
+   * - inn
+     - right
+     - met2
+     - y = 6.535 um, the core's inn track; it steps over the core's out stub on met3
+   * - out
+     - right
+     - met2, 0.8 um wide
+     - y = 8.15 um, beside inn, from the core's out trunk
+
+Area and checks
+---------------
+
+The macro takes 60.82 by 138.07 um, 8,397 um² with the supply ring and pins, against 9,000 um²
+(hawfold.area_um2 of `signoff run signoff/hawfold_macro.toml`, 2026-12-26, commit 5206e84). The
+same run gives no violation in Magic's full rules or the kit's KLayout deck, an LVS match of 168
+devices and 8 ports, 1,007 fF of wiring capacitance (C only, extracted layout), and its fault caught
+by LVS. Its verdict is SIGNOFF OPEN, because no bench of the configuration measures the area row
+yet; that row stands in signoff/pending. `signoff run signoff/hawfold_core.toml --only drc,lvs`
+passed on the same tree.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Cell
+     - Bounding box (um)
+     - Area of the box (um²)
+   * - hawfold_core
+     - x -26.41 to 26.41, y -83.01 to 47.06
+     - 6,870
+   * - hawfold_bias
+     - x -26.41 to 26.41, y -83.01 to -11.46
+     - 3,779
+   * - hawfold_enable
+     - x -26.33 to -16.00, y -28.35 to -18.36
+     - 103
+   * - hawfold
+     - x -30.01 to 30.81, y -87.41 to 50.66
+     - 8,397
+
+Faults
+------
+
+tests/faults/tail_reference_ratio.patch draws the reference row at 8/1 in layout/hawfold_bias.py and
+sets every reference unit of the schematic to 8/1, so LVS still passes and only the benches can
+catch it; its entry in signoff/hawfold.toml builds with `make gds`. Applied to a scratch copy, the
+patch went in, `make gds` ran, and `signoff extract` of the bias block matched with fourteen
+fingers of w = 8 um. signoff's faults check of signoff/hawfold.toml was not run on it, since that
+configuration still runs the bias block as a schematic.
+
+tests/faults/vbn_shield_short.patch gives each vss shield beside the vbn trunk a second landing via
+at the height of the vbn line. The bias block alone still matches, since the via lands on nothing
+there, but in the macro the left one shorts vbn to vss. `signoff run signoff/hawfold_macro.toml`
+catches it by LVS. A first version moved the shields' vias instead of adding one. That left the
+shields floating and joined to vbn only, which LVS rightly passed.

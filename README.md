@@ -29,7 +29,8 @@ pin, lp, puts the whole buffer on a third of its current for a SAR that converts
 
 The core (input quad, recycling mirrors and output branch) is drawn, and every bench runs it as
 Magic extracts it from the layout, with wiring capacitance, inside the buffer. The bias generator
-and the power-down block are still schematics. The extracted columns come from the run `make plots`
+and the power-down block are drawn too, with the macro that places all three (doc/layout.rst), but
+the benches still run those two blocks as schematics. The extracted columns come from the run `make plots`
 of 2026-12-26 on this tree (build/datasheet/spec/table.md and build/datasheet-lp/spec/table.md),
 which runs every bench of signoff/hawfold.toml and signoff/hawfold_lp.toml at the five corners on
 the netlists and fixed seeds that CI's `signoff run` uses. The schematic column comes from `signoff
@@ -133,10 +134,14 @@ lp high three points miss: +21.5% at tt (1.0 V to 0.8 V), +15.2% at ss_cold (0.9
 ff_hot, where the fit of the cascode law misses x1 and x2 by 13.7 mV and the bench gives no figure.
 The low-power model row stands in signoff/pending (doc/failures/model-small-steps.rst).
 
-The drawn core takes 6,025 um² (Cc and the low-power zero included) against a budget of 8,000 um²,
-and is clean in Magic's full rules and the kit's KLayout deck and matches its schematic in netgen
-(run of `signoff run signoff/hawfold_core.toml` on this tree). Its layout is shown in
-doc/hawfold_core_layout.png and described in doc/layout.rst.
+The drawn core takes 6,870 um² (Cc, the low-power zero and the band left for the bias block
+included) against a budget of 8,000 um², and is clean in Magic's full rules and the kit's KLayout
+deck and matches its schematic in netgen (run of `signoff run signoff/hawfold_core.toml --only
+drc,lvs` on this tree). The macro, with the bias and power-down blocks, its supply ring and pins,
+takes 8,397 um² against 9,000 um², and is clean and matches in the same way (run of `signoff run
+signoff/hawfold_macro.toml` on this tree, SIGNOFF OPEN until a bench measures its rows). The
+layouts are shown in doc/hawfold_core_layout.png and doc/hawfold_layout.png and described in
+doc/layout.rst.
 
 The corners are tt (1.8 V, 27 C), ss_cold and ss_hot (1.62 V, -40 and 85 C, passives high), and
 ff_cold and ff_hot (1.98 V, -40 and 85 C, passives low).
@@ -178,7 +183,7 @@ outside CI, and their results are recorded with the commands that made them.
 | `make ksweep` | gain and phase margin against the recycling ratio K and r (schematic) | doc/porting.rst |
 | `make compare` | node n against separate drains, and the load drive from y1 against the published one (schematic) | doc/porting.rst |
 | `make spread` | each device group's share of the mismatch spread of slew, phase margin and gain at their binding corners (schematic) | doc/failures/margins-under-mismatch.rst |
-| `make layout-png` | the layout picture in doc/ | doc/layout.rst |
+| `make layout-png` | the layout pictures of the core and the macro in doc/ | doc/layout.rst |
 
 ## Tools
 
@@ -193,7 +198,7 @@ CI prints.
 | Path | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block: hawfold_input, hawfold_mirror, hawfold_output, hawfold_bias, hawfold_enable; hawfold_core and hawfold are instances only |
-| layout/ | hawfold_core.py, which draws the core on klayout.db from the kit's Magic device generators into build/gds/, and picture.py for its PNG |
+| layout/ | hawfold_core.py, hawfold_bias.py and hawfold_enable.py, which draw the three blocks on klayout.db from the kit's Magic device generators into build/gds/, with drawing.py, their shared helpers; hawfold.py, which places and routes the three as the macro; and picture.py for the PNGs |
 | benches/ | plain ngspice decks, one a bench, and the sampler load |
 | measure/ | settling, slew, wake and mode-change measurement from ngspice raw files |
 | model/ | the settling model: its equations, the fits to block runs, and the model bench's command |
@@ -235,16 +240,21 @@ buffer runs the extracted core at the five corners against the locked limits. Be
 from nets and sources only, since extraction renumbers devices. signoff/hawfold_core.toml judges the
 drawn core itself at tt, ss_hot and ff_cold: DRC in Magic's full rules and the kit's KLayout deck,
 LVS in netgen, extraction, the loop bench's ugb and pm rows, and the core's area against 8,000 um².
+signoff/hawfold_macro.toml judges the whole macro the same way: DRC, LVS of the top cell hawfold
+against cells/hawfold.spice and every block file, extraction, and its area against 9,000 um².
 
 Every bench drives lp from the deck parameter lp. signoff/hawfold.toml holds it low through
 benches/lp_low.spice, and signoff/hawfold_lp.toml sets it high from its corners, which are the five
 corners of the main mode. The low-power rows are the project's own, and the
 results below list them with their limits.
 
-Four planted faults guard the design. tests/faults/cc_without_zero.patch puts the Cc top plates on out
+Five planted faults guard the design. tests/faults/cc_without_zero.patch puts the Cc top plates on out
 in the schematic and in the layout script, and the phase margin row must catch it.
-tests/faults/tail_reference_ratio.patch draws the four tail reference units at twice their width,
-which halves every bias current and the model's slew rate, and the slew row must catch it.
+tests/faults/tail_reference_ratio.patch draws the tail reference row at twice its units' width in
+the bias block's layout script and its schematic, which halves every bias current and the slew
+rate, and the slew row must catch it.
+tests/faults/vbn_shield_short.patch lands a vss shield beside the vbn trunk on the vbn line as well,
+which the bias block alone hides, and the macro's LVS must catch it.
 tests/faults/mirror_unit_on_x2.patch lands one M3a unit's drain on x2 in the layout script, and LVS
 must catch it.
 tests/faults/lp_switch_polarity.patch wires the bias block's mode pin to the inverted mode, so lp high
