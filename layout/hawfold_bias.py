@@ -2,7 +2,7 @@ import argparse
 import pathlib
 import tempfile
 
-from drawing import TAP, TRACK, TRUNK, Box, Drawing, generate_devices
+from drawing import TAP, TRUNK, Box, Drawing, generate_devices
 from hawfold_core import BIAS_ROOM
 
 CELL = "hawfold_bias"
@@ -182,7 +182,7 @@ def draw(folder):
         "vcn": {"x": 22.815, "switches": [21.095], "diode": ("copy_diode", 23.755), "triode": "half_triode",
                 "lp_triode": "quarter_triode", "vdd_x": 21.63},
     }
-    ring_bottom = None
+    bottoms = []
     pmos = []
     gate_spans = {"g1": [], "g2": [], "g3": [], "g4": []}
     output_x = {}
@@ -220,7 +220,7 @@ def draw(folder):
         d.gate_to(diode, levels["g1"])
         gate_spans["g1"].append(diode.gate_bar.cx)
         segment(d, levels["a"], [strap.cx for strap in pt_straps] + [pt_x])
-        output_x[name] = 15.0 if name == "vcp" else out_straps[0].cx
+        output_x[name] = 15.0 if name == "vcp" else out_straps[0].cx   # vcp clear of the pt trunk
         segment(d, levels["b"], [strap.cx for strap in out_straps] + [output_x[name]])
 
         # triodes: pt and ptl on the r2 track, ptl and vdd at the bottom
@@ -237,9 +237,8 @@ def draw(folder):
         d.trunk(ptl_x, [levels["b"], levels["r2"], levels["r3"]])
         d.trunk(pt_x, [levels["a"], levels["r2"]])
         column["vdd_strap"] = lp_triode.straps[1]
-        bottom = min(p.diff.y0 for p in (triode, lp_triode))
-        ring_bottom = bottom - 0.5 - TAP if ring_bottom is None else min(ring_bottom, bottom - 0.5 - TAP)
-    ring = Box(4.81, ring_bottom, 26.23, ring_top)
+        bottoms += [triode.diff.y0, lp_triode.diff.y0]
+    ring = Box(4.81, min(bottoms) - 0.5 - TAP, 26.23, ring_top)
     d.ring("n", ring)
     d.rect("nwell", ring.x0 - 0.18, ring.y0 - 0.18, ring.x1 + 0.18, ring.y1 + 0.18)
     d.covering("psdm", pmos)

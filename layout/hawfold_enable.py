@@ -2,7 +2,7 @@ import argparse
 import pathlib
 import tempfile
 
-from drawing import TAP, TRUNK, Drawing, generate_devices
+from drawing import TAP, Drawing, generate_devices
 
 CELL = "hawfold_enable"
 
