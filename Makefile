@@ -1,13 +1,14 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := function settle loop gain iq offset noise psrr
+BENCHES := function settle loop gain iq offset noise psrr off
 LP_BENCHES := function settle loop gain iq offset toggle
 BLOCKS := hawfold_core hawfold_bias hawfold_enable
 BLOCK_GDS := $(BLOCKS:%=build/gds/%.gds)
 GDS := build/gds/hawfold.gds
+LEF := build/lef/hawfold.lef
 
-.PHONY: all gds typical test pytest signoff pending clean crossings offset-seed layout-png plots ksweep inversion compare spread
+.PHONY: all gds views lef typical test pytest signoff pending clean crossings offset-seed layout-png plots ksweep inversion compare spread
 
 all: typical
 
@@ -17,6 +18,16 @@ gds:
 	$(PYTHON) layout/hawfold_bias.py build/gds/hawfold_bias.gds
 	$(PYTHON) layout/hawfold_enable.py build/gds/hawfold_enable.gds
 	$(PYTHON) layout/hawfold.py $(GDS) $(BLOCK_GDS)
+
+# VIEWS FOR INTEGRATION
+# The LEF comes from the macro's GDS through Magic; the Verilog module and the xschem symbol are
+# written from the ports of cells/hawfold.spice and committed.
+views: lef
+	$(PYTHON) views/write.py verilog verilog/hawfold.v
+	$(PYTHON) views/write.py symbol xschem/hawfold.sym
+
+lef: gds
+	$(PYTHON) views/write.py lef $(LEF) --gds $(GDS)
 
 # The whole buffer at tt in both modes: every bench once, and a table of the results for each
 typical: gds
@@ -33,7 +44,7 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration, whole. Only SIGNOFF PASS is signed off; OPEN exits 0.
-signoff: gds
+signoff: gds lef
 	@for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 
 pending:

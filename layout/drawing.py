@@ -16,6 +16,7 @@ LAYERS = {
     "met3": (70, 20), "via3": (70, 44), "met4": (71, 20),
 }
 LABELS = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
+PINS = {"met2": (69, 16), "met3": (70, 16)}
 
 MOS_OPTIONS = "guard 0 full_metal 1"
 
@@ -129,6 +130,7 @@ class Drawing:
         self.top = self.layout.create_cell(cell)
         self.layer = {name: self.layout.layer(*spec) for name, spec in LAYERS.items()}
         self.label_layer = {name: self.layout.layer(*spec) for name, spec in LABELS.items()}
+        self.pin_layer = {name: self.layout.layer(*spec) for name, spec in PINS.items()}
         self.devices = {name: Device(self.layout, cell, name, pathlib.Path(folder) / f"{name}.gds")
                         for name in devices}
 
@@ -141,6 +143,13 @@ class Drawing:
 
     def label(self, layer, text, x, y):
         self.top.shapes(self.label_layer[layer]).insert(db.DText(text, db.DTrans(snap(x), snap(y))))
+
+    def pin(self, layer, text, x0, y0, x1, y1):
+        """A macro pin: its shape on the metal's pin layer, which the LEF takes as the port, and
+        its label at the centre."""
+        box = db.DBox(snap(min(x0, x1)), snap(min(y0, y1)), snap(max(x0, x1)), snap(max(y0, y1)))
+        self.top.shapes(self.pin_layer[layer]).insert(box)
+        self.label(layer, text, box.center().x, box.center().y)
 
     def place(self, name, x, y, flip=False):
         device = self.devices[name]

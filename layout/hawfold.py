@@ -28,6 +28,7 @@ ENABLE_Y = {"drain": -26.95, "en": -23.07, "lp": -22.43, "vcp": -20.19, "vcpo": 
 LPB_X = 14.2                            # clear of the bias block's vcp trunk
 OUT_Y = 8.15
 OUT_WIDTH = 0.8
+PIN_LENGTH = 0.6                        # of each signal pin's shape, in from the macro's edge
 
 
 def ring(d, box, width):
@@ -76,7 +77,7 @@ def draw(folder, blocks):
     d.via1(-19.53, VBN_Y)
     for y in (REFERENCE_VSS_Y, CORE_RING_BOTTOM):
         d.via2(vss_left, y)
-    d.label("met2", "ibias", left + 0.2, VBN_Y)
+    d.pin("met2", "ibias", left, VBN_Y - TRACK / 2, left + PIN_LENGTH, VBN_Y + TRACK / 2)
 
     # VBNC AND LPB
     # met4 lines across the band from the power-down block's clamp and lp inverter to risers into
@@ -123,8 +124,8 @@ def draw(folder, blocks):
     d.track(left, -26.0, ENABLE_Y["en"])
     d.track(left, -26.0, ENABLE_Y["lp"])
     d.via2(BIAS_RISER["lp"], ENABLE_Y["lp"])
-    d.label("met2", "en", left + 0.2, ENABLE_Y["en"])
-    d.label("met2", "lp", left + 0.2, ENABLE_Y["lp"])
+    for net in ("en", "lp"):
+        d.pin("met2", net, left, ENABLE_Y[net] - TRACK / 2, left + PIN_LENGTH, ENABLE_Y[net] + TRACK / 2)
 
     # INP, INN AND OUT
     # inp and inn run on out of the quad's channel. inn steps over the core's out stub on met3,
@@ -138,14 +139,14 @@ def draw(folder, blocks):
     d.track(19.2, right, inn_y)
     d.via2(CORE["out"][0], OUT_Y)
     d.rect("met2", CORE["out"][0] - 0.2, OUT_Y - OUT_WIDTH / 2, right, OUT_Y + OUT_WIDTH / 2)
-    for net, y in (("inp", CORE["inp"][1]), ("inn", inn_y), ("out", OUT_Y)):
-        d.label("met2", net, right - 0.2, y)
+    for net, y, width in (("inp", CORE["inp"][1], TRACK), ("inn", inn_y, TRACK), ("out", OUT_Y, OUT_WIDTH)):
+        d.pin("met2", net, right - PIN_LENGTH, y - width / 2, right, y + width / 2)
 
     # SUPPLY RING AND STRAPS
     ring(d, vss_ring, RING_WIDTH)
     ring(d, vdd_ring, RING_WIDTH)
-    d.label("met3", "vss", vss_left, 0.0)
-    d.label("met3", "vdd", vdd_left, 0.0)
+    for net, box in (("vss", vss_ring), ("vdd", vdd_ring)):
+        d.pin("met3", net, box.x0, box.y0 + RING_WIDTH, box.x0 + RING_WIDTH, box.y1 - RING_WIDTH)
     # vss: the core's p-tap ring on the right, the band's substrate strip on both sides
     for y in (-18.6, 9.14):
         d.track(23.2, vss_right, y)
