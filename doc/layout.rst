@@ -336,9 +336,9 @@ The macro takes 60.82 by 138.07 um, 8,397 um² with the supply ring and pins, ag
 (hawfold.area_um2 of `signoff run signoff/hawfold_macro.toml`, 2026-12-26, commit 5206e84). The
 same run gives no violation in Magic's full rules or the kit's KLayout deck, an LVS match of 168
 devices and 8 ports, 1,007 fF of wiring capacitance (C only, extracted layout), and its fault caught
-by LVS. Its verdict is SIGNOFF OPEN, because no bench of the configuration measures the area row
-yet; that row stands in signoff/pending. `signoff run signoff/hawfold_core.toml --only drc,lvs`
-passed on the same tree.
+by LVS. The same configuration runs the function bench on the whole extracted macro, routes
+included, at the five corners (see the datasheet). `signoff run signoff/hawfold_core.toml --only
+drc,lvs` passed on the same tree.
 
 .. list-table::
    :header-rows: 1
@@ -367,8 +367,8 @@ tests/faults/tail_reference_ratio.patch draws the reference row at 8/1 in layout
 sets every reference unit of the schematic to 8/1, so LVS still passes and only the benches can
 catch it; its entry in signoff/hawfold.toml builds with `make gds`. Applied to a scratch copy, the
 patch went in, `make gds` ran, and `signoff extract` of the bias block matched with fourteen
-fingers of w = 8 um. signoff's faults check of signoff/hawfold.toml was not run on it, since that
-configuration still runs the bias block as a schematic.
+fingers of w = 8 um. With the drawn bias block in signoff/hawfold.toml, `signoff run
+signoff/hawfold.toml --only faults` caught it by the slew row (2026-12-26).
 
 tests/faults/vbn_shield_short.patch gives each vss shield beside the vbn trunk a second landing via
 at the height of the vbn line. The bias block alone still matches, since the via lands on nothing

@@ -159,6 +159,44 @@ ff_cold and ff_hot (1.98 V, -40 and 85 C, passives low).
 | inn | input | feedback input, tied to out |
 | out | output | to the sampling switch and 2 pF |
 
+## Integration
+
+The buffer is delivered as one hard macro, hawfold, with the same eight pins in the same order in
+every view.
+
+| View | File | Made by |
+|---|---|---|
+| Layout | build/gds/hawfold.gds, top cell hawfold | `make gds` |
+| Abstract | build/lef/hawfold.lef, CLASS BLOCK | `make lef` (Magic's `lef write` from the GDS) |
+| Black-box module | verilog/hawfold.v | `make views` |
+| Symbol | xschem/hawfold.sym | `make views` |
+| SPICE | cells/hawfold.spice with the block files in cells/ | written by hand |
+
+The Verilog module and the symbol are written by views/write.py from the ports of
+cells/hawfold.spice and are committed. The symbol netlists as `x1 vdd vss en lp ibias inp inn out
+hawfold` and writes no subcircuit of its own, so the integrator includes cells/hawfold.spice and the
+block files, or the extracted netlist of signoff/hawfold_macro.toml. tests/test_views.py compares
+the module's ports and the symbol's pins with the subcircuit's ports, and signoff's lef check judges
+the LEF against the GDS.
+
+| Pin | Edge | Metal | Use |
+|---|---|---|---|
+| inp | right | met2, 0.3 um | input, high impedance |
+| inn | right | met2, 0.3 um | feedback input; tie to out at the pin |
+| out | right | met2, 0.8 um, beside inn | output |
+| en | left | met2, 0.3 um | digital input, static |
+| lp | left | met2, 0.3 um | digital input, static while enabled |
+| ibias | left | met2, 0.3 um | 1 uA sunk into the pin from a current source to vdd |
+| vdd | ring | met3 and met4, 1.2 um, outer | power, 1.62 to 1.98 V |
+| vss | ring | met3 and met4, 1.2 um, inner | ground and substrate |
+
+The macro is 60.82 by 138.07 um. Power enters on the ring, on met3 or met4 from any side, and the
+ring's straps reach every tap inside. The LEF blocks met1 to met4 over the whole macro, so routes
+may cross it on met5 only. inp, inn and ibias are high-impedance analog nets: route them away from
+clock and switching lines, and keep ibias between ground lines up to its source, as it runs inside
+the macro. en low turns every branch off and floats out, so the SAR's switch or another driver may
+hold the sampling capacitor while the buffer sleeps.
+
 ## Running it
 
 The main job draws the core, runs the whole buffer at tt through every bench in both modes and
