@@ -51,21 +51,33 @@ xmptl ptl vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4.35 ad=0.29 as=0.29 pd=
 xmspt ptl lp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; shorts it in the main mode, 1 mV at 1 uA
 
 * VCPO STACK, M5 and M6 cascodes, fed by a second NMOS copy
-* Vsd of M3a and M4a is the resistor's drop plus Vsg(xmob) - Vsg(M6). xmob runs at eight times
-* M6's density, so that part carries a share of the drop that the poly resistor, which follows
-* the passive corner, does not: at ss_hot it keeps the gain at 1.2 V and at ff_hot gives the
-* slewing mirror units room. A triode device here tracked neither.
+* Vsd of M3a and M4a is the resistor's drop plus Vsg(xmob) - Vsg(M6). Slew binds at fs_hot,
+* where the kit's fs models give fast PMOS devices, and gain with out at 1.2 V binds at ss_hot
+* and at ff_hot with high passives, where the poly resistor is high. The long xmob carries
+* 0.18 V of the drop whatever the PMOS corner (a shade more at fast PMOS), so the resistor,
+* which follows the passive corner, can be shorter. A short, dense xmob did the opposite: its
+* share rose at slow PMOS, where the gain binds.
 xmno_1 vcpo vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; M0 unit, 1:1 copy of the reference
 xmno_2 vcpo vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; M0 unit, 1:1 copy of the reference
 xmno_3 vcpo vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; M0 unit, 1:1 copy of the reference
 xmno_4 vcpo vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; M0 unit, 1:1 copy of the reference
-xmob vcpo vcpo po vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; eight times M6's density
-xrot pr po vss sky130_fd_pr__res_high_po w=0.35 l=135 ; about 125 kOhm at tt, with xmob's share of the drop
+xmob vcpo vcpo po vdd sky130_fd_pr__pfet_01v8 w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; l 3 for the Vsg offset, 24 um2 against threshold spread
+
+* The resistor is drawn as nine straight segments, three a section, and the schematic carries
+* the same nine devices, because LVS merges series resistors and each device adds its contact
+* heads (0.96 kOhm a device at tt in the kit model). A section is 119 kOhm at tt, heads included.
+xrot_1 pr pr_1 vss sky130_fd_pr__res_high_po w=0.35 l=39 ; segment, one of three a section
+xrot_2 pr_1 pr_2 vss sky130_fd_pr__res_high_po w=0.35 l=39 ; segment, one of three a section
+xrot_3 pr_2 po vss sky130_fd_pr__res_high_po w=0.35 l=39 ; segment, one of three a section
 
 * The drop must hold at a third of the current, so two more equal sections are in while lp is
 * high and shorted by a PMOS to vdd in the main mode.
-xrot_lp1 vdd pm vss sky130_fd_pr__res_high_po w=0.35 l=135 ; equal section, so the three track
-xrot_lp2 pm pr vss sky130_fd_pr__res_high_po w=0.35 l=135 ; equal section, so the three track
+xrot_lp1_1 vdd pm_1 vss sky130_fd_pr__res_high_po w=0.35 l=39 ; segment of an equal section, so the three track
+xrot_lp1_2 pm_1 pm_2 vss sky130_fd_pr__res_high_po w=0.35 l=39 ; segment of an equal section, so the three track
+xrot_lp1_3 pm_2 pm vss sky130_fd_pr__res_high_po w=0.35 l=39 ; segment of an equal section, so the three track
+xrot_lp2_1 pm pm_3 vss sky130_fd_pr__res_high_po w=0.35 l=39 ; segment of an equal section, so the three track
+xrot_lp2_2 pm_3 pm_4 vss sky130_fd_pr__res_high_po w=0.35 l=39 ; segment of an equal section, so the three track
+xrot_lp2_3 pm_4 pr vss sky130_fd_pr__res_high_po w=0.35 l=39 ; segment of an equal section, so the three track
 xmso pr lp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; under 1 mV at 1 uA in the main mode
 
 * PMOS COPIES OF THE VCP STACK, 0.5 uA each
