@@ -6,7 +6,7 @@ from drawing import TAP, TRUNK, Box, Drawing, generate_devices
 from hawfold_core import BIAS_ROOM
 
 CELL = "hawfold_bias"
-RESISTOR_SEGMENT = 45.0  # um, each of the nine vcpo resistor segments
+RESISTOR_SEGMENT = 39.0  # um, each of the nine vcpo resistor segments
 
 # DEVICES
 # Every MOS has its gate contacts on top, as the core's tail rows. Wide PMOS are folded into
@@ -23,7 +23,7 @@ DEVICES = {
     "half_triode": ("sky130_fd_pr__pfet_01v8_lvt", "w 1 l 4.35 topc 1 botc 0"),  # xmptl, xmpt_n or xmpt_c
     "quarter_triode": ("sky130_fd_pr__pfet_01v8_lvt", "w 0.5 l 4.35 topc 1 botc 0"),  # xmptl_n or xmptl_c
     "switch": ("sky130_fd_pr__pfet_01v8", "w 2 l 0.15 topc 1 botc 0"),  # xmspt_n, xmspt_c, or half of xmspt or xmso
-    "vcpo_diode": ("sky130_fd_pr__pfet_01v8", "w 2 l 1 topc 1 botc 0"),  # xmob
+    "vcpo_diode": ("sky130_fd_pr__pfet_01v8", "w 8 l 3 topc 0 botc 1"),  # xmob, gate below so its straps leave upward
     "vcn_diode": ("sky130_fd_pr__nfet_01v8", "w 0.42 l 1.05 topc 1 botc 0"),  # xmnb
     "vcn_triode": ("sky130_fd_pr__nfet_01v8", "w 0.42 l 8 topc 1 botc 0"),  # xmna
     "vbnc_diode": ("sky130_fd_pr__nfet_01v8", "w 1 l 0.5 topc 1 botc 0"),  # xmcb
@@ -326,32 +326,38 @@ def draw(folder):
     d.stack(po_head.cx, po_head.y0 + 0.3)
 
     # LEFT WELL: xmob and xmso
-    # xmob on the left, then the two switch devices that make xmso. po, pr and vcpo leave on
-    # three tracks to the risers at the column's right.
-    well_ring = Box(-26.16, LEFT_WELL_BOTTOM, -19.7, LEFT_WELL_BOTTOM + 5.21)
-    left_top = well_ring.y1 - TAP - 1.89
-    left_levels = {"a": left_top - 0.4, "b": left_top - 1.1, "c": left_top - 1.8, "g": left_top + 0.89,
-                   "g2": left_top + 1.59}
-    xmob = d.place_top("vcpo_diode", -24.5, left_top)
-    switch_a = d.place_top("switch", -22.3, left_top)
-    switch_b = d.place_top("switch", -21.1, left_top)
+    # The two switch devices that make xmso at the bottom, and xmob above them, with its gate
+    # joined to its drain strap below it. pr and lp leave the switches on the lower tracks, po and
+    # vcpo leave xmob on two tracks above it, all to the risers at the column's right.
+    switch_top = LEFT_WELL_BOTTOM + 5.21 - TAP - 1.89
+    left_levels = {"b": switch_top - 1.1, "g2": switch_top + 1.59}
+    switch_a = d.place_top("switch", -22.3, switch_top)
+    switch_b = d.place_top("switch", -21.1, switch_top)
+    xmob_gates = d.devices["vcpo_diode"].gates
+    xmob = d.place("vcpo_diode", -22.93, left_levels["g2"] + 0.16 + 0.5 - min(gate.y0 for gate in xmob_gates))
+    left_levels["po"] = xmob.diff.y1 + 0.6
+    left_levels["vcpo"] = left_levels["po"] + 0.8
+    well_ring = Box(-26.16, LEFT_WELL_BOTTOM, -19.7, left_levels["vcpo"] + 0.2 + 0.5 + TAP)
     d.ring("n", well_ring)
     d.rect("nwell", well_ring.x0 - 0.18, well_ring.y0 - 0.18, well_ring.x1 + 0.18, well_ring.y1 + 0.18)
-    d.covering("psdm", [xmob, switch_a, switch_b])
+    d.covering("psdm", [switch_a, switch_b])
+    d.covering("psdm", [xmob])
     d.strap_to(switch_a.straps[0], left_levels["b"])
     d.strap_to(switch_b.straps[1], left_levels["b"])
     for strap in (switch_a.straps[1], switch_b.straps[0]):
         d.rect("met1", strap.x0, well_ring.y0 + 0.1, strap.x1, strap.y1)
     segment(d, left_levels["b"], [switch_a.straps[0].cx, switch_b.straps[1].cx, RISER["pr"]])
-    d.strap_to(xmob.straps[0], left_levels["c"])
-    d.strap_to(xmob.straps[1], left_levels["a"])
-    segment(d, left_levels["c"], [xmob.straps[0].cx, RISER["vcpo"]])
-    segment(d, left_levels["a"], [xmob.straps[1].cx, RISER["po"]])
     for placed in (switch_a, switch_b):
         d.gate_to(placed, left_levels["g2"])
-    d.gate_to(xmob, left_levels["g"])
     segment(d, left_levels["g2"], [switch_a.gate_bar.cx, switch_b.gate_bar.cx, RISER["lp"]])
-    segment(d, left_levels["g"], [xmob.gate_bar.cx, RISER["vcpo"]])
+    drain, source = xmob.straps
+    gate = xmob.gate_bar
+    d.box("met1", gate)
+    d.rect("met1", drain.x0, gate.y0, gate.x0 + 0.3, drain.y0 + 0.3)
+    d.strap_to(drain, left_levels["vcpo"])
+    d.strap_to(source, left_levels["po"])
+    segment(d, left_levels["vcpo"], [drain.cx, RISER["vcpo"]])
+    segment(d, left_levels["po"], [source.cx, RISER["po"]])
     d.stack(RISER["vdd"], well_ring.y0 + TAP / 2)
 
     # RISERS AND LINES
@@ -359,10 +365,10 @@ def draw(folder):
     riser_ends = {
         "vdd": [vdd_y, LINE["vdd"], well_ring.y0 + TAP / 2],
         "pr": [pr_y, left_levels["b"]],
-        "po": [po_head.y0 + 0.3, left_levels["a"]],
+        "po": [po_head.y0 + 0.3, left_levels["po"]],
         "lp": [LINE["lp"], left_levels["g2"]],
         "vcp": [copies_levels["vcp"], LINE["vcp"]],
-        "vcpo": [copies_levels["vcpo"], left_levels["c"], left_levels["g"]],
+        "vcpo": [copies_levels["vcpo"], left_levels["vcpo"]],
     }
     for net, ys in riser_ends.items():
         riser(d, RISER[net], [y for y in ys if y not in reached], [y for y in ys if y in reached])
