@@ -51,17 +51,15 @@ xmptl ptl vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4.35 ad=0.29 as=0.29 pd=
 xmspt ptl lp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; shorts it in the main mode, 1 mV at 1 uA
 
 * VCPO STACK, M5 and M6 cascodes, fed by a second NMOS copy
-* Vsd of M3a and M4a is the resistor's drop plus Vsg(xmob) - Vsg(M6). Slew binds at fs_hot,
-* where the kit's fs models give fast PMOS devices, and gain with out at 1.2 V binds at ss_hot
-* and at ff_hot with high passives, where the poly resistor is high. The long xmob carries
-* 0.18 V of the drop whatever the PMOS corner (a shade more at fast PMOS), so the resistor,
-* which follows the passive corner, can be shorter. A short, dense xmob did the opposite: its
-* share rose at slow PMOS, where the gain binds.
+* Vsd of M3a and M4a is the resistor's drop plus Vsg(xmob) - Vsg(M6). Slew needs the drop at
+* fs_hot, where the kit's fs models give fast PMOS, and the gain with out at 1.2 V limits it at
+* ss_hot and ff_hot_passives_high, where the resistor is high. A long xmob carries a share that
+* barely moves with the PMOS corner, where a short, dense one grew at slow PMOS.
 xmno_1 vcpo vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; M0 unit, 1:1 copy of the reference
 xmno_2 vcpo vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; M0 unit, 1:1 copy of the reference
 xmno_3 vcpo vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; M0 unit, 1:1 copy of the reference
 xmno_4 vcpo vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; M0 unit, 1:1 copy of the reference
-xmob vcpo vcpo po vdd sky130_fd_pr__pfet_01v8 w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; l 3 for the Vsg offset, 24 um2 against threshold spread
+xmob vcpo vcpo po vdd sky130_fd_pr__pfet_01v8 w=4.5 l=2 ad=1.305 as=1.305 pd=9.58 ps=9.58 ; l 2 for corner tracking, l 3 missed the model row at ff_cold
 
 * The resistor is drawn as nine straight segments, three a section, and the schematic carries
 * the same nine devices, because LVS merges series resistors and each device adds its contact
