@@ -80,11 +80,6 @@ xrot_lp2_2 pm_3 pm_4 vss sky130_fd_pr__res_high_po w=0.35 l=39 ; segment of an e
 xrot_lp2_3 pm_4 pr vss sky130_fd_pr__res_high_po w=0.35 l=39 ; segment of an equal section, so the three track
 xmso pr lp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; under 1 mV at 1 uA in the main mode
 
-* vcpo is M5 and M6's gate line, about 150 kOhm behind xmob and the resistor, and a step on out
-* and x1, x2 kicks it through their gate capacitance. Without a bypass it recovers with a 0.3 mV
-* tail on out that sets the 0.1% settling time of small steps.
-xcpo vdd vcpo vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; 0.34 pF to vdd, inverted at Vsg of 1.1 V
-
 * PMOS COPIES OF THE VCP STACK, 0.5 uA each
 * The cascode gates vcn and vbnc need no precision, so their stacks run on half the
 * current and the 1 uA saved goes to the tail.

@@ -24,7 +24,6 @@ DEVICES = {
     "quarter_triode": ("sky130_fd_pr__pfet_01v8_lvt", "w 0.5 l 4.35 topc 1 botc 0"),  # xmptl_n or xmptl_c
     "switch": ("sky130_fd_pr__pfet_01v8", "w 2 l 0.15 topc 1 botc 0"),  # xmspt_n, xmspt_c, or half of xmspt or xmso
     "vcpo_diode": ("sky130_fd_pr__pfet_01v8", "w 4.5 l 2 topc 0 botc 1"),  # xmob, gate below so its straps leave upward
-    "vcpo_bypass": ("sky130_fd_pr__pfet_01v8", "w 10 l 4 topc 0 botc 1"),  # xcpo, gate below onto the vcpo track
     "vcn_diode": ("sky130_fd_pr__nfet_01v8", "w 0.42 l 1.05 topc 1 botc 0"),  # xmnb
     "vcn_triode": ("sky130_fd_pr__nfet_01v8", "w 0.42 l 8 topc 1 botc 0"),  # xmna
     "vbnc_diode": ("sky130_fd_pr__nfet_01v8", "w 1 l 0.5 topc 1 botc 0"),  # xmcb
@@ -327,10 +326,9 @@ def draw(folder):
     d.stack(po_head.cx, po_head.y0 + 0.3)
 
     # LEFT WELL: xmob and xmso
-    # The two switch devices that make xmso at the bottom, xmob above them with its gate joined to
-    # its drain strap below it, and the vcpo bypass on top, its source and drain on the ring. pr
-    # and lp leave the switches on the lower tracks, po and vcpo leave xmob on two tracks above
-    # it, all to the risers at the column's right.
+    # The two switch devices that make xmso at the bottom, and xmob above them, with its gate
+    # joined to its drain strap below it. pr and lp leave the switches on the lower tracks, po and
+    # vcpo leave xmob on two tracks above it, all to the risers at the column's right.
     switch_top = LEFT_WELL_BOTTOM + 5.21 - TAP - 1.89
     left_levels = {"b": switch_top - 1.1, "g2": switch_top + 1.59}
     switch_a = d.place_top("switch", -22.3, switch_top)
@@ -339,14 +337,11 @@ def draw(folder):
     xmob = d.place("vcpo_diode", -22.93, left_levels["g2"] + 0.16 + 0.5 - min(gate.y0 for gate in xmob_gates))
     left_levels["po"] = xmob.diff.y1 + 0.6
     left_levels["vcpo"] = left_levels["po"] + 0.8
-    bypass_gates = d.devices["vcpo_bypass"].gates
-    bypass = d.place("vcpo_bypass", -22.93, left_levels["vcpo"] + 0.16 + 0.5 - min(gate.y0 for gate in bypass_gates))
-    well_ring = Box(-26.16, LEFT_WELL_BOTTOM, -19.7, bypass.diff.y1 + 0.6 + TAP)
+    well_ring = Box(-26.16, LEFT_WELL_BOTTOM, -19.7, left_levels["vcpo"] + 0.2 + 0.5 + TAP)
     d.ring("n", well_ring)
     d.rect("nwell", well_ring.x0 - 0.18, well_ring.y0 - 0.18, well_ring.x1 + 0.18, well_ring.y1 + 0.18)
     d.covering("psdm", [switch_a, switch_b])
     d.covering("psdm", [xmob])
-    d.covering("psdm", [bypass])
     d.strap_to(switch_a.straps[0], left_levels["b"])
     d.strap_to(switch_b.straps[1], left_levels["b"])
     for strap in (switch_a.straps[1], switch_b.straps[0]):
@@ -363,9 +358,6 @@ def draw(folder):
     d.strap_to(source, left_levels["po"])
     segment(d, left_levels["vcpo"], [drain.cx, RISER["vcpo"]])
     segment(d, left_levels["po"], [source.cx, RISER["po"]])
-    d.gate_to(bypass, left_levels["vcpo"])
-    for strap in bypass.straps:
-        d.rect("met1", strap.x0, strap.y0, strap.x1, well_ring.y1 - 0.1)
     d.stack(RISER["vdd"], well_ring.y0 + TAP / 2)
 
     # RISERS AND LINES
