@@ -61,7 +61,7 @@ xmno_1 vcpo vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 
 xmno_2 vcpo vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; M0 unit, 1:1 copy of the reference
 xmno_3 vcpo vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; M0 unit, 1:1 copy of the reference
 xmno_4 vcpo vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; M0 unit, 1:1 copy of the reference
-xmob vcpo vcpo po vdd sky130_fd_pr__pfet_01v8 w=4.5 l=2 ad=1.305 as=1.305 pd=9.58 ps=9.58 ; l 2 for corner tracking, l 3 missed the model row at ff_cold
+xmob vcpo vcpo po vdd sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; l 2 for corner tracking (l 3 missed the model row at ff_cold), w 5 for the model row at tt
 
 * The resistor is drawn as nine straight segments, three a section, and the schematic carries
 * the same nine devices, because LVS merges series resistors and each device adds its contact

@@ -23,7 +23,7 @@ DEVICES = {
     "half_triode": ("sky130_fd_pr__pfet_01v8_lvt", "w 1 l 4.35 topc 1 botc 0"),  # xmptl, xmpt_n or xmpt_c
     "quarter_triode": ("sky130_fd_pr__pfet_01v8_lvt", "w 0.5 l 4.35 topc 1 botc 0"),  # xmptl_n or xmptl_c
     "switch": ("sky130_fd_pr__pfet_01v8", "w 2 l 0.15 topc 1 botc 0"),  # xmspt_n, xmspt_c, or half of xmspt or xmso
-    "vcpo_diode": ("sky130_fd_pr__pfet_01v8", "w 4.5 l 2 topc 0 botc 1"),  # xmob, gate below so its straps leave upward
+    "vcpo_diode": ("sky130_fd_pr__pfet_01v8", "w 5 l 2 topc 0 botc 1"),  # xmob, gate below so its straps leave upward
     "vcn_diode": ("sky130_fd_pr__nfet_01v8", "w 0.42 l 1.05 topc 1 botc 0"),  # xmnb
     "vcn_triode": ("sky130_fd_pr__nfet_01v8", "w 0.42 l 8 topc 1 botc 0"),  # xmna
     "vbnc_diode": ("sky130_fd_pr__nfet_01v8", "w 1 l 0.5 topc 1 botc 0"),  # xmcb
