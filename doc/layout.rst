@@ -236,13 +236,15 @@ The pictures of the core and of the macro are written by `make layout-png` from 
      - one row under the PMOS group, gates on top
      - their outputs join the PMOS columns' trunks, which the macro's risers continue
    * - vcpo resistor
-     - nine straight res_high_po segments of 0.35 by RESISTOR_SEGMENT (45 um), side by side in one
+     - nine straight res_high_po segments of 0.35 by RESISTOR_SEGMENT (39 um), side by side in one
        guard ring (the generator's nx 9), in the left column beside Cc; joined in series on met1,
        three to a section, with vdd and pr at the top and pm and po at the bottom
-     - the only space 50 um long; pm and pr can be reached for the sections' switch
+     - the only space over 40 um long; pm and pr can be reached for the sections' switch
    * - xmob and xmso
      - their own n-well in the left column above the power-down block; xmso is two 2/0.15 devices
-     - next to the vcp and vcpo risers; xmob stays one generator entry
+       at the bottom, xmob (5/2) above them with its gate below and joined to its drain, po and
+       vcpo on two tracks above it
+     - next to the vcp and vcpo risers; xmob stays one generator entry, and the well grows with it
    * - power-down block
      - the left column above the vbn line: NMOS with gates up, PMOS with gates down, facing a
        channel that holds the enb, en and lp tracks; xmc_bn's drain runs straight down onto the
@@ -260,9 +262,11 @@ diffusion. The iq bench at tt on the schematic (`signoff sim signoff/hawfold.tom
 and the same with signoff/hawfold_lp.toml, 2026-12-26) gave 20.686 uA in the main mode and
 6.722 uA with lp high before the move, and 20.687 uA and 6.675 uA after it.
 
-The vcpo resistor's schematic still holds three 135 um devices. LVS merges series resistors, so the
-nine drawn segments match it, but only the extracted benches see their 18 contact heads. The
-segment length is the one constant RESISTOR_SEGMENT in layout/hawfold_bias.py.
+The schematic carries the vcpo resistor as the same nine devices of 39 um, so the extracted
+netlist and the schematic hold the same 18 contact heads (LVS merges series resistors and would
+not notice a difference). `signoff extract` of the bias block gives nine res_high_po_0p35 devices
+of l = 39. The segment length is the one constant RESISTOR_SEGMENT in layout/hawfold_bias.py, and
+must change with the schematic's.
 
 Routes between the blocks run in the macro cell:
 
