@@ -69,14 +69,20 @@ still passes.
 The supply and temperature of the two passive crossings were chosen by the reasoning in the table
 before the run. The other ends of those two crossings were not run.
 
+Note that the kit's continuous models, which signoff includes, make fs a slow NMOS and fast PMOS
+corner and sf the reverse. At 85 C and 1 uA a diode-connected 2/1 pfet_01v8_lvt needs 0.318 V of
+Vsg at fs against 0.458 V at tt and 0.544 V at ss, and a 4/1 nfet_01v8 needs 0.576 V of Vgs at fs
+against 0.546 V at tt and 0.563 V at ss (single-device operating points on the model, run by
+hand). fs_hot is therefore the fast PMOS crossing, not the slow one.
+
 Results
 -------
 
-`make crossings` of 2026-12-26 on this tree ran the settle, gain, loop and function benches in both
-modes (its low-power command was run by hand with the same arguments, since the first exited on the
-missed row before the Makefile let the target go on), and the toggle bench with lp high, at the eight crossings with no mismatch (extracted core,
-bias and enable blocks as schematics; build/crossings and build/crossings-lp). Each figure is the
-worst of its run.
+`make crossings` of 2026-12-26 on this tree, after the vcpo stack repair (xmob 4.5/2, the
+resistor as nine segments of 39 um, doc/failures/slew-fs-hot-crossing.rst), ran the settle, gain,
+loop and function benches in both modes and the toggle bench with lp high, at the eight crossings
+with no mismatch (extracted core, bias and enable blocks as schematics; build/crossings and
+build/crossings-lp). Each figure is the worst of its run.
 
 Main mode, lp low:
 
@@ -93,69 +99,69 @@ Main mode, lp low:
      - Function (us)
      - Wake (us)
    * - ss_cold_1v98
-     - 0.221
-     - 4.06
-     - 87.2
-     - 9.80
-     - 69.8, switch open
-     - 0.141
-     - 1.058
+     - 0.220
+     - 4.09
+     - 87.3
+     - 9.86
+     - 69.6, switch open
+     - 0.140
+     - 1.060
    * - ff_hot_1v62
-     - 0.244
-     - 3.49
-     - 70.0
-     - 6.22
-     - 77.6, switch closed at 0.65 V
-     - 0.164
-     - 0.986
+     - 0.237
+     - 3.62
+     - 69.7
+     - 6.38
+     - 77.4, switch closed at 0.65 V
+     - 0.159
+     - 0.980
    * - ss_cold_passives_low
-     - 0.214
-     - 4.16
-     - 79.6
-     - 9.65
-     - 66.9, switch open
-     - 0.136
-     - 1.065
+     - 0.208
+     - 4.33
+     - 79.8
+     - 9.87
+     - 66.6, switch open
+     - 0.133
+     - 1.062
    * - ff_hot_passives_high
-     - 0.280
-     - 3.27
-     - 67.9
-     - 5.73
+     - 0.276
+     - 3.33
+     - 67.1
+     - 5.79
      - 84.3, switch closed at 0.65 V
-     - 0.186
+     - 0.184
      - 0.969
    * - sf_cold
-     - 0.212
-     - 4.23
+     - 0.210
+     - 4.31
      - 79.8
-     - 9.19
-     - 70.8, switch open
-     - 0.136
-     - 1.030
+     - 9.28
+     - 70.6, switch open
+     - 0.135
+     - 1.032
    * - sf_hot
-     - 0.218
-     - 3.93
-     - 71.4
-     - 6.91
+     - 0.216
+     - 3.98
+     - 71.1
+     - 6.95
      - 77.6, switch closed at 0.65 V
-     - 0.142
-     - 0.975
+     - 0.141
+     - 0.976
    * - fs_cold
-     - 0.221
-     - 3.75
-     - 78.7
-     - 9.34
-     - 72.9, switch open
-     - 0.138
-     - 1.067
+     - 0.214
+     - 3.92
+     - 78.8
+     - 9.60
+     - 72.2, switch open
+     - 0.134
+     - 1.063
    * - fs_hot
-     - 0.271
-     - 2.94
-     - 67.8
-     - 5.20
-     - 82.9, switch closed at 0.65 V
-     - 0.173
-     - 1.042
+     - 0.263
+     - 3.03
+     - 67.1
+     - 5.31
+     - 82.8, switch closed at 0.65 V
+     - 0.170
+     - 1.036
 
 Low-power mode, lp high:
 
@@ -173,98 +179,107 @@ Low-power mode, lp high:
      - Wake (us)
      - Toggle (us)
    * - ss_cold_1v98
-     - 0.676
-     - 1.23
-     - 86.0
-     - 3.52
-     - 69.2, switch open
-     - 0.421
-     - 2.002
+     - 0.671
+     - 1.24
+     - 86.1
+     - 3.54
+     - 68.9, switch open
+     - 0.418
+     - 2.000
      - 0.053
    * - ff_hot_1v62
-     - 1.067
-     - 0.76
-     - 69.2
-     - 1.53
+     - 1.044
+     - 0.78
+     - 69.0
+     - 1.56
      - 86.4, switch closed at 0.65 V
-     - 0.685
-     - 2.217
-     - 0.148
+     - 0.672
+     - 2.190
+     - 0.143
    * - ss_cold_passives_low
-     - 0.637
-     - 1.32
-     - 80.4
-     - 3.48
-     - 71.2, switch open
-     - 0.399
-     - 2.005
-     - 0.052
+     - 0.620
+     - 1.37
+     - 80.6
+     - 3.56
+     - 70.9, switch open
+     - 0.389
+     - 1.985
+     - 0.055
    * - ff_hot_passives_high
-     - 1.329
-     - 0.66
-     - 68.1
-     - 1.34
-     - 91.3, switch closed at 0.65 V
-     - 0.890
-     - 2.542
-     - 0.152
+     - 1.319
+     - 0.67
+     - 67.5
+     - 1.35
+     - 91.4, switch closed at 0.65 V
+     - 0.883
+     - 2.532
+     - 0.143
    * - sf_cold
-     - 0.655
-     - 1.26
+     - 0.648
+     - 1.29
      - 80.0
-     - 3.26
-     - 73.9, switch open
-     - 0.407
-     - 2.010
-     - 0.053
+     - 3.29
+     - 73.7, switch open
+     - 0.403
+     - 2.007
+     - 0.052
    * - sf_hot
-     - 0.652
-     - 1.18
-     - 74.0
-     - 2.37
+     - 0.647
+     - 1.20
+     - 73.7
+     - 2.38
      - 81.9, switch closed at 0.65 V
-     - 0.404
-     - 1.898
+     - 0.402
+     - 1.894
      - 0.070
    * - fs_cold
-     - 0.656
-     - 1.18
+     - 0.638
+     - 1.22
      - 79.7
-     - 3.46
-     - 74.8, switch open
-     - 0.398
-     - 1.954
-     - 0.054
+     - 3.55
+     - 74.0, switch open
+     - 0.389
+     - 1.937
+     - 0.056
    * - fs_hot
-     - 1.402
-     - 0.59
-     - 67.5
-     - 1.25
+     - 1.379
+     - 0.60
+     - 67.2
+     - 1.27
      - 90.1, switch closed at 0.65 V
-     - 0.898
-     - 2.683
-     - 0.172
+     - 0.885
+     - 2.657
+     - 0.161
 
-In the main mode the slew rate at fs_hot still misses, at 2.94 V/us on the falling edge and 3.10 V/us
-on the rising one, and it stands in signoff/pending. Every other row is met at every crossing, in
-both modes. While slewing, each M4a (or M3a) unit carries about four times its rest current and x2
-(or x1) rises toward vdd, so the mirror output runs in triode and the mirror gain falls from 2 to
-about 1.4 (schematic transient at fs_hot). The rest drop that vdd leaves M3a and M4a is set by the
-vcpo stack. Running xmob at eight times M6's density with a shorter resistor
-(doc/failures/slew-ff-hot-draw.rst) gave 3.21 V/us here on the schematic, but on the extracted core
-the figure is where it was before (2.93 V/us), so the change that helped ff_hot did not reach this
-corner. A longer resistor buys slew at fs_hot but takes gain from ss_hot with out at 1.2 V, which
-binds the gain_3sigma row, and a smaller Cc takes phase margin from pm_3sigma.
+Every row is met at every crossing, in both modes. The slew rate at fs_hot is 3.03 V/us on the
+falling edge and 3.21 V/us on the rising one. Before the repair it was 2.94 and 3.10 V/us, and it
+stood in signoff/pending.
 
-With lp high the thinnest figures are the settling at fs_hot, 1.40 us against at most 1.5 us, and
-the gain there, 67.5 dB. The slew rate at fs_hot is 0.59 V/us, a fifth of the main mode's rather
+While slewing, each M3a (or M4a) unit carries about four times its rest current and x1 (or x2)
+rises toward vdd, so the mirror output runs in triode and the mirror gain falls from 2 to about
+1.4. The rest drop that vdd leaves M3a and M4a is set by the vcpo stack. It is 0.255 V at fs_hot
+against 0.272 V at ss_hot, and was 0.244 and 0.267 V before the repair (extracted core, settle
+bench rerun by hand with the folding nodes saved). The poly resistor is typical at fs_hot and high
+at ss_hot and ff_hot_passives_high, where it limits the gain with out at 1.2 V, so the slew rate at
+fs_hot, the gain at ff_hot_passives_high (67.1 dB) and gain_3sigma at ss_hot are now thin together.
+
+With lp high the thinnest figures are the settling at fs_hot, 1.38 us against at most 1.5 us, and
+the gain there, 67.2 dB. The slew rate at fs_hot is 0.60 V/us, a fifth of the main mode's rather
 than a third. A schematic probe of that transient showed M1a still carrying 40% of the tail while
 x1 is collapsed, because the recycling path through node n keeps the starved mirror partly on, so
 M1b and the mirror deliver about one tail current to out instead of two. The settling row is met,
 and this crossing is the corner to watch if the low-power current is ever cut further.
 
-The thinnest main-mode margins besides fs_hot are the switch-open phase margin at
-ss_cold_passives_low (66.9 deg) and the gain at ff_hot_passives_high.
+The thinnest main-mode margin apart from those three is the switch-open phase margin at
+ss_cold_passives_low (66.6 deg).
+
+Run before the vcpo repair
+--------------------------
+
+The same target on the tree before the repair (xmob 2/1, one 135 um device a section; build/crossings
+of that run, since overwritten) gave 2.94 V/us at fs_hot and met every other row. Its thinnest
+figures were 66.9 deg of switch-open phase margin at ss_cold_passives_low, 67.8 dB of gain at fs_hot
+and 67.9 dB at ff_hot_passives_high, and 1.40 us of low-power settling at fs_hot.
 
 Run before the margins work
 ---------------------------

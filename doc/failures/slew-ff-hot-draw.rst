@@ -35,3 +35,14 @@ The schematic sweep behind the choice (settle bench at ff_hot and gain bench at 
 hand on edited cells) held the gain at ss_hot near 70.3 dB and compared the slew at ff_hot: 3.63
 V/us with 16/1 and 205 um, 3.71 V/us with 4/1 and 155 um, 3.78 V/us with 2/1 and 135 um, and about
 3.74 V/us with 1/1 and 115 um.
+
+Later change
+------------
+
+The repair of the fs_hot crossing (doc/failures/slew-fs-hot-crossing.rst) replaced this stack with
+xmob 4.5/2 and a resistor of nine 39 um segments. On samples 1 to 40 slew_3sigma at ff_hot went
+from 3.044 to 3.145 V/us (mean 3.428 to 3.526, sigma 0.128 to 0.127), and on samples 41 to 120 from
+3.102 to 3.217 V/us (mean 3.444 to 3.551, sigma 0.114 to 0.111). The lowest of the 120 samples went
+from 3.18 to 3.28 V/us. Both runs were `signoff sim signoff/hawfold.toml settle --corner ff_hot
+--samples 120 -j 3` on the extracted core, the first on the tree just before the repair. The
+figures above came from an earlier tree, and why the first run differs from them was not traced.
