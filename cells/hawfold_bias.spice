@@ -64,18 +64,18 @@ xmob vcpo vcpo po vdd sky130_fd_pr__pfet_01v8 w=4.5 l=2 ad=1.305 as=1.305 pd=9.5
 * The resistor is drawn as nine straight segments, three a section, and the schematic carries
 * the same nine devices, because LVS merges series resistors and each device adds its contact
 * heads (0.96 kOhm a device at tt in the kit model). A section is 119 kOhm at tt, heads included.
-xrot_1 pr pr_1 vss sky130_fd_pr__res_high_po w=0.35 l=39 ; segment, one of three a section
-xrot_2 pr_1 pr_2 vss sky130_fd_pr__res_high_po w=0.35 l=39 ; segment, one of three a section
-xrot_3 pr_2 po vss sky130_fd_pr__res_high_po w=0.35 l=39 ; segment, one of three a section
+xrot_1 pr pr_1 vss sky130_fd_pr__res_high_po w=0.35 l=39 ; three of 39 um make 119 kOhm at tt with their heads
+xrot_2 pr_1 pr_2 vss sky130_fd_pr__res_high_po w=0.35 l=39 ; three of 39 um make 119 kOhm at tt with their heads
+xrot_3 pr_2 po vss sky130_fd_pr__res_high_po w=0.35 l=39 ; three of 39 um make 119 kOhm at tt with their heads
 
 * The drop must hold at a third of the current, so two more equal sections are in while lp is
 * high and shorted by a PMOS to vdd in the main mode.
-xrot_lp1_1 vdd pm_1 vss sky130_fd_pr__res_high_po w=0.35 l=39 ; segment of an equal section, so the three track
-xrot_lp1_2 pm_1 pm_2 vss sky130_fd_pr__res_high_po w=0.35 l=39 ; segment of an equal section, so the three track
-xrot_lp1_3 pm_2 pm vss sky130_fd_pr__res_high_po w=0.35 l=39 ; segment of an equal section, so the three track
-xrot_lp2_1 pm pm_3 vss sky130_fd_pr__res_high_po w=0.35 l=39 ; segment of an equal section, so the three track
-xrot_lp2_2 pm_3 pm_4 vss sky130_fd_pr__res_high_po w=0.35 l=39 ; segment of an equal section, so the three track
-xrot_lp2_3 pm_4 pr vss sky130_fd_pr__res_high_po w=0.35 l=39 ; segment of an equal section, so the three track
+xrot_lp1_1 vdd pm_1 vss sky130_fd_pr__res_high_po w=0.35 l=39 ; as the main segments, so the three sections track
+xrot_lp1_2 pm_1 pm_2 vss sky130_fd_pr__res_high_po w=0.35 l=39 ; as the main segments, so the three sections track
+xrot_lp1_3 pm_2 pm vss sky130_fd_pr__res_high_po w=0.35 l=39 ; as the main segments, so the three sections track
+xrot_lp2_1 pm pm_3 vss sky130_fd_pr__res_high_po w=0.35 l=39 ; as the main segments, so the three sections track
+xrot_lp2_2 pm_3 pm_4 vss sky130_fd_pr__res_high_po w=0.35 l=39 ; as the main segments, so the three sections track
+xrot_lp2_3 pm_4 pr vss sky130_fd_pr__res_high_po w=0.35 l=39 ; as the main segments, so the three sections track
 xmso pr lp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; under 1 mV at 1 uA in the main mode
 
 * PMOS COPIES OF THE VCP STACK, 0.5 uA each
