@@ -273,3 +273,92 @@ lists its figures).
 
 With lp low the buffer keeps its rows. The power-down block leaves lp harmless while en is low:
 the lp inverter is static, and every branch that the lp switches reroute is off.
+
+Hard macro
+----------
+
+The fourth round reviewed the plan for the macro and the margins as they had landed. R1 to R3
+came from 120-sample mismatch runs and `make crossings` on the landed design, H1 to H5 from a
+reading of the plan, the cells, the layout script and the configurations. The names are that
+round's own and reuse letters of the rounds above. Unless a case says otherwise, the figures are
+extracted, with the core, the bias block and the power-down block as drawn blocks, from the runs
+of 2026-12-26 on the design as it landed: `make plots` (build/datasheet), `make crossings`
+(build/crossings and build/crossings-lp) and `signoff sim signoff/hawfold.toml settle --corner
+ff_hot --samples 120`.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 28 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - Slew at ff_hot held at mean minus three sigma only on the samples it was sized on: 3.005
+       V/us on samples 41 to 120, one sample at 2.96 V/us.
+     - degrades slew
+     - The vcpo stack of R2. On 120 samples at ff_hot: 3.163 V/us on samples 1 to 40 and
+       3.211 V/us on 41 to 120 at mean minus three sigma, lowest sample 3.33 V/us.
+     - slew_3sigma at ff_hot; the 120-sample run
+   * - R2
+     - Slew at the fs_hot crossing 2.94 V/us on the falling edge.
+     - degrades slew at a crossing
+     - In this kit fs is slow NMOS and fast PMOS, so fs_hot is the fast-PMOS crossing. A dense,
+       short xmob puts its extra Vsg at slow PMOS, where the gain binds, so xmob became longer
+       (5/2, about seven times M6's density) with three 39 um segments a section
+       (doc/failures/slew-fs-hot-crossing.rst, three attempts). 3.06 V/us at fs_hot and 67.5 dB
+       of gain at fs_hot; every row is met at all eight crossings in both modes, and the pending
+       row is gone.
+     - `make crossings`
+   * - R3
+     - Wake rose from 0.714 to 1.008 us at ss_cold with the four-unit reference, with no traced
+       cause.
+     - cosmetic
+     - Traced, not changed (doc/datasheet.rst, Power-down and wake). vbn sets the wake in the
+       main mode: only the 1 uA bench current charges its 0.78 pF (the 46 tail units, the
+       reference, the copies and the lp units' gates), and nothing below it conducts until it is
+       up. With lp high the vcp, vcpo and vbnc stacks follow at a third of the current.
+     - wake rows, both modes; hand runs with 0.2 pF added to one bias node at a time
+   * - H1
+     - The top as the one drawn leaf would hide the block subcircuits that the model's block runs
+       place and probe.
+     - blocks the model row
+     - signoff/hawfold.toml and signoff/hawfold_lp.toml list hawfold_core, hawfold_bias and
+       hawfold_enable with their layouts; the macro has its own configuration of kind analog,
+       signoff/hawfold_macro.toml, with the function bench on the whole extracted macro.
+     - model rows of both main configurations; hawfold_macro
+   * - H2
+     - The tail-reference fault patched only the bias schematic, so with the bias drawn it would
+       be missed.
+     - blocks the faults check
+     - It patches layout/hawfold_bias.py too (the reference row at w 8) and builds with
+       `make gds`.
+     - faults check of signoff/hawfold.toml, caught by the slew row
+   * - H3
+     - Two lp reference units would give lp two thirds of the current.
+     - blocks lp iq
+     - Eight lp units (the low-power mode), drawn with the four main units as one row of fourteen
+       4/1 fingers under the tail, a dummy at each end, every source on vss (the lp switch moved
+       to the units' drain side).
+     - lp iq row at tt
+   * - H4
+     - A second diode in the vcpo stack would take the gain at ss_hot.
+     - blocks gain
+     - None added. xmob stays one device, and the tracking comes from its length (R2).
+     - gain_3sigma at ss_hot, slew at the fs_hot crossing, slew_3sigma at ff_hot
+   * - H5
+     - A resistor drawn as segments simulates higher than a one-device schematic, and LVS passes
+       it.
+     - degrades gain
+     - The schematic carries the same nine 39 um segments that the layout draws, sized with their
+       contact heads counted (0.963 kOhm a device at tt in the kit model).
+     - gain_3sigma at ss_hot on the extracted blocks; `signoff extract` of the bias block lists
+       the nine devices
+
+One more case came up while the bias was drawn. The transistors' small steps settle with a 0.3 mV
+tail from the vcpo line, which sits on the edge of the 0.1% band of the 0.3 V step at tt, and the
+model does not carry it. A bypass capacitor on vcpo removed the tail but exposed the model's larger
+overshoot on the 0.2 V falling step, so it was taken out again, and the model row stays thin
+(doc/failures/model-row-vcpo-tail.rst).

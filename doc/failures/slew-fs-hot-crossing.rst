@@ -207,3 +207,12 @@ tail reaches 0.201 mV, just outside the band as the model's is, and the edge agr
 Across every size we ran the tail came to between 0.187 and 0.203 mV, and the 2/1 stack passed with
 both tails inside. The row must be rerun whenever vcpo's capacitance changes, as it will when the
 bias is drawn and its estimated wiring loads go.
+
+Drawn bias
+----------
+
+With the bias block drawn and extracted, 4.5/2 left the model row at -15.02% at tt, on the 0.3 V
+falling step, and xmob became 5/2 (doc/failures/model-row-vcpo-tail.rst). On the drawn blocks
+(`make crossings`, `make plots` and the 120-sample settle run at ff_hot of 2026-12-26) the slew at
+the fs_hot crossing is 3.06 V/us, the gain there 67.5 dB, and slew_3sigma at ff_hot 3.16 V/us on
+samples 1 to 40 and 3.21 V/us on samples 41 to 120.
