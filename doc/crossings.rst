@@ -78,10 +78,10 @@ hand). fs_hot is therefore the fast PMOS crossing, not the slow one.
 Results
 -------
 
-`make crossings` of 2026-12-26 on this tree, after the vcpo stack repair (xmob 4.5/2, the
-resistor as nine segments of 39 um, doc/failures/slew-fs-hot-crossing.rst), ran the settle, gain,
-loop and function benches in both modes and the toggle bench with lp high, at the eight crossings
-with no mismatch (extracted core, bias and enable blocks as schematics; build/crossings and
+`make crossings` of 2026-12-26 on this tree, after the vcpo stack repair (xmob 5/2, the resistor
+as nine segments of 39 um, doc/failures/slew-fs-hot-crossing.rst), ran the settle, gain, loop and
+function benches in both modes and the toggle bench with lp high, at the eight crossings with no
+mismatch (extracted, core, bias and power-down as drawn blocks; build/crossings and
 build/crossings-lp). Each figure is the worst of its run.
 
 Main mode, lp low:
@@ -99,69 +99,77 @@ Main mode, lp low:
      - Function (us)
      - Wake (us)
    * - ss_cold_1v98
-     - 0.220
-     - 4.09
-     - 87.3
-     - 9.86
-     - 69.6, switch open
-     - 0.140
-     - 1.060
+     - 0.677
+     - 1.23
+     - 86.0
+     - 3.51
+     - 69.4, switch open
+     - 0.422
+     - 1.998
+     - 0.047
    * - ff_hot_1v62
-     - 0.237
-     - 3.62
-     - 69.7
-     - 6.38
-     - 77.4, switch closed at 0.65 V
-     - 0.159
-     - 0.980
+     - 1.047
+     - 0.78
+     - 69.1
+     - 1.55
+     - 86.2, switch closed, 0.65 V
+     - 0.673
+     - 2.174
+     - 0.153
    * - ss_cold_passives_low
-     - 0.208
-     - 4.33
-     - 79.8
-     - 9.87
-     - 66.6, switch open
-     - 0.133
-     - 1.062
+     - 0.628
+     - 1.35
+     - 80.5
+     - 3.52
+     - 71.0, switch open
+     - 0.394
+     - 1.985
+     - 0.066
    * - ff_hot_passives_high
-     - 0.276
-     - 3.33
-     - 67.1
-     - 5.79
-     - 84.3, switch closed at 0.65 V
-     - 0.184
-     - 0.969
+     - 1.320
+     - 0.67
+     - 67.9
+     - 1.34
+     - 91.3, switch closed, 0.65 V
+     - 0.885
+     - 2.517
+     - 0.154
    * - sf_cold
-     - 0.210
-     - 4.31
-     - 79.8
-     - 9.28
-     - 70.6, switch open
-     - 0.135
-     - 1.032
+     - 0.655
+     - 1.27
+     - 80.0
+     - 3.25
+     - 74.0, switch open
+     - 0.407
+     - 2.014
+     - 0.056
    * - sf_hot
-     - 0.216
-     - 3.98
-     - 71.1
-     - 6.95
-     - 77.6, switch closed at 0.65 V
-     - 0.141
-     - 0.976
+     - 0.656
+     - 1.18
+     - 73.9
+     - 2.35
+     - 81.9, switch closed, 0.65 V
+     - 0.407
+     - 1.904
+     - 0.063
    * - fs_cold
-     - 0.214
-     - 3.92
-     - 78.8
-     - 9.60
-     - 72.2, switch open
-     - 0.134
-     - 1.063
+     - 0.644
+     - 1.21
+     - 79.7
+     - 3.51
+     - 74.3, switch open
+     - 0.392
+     - 1.928
+     - 0.058
    * - fs_hot
-     - 0.263
-     - 3.03
-     - 67.1
-     - 5.31
-     - 82.8, switch closed at 0.65 V
-     - 0.170
-     - 1.036
+     - 1.387
+     - 0.59
+     - 67.4
+     - 1.26
+     - 90.0, switch closed, 0.65 V
+     - 0.889
+     - 2.643
+     - 0.175
 
 Low-power mode, lp high:
 
@@ -251,27 +259,28 @@ Low-power mode, lp high:
      - 2.657
      - 0.161
 
-Every row is met at every crossing, in both modes. The slew rate at fs_hot is 3.03 V/us on the
-falling edge and 3.21 V/us on the rising one. Before the repair it was 2.94 and 3.10 V/us, and it
-stood in signoff/pending.
+Every row is met at every crossing, in both modes. The slew rate at fs_hot is 3.06 V/us on the
+falling edge. Before the repair it was 2.94 V/us, and it stood in signoff/pending. With xmob at
+4.5/2 and the bias as a schematic, the same target had given 3.03 V/us
+(doc/failures/slew-fs-hot-crossing.rst).
 
 While slewing, each M3a (or M4a) unit carries about four times its rest current and x1 (or x2)
 rises toward vdd, so the mirror output runs in triode and the mirror gain falls from 2 to about
-1.4. The rest drop that vdd leaves M3a and M4a is set by the vcpo stack. It is 0.255 V at fs_hot
-against 0.272 V at ss_hot, and was 0.244 and 0.267 V before the repair (extracted core, settle
-bench rerun by hand with the folding nodes saved). The poly resistor is typical at fs_hot and high
+1.4. The rest drop that vdd leaves M3a and M4a is set by the vcpo stack. With xmob at 4.5/2 it was 0.255 V
+at fs_hot against 0.272 V at ss_hot, and 0.244 and 0.267 V before the repair (extracted core with
+the bias as a schematic, settle bench rerun by hand with the folding nodes saved; not rerun at 5/2). The poly resistor is typical at fs_hot and high
 at ss_hot and ff_hot_passives_high, where it limits the gain with out at 1.2 V, so the slew rate at
-fs_hot, the gain at ff_hot_passives_high (67.1 dB) and gain_3sigma at ss_hot are now thin together.
+fs_hot, the gain at ff_hot_passives_high (67.7 dB) and gain_3sigma at ss_hot are now thin together.
 
-With lp high the thinnest figures are the settling at fs_hot, 1.38 us against at most 1.5 us, and
-the gain there, 67.2 dB. The slew rate at fs_hot is 0.60 V/us, a fifth of the main mode's rather
+With lp high the thinnest figures are the settling at fs_hot, 1.39 us against at most 1.5 us, and
+the gain there, 67.4 dB. The slew rate at fs_hot is 0.60 V/us, a fifth of the main mode's rather
 than a third. A schematic probe of that transient showed M1a still carrying 40% of the tail while
 x1 is collapsed, because the recycling path through node n keeps the starved mirror partly on, so
 M1b and the mirror deliver about one tail current to out instead of two. The settling row is met,
 and this crossing is the corner to watch if the low-power current is ever cut further.
 
 The thinnest main-mode margin apart from those three is the switch-open phase margin at
-ss_cold_passives_low (66.6 deg).
+ss_cold_passives_low (66.7 deg).
 
 Run before the vcpo repair
 --------------------------

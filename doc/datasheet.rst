@@ -49,8 +49,11 @@ Block diagram
    * - hawfold_enable
      - en and lp inverters and the clamps that turn every branch off
 
-The first three blocks form hawfold_core, which is drawn (doc/layout.rst) and takes 6,025 um²,
-Cc and the low-power zero included.
+The first three blocks form hawfold_core, which is drawn as one cell and takes 6,870 um², Cc,
+the low-power zero and the band left for the bias block's reference row included. hawfold_bias
+and hawfold_enable are drawn as cells of their own, and the macro hawfold places the three and
+routes them inside its supply ring in 60.82 by 138.07 um, 8,397 um² (doc/layout.rst, run of
+`signoff run signoff/hawfold_macro.toml` of 2026-12-26).
 
 Pins
 ----
@@ -116,13 +119,14 @@ Performance
 
 Each figure is the worst over the five corners unless a corner is named. The label says what made
 it. Extracted figures run the whole buffer with the core as Magic extracts it from the layout, with
-wiring capacitance, and the bias and enable blocks as schematics. They come from `make plots`,
+wiring capacitance, and the bias and enable blocks as Magic extracts them from their own layouts
+(labelled "extracted, core, bias and power-down as drawn blocks"). They come from `make plots`,
 which runs every bench of signoff/hawfold.toml at the five corners (run of 2026-12-26,
 build/datasheet/spec/table.md and spec/values.csv). CI's `signoff run signoff/hawfold.toml` runs the same benches on the same
 netlists. Schematic figures come from `signoff sim signoff/hawfold.toml ... --schematic --out
 build/schematic` on the same cells, without wire loads. Model figures come from the model bench in
-the same `make plots` run (doc/model.rst). The area comes from the CI run of `signoff run
-signoff/hawfold_core.toml`.
+the same `make plots` run (doc/model.rst). The areas come from `signoff run` of
+signoff/hawfold_core.toml and signoff/hawfold_macro.toml on the same tree.
 
 .. list-table::
    :header-rows: 1
@@ -136,105 +140,123 @@ signoff/hawfold_core.toml`.
      - Schematic, worst
    * - Settling to 0.1%, 0.65 V to 1.15 V and back, both edges
      - at most 1.5 us
-     - 0.259 us
+     - 0.253 us
      - ff_hot, falling
      - extracted
-     - 0.240 us, ss_hot
+     - SCH_settle
    * - Open-loop DC gain, out 0.6 V to 1.2 V
      - at least 66 dB
      - 69.9 dB
      - ss_hot, 1.2 V
      - extracted
-     - 70.2 dB, ss_hot
+     - SCH_gain
    * - Unity-gain bandwidth with the load
      - at least 3 MHz
-     - 6.32 MHz
+     - 6.50 MHz
      - ff_hot, 0.65 V
      - extracted
-     - 6.77 MHz, ff_hot
+     - SCH_ugb
    * - Phase margin, switch closed and open
      - at least 60 deg
-     - 69.4 deg
+     - 69.0 deg
      - ff_cold, switch open
      - extracted
-     - 70.9 deg, ss_cold
+     - SCH_pm
    * - Slew rate, both edges
      - at least 3 V/us
-     - 3.46 V/us
+     - 3.57 V/us
      - ff_hot, falling
      - extracted
-     - 3.78 V/us, ff_hot
+     - SCH_slew
    * - Input offset sigma, 40 fixed-seed samples a corner
      - at most 3 mV
-     - 1.79 mV
+     - 2.08 mV
      - ss_hot
      - extracted
-     - 2.04 mV, ff_hot
+     - SCH_offset
    * - Quiescent supply current
      - at most 36 uA
      - 20.7 uA
      - tt, 1.8 V, 27 C
      - extracted
-     - 20.7 uA, tt
+     - SCH_iq
    * - Input noise, 10 Hz to 1 MHz (stretch)
      - at most 60 uVrms
-     - 35.0 uVrms
+     - 34.8 uVrms
      - ff_hot
      - extracted
-     - 34.7 uVrms, ff_hot
+     - SCH_noise
    * - PSRR at 10 kHz (stretch)
      - at least 50 dB
-     - 90.4 dB
+     - 90.6 dB
      - ff_hot
      - extracted
-     - 91.3 dB, ss_hot
+     - SCH_psrr
    * - Whole buffer from enable, worst sample settling, typical
      - at most 1.5 us
-     - 0.143 us
+     - 0.141 us
      - tt
      - extracted
-     - 0.126 us, tt
+     - SCH_functiontt
    * - Whole buffer from enable, worst sample settling
      - at most 1.5 us
-     - 0.178 us
+     - 0.174 us
      - ff_hot
      - extracted
-     - 0.164 us, ss_hot
+     - SCH_function
    * - Enable to out within 0.1%
      - at most 5 us
-     - 1.078 us
+     - 1.084 us
      - ss_cold
      - extracted
-     - 1.017 us, ss_cold
+     - SCH_wake
    * - Model settling against the transistors, every edge of three steps
      - within 15%
-     - -14.4%
+     - -14.8%
      - tt, 0.9 V to 0.6 V
      - model against extracted
      -
    * - Slew rate, mean minus three sigma of 40 samples (own row)
      - at least 3 V/us
-     - 3.09 V/us
+     - 3.16 V/us
      - ff_hot
      - extracted
-     - 3.37 V/us, ff_hot
+     - SCH_slew3
    * - Phase margin, mean minus three sigma of 40 samples (own row)
      - at least 60 deg
-     - 62.96 deg
+     - 62.81 deg
      - ss_cold
      - extracted
-     - 61.55 deg, ss_cold
+     - SCH_pm3
    * - Gain, mean minus three sigma of 40 samples (own row)
      - at least 66 dB
-     - 67.90 dB
+     - 68.20 dB
      - ss_hot
      - extracted
-     - 67.90 dB, ss_hot
-   * - Core area, Cc and the low-power zero included
+     - SCH_gain3
+   * - Core area, Cc, the low-power zero and the bias block's band included
      - at most 8,000 um²
-     - 6,025 um²
+     - 6,870 um²
      -
      - extracted layout
+     -
+   * - Macro area, bias, power-down block, supply ring and pins included (own row)
+     - at most 9,000 um²
+     - 8,397 um²
+     -
+     - extracted layout
+     -
+   * - Off-state supply current, en low (own row)
+     - at most 10 nA
+     - 1.08 nA
+     - ff_hot
+     - extracted
+     -
+   * - Leakage into out, en low, out at 0.3 V and 1.5 V (own row)
+     - at most 1 nA
+     - 0.010 nA
+     - ff_hot
+     - extracted
      -
 
 The offset row is specified on the schematic. Both columns run the same 40 fixed-seed mismatch
@@ -260,65 +282,65 @@ open, every gain level. Extracted, from the same `make plots` run:
      - Mean - 3 sigma
    * - Slew rate
      - ss_cold
-     - 3.93 V/us
-     - 3.91 V/us
-     - 0.187
-     - 3.34 V/us
+     - 4.00 V/us
+     - 3.95 V/us
+     - 0.205
+     - 3.33 V/us
    * - Slew rate
      - ss_hot
+     - 3.71 V/us
      - 3.68 V/us
-     - 3.66 V/us
-     - 0.124
-     - 3.29 V/us
+     - 0.131
+     - 3.28 V/us
    * - Slew rate
      - ff_hot
-     - 3.46 V/us
-     - 3.43 V/us
-     - 0.115
-     - 3.09 V/us
+     - 3.57 V/us
+     - 3.53 V/us
+     - 0.123
+     - 3.16 V/us
    * - Phase margin
      - ff_cold
-     - 69.4 deg
-     - 69.16 deg
+     - 69.0 deg
+     - 68.70 deg
      - 1.61
-     - 64.33 deg
+     - 63.87 deg
    * - Phase margin
      - ff_hot
-     - 77.6 deg
-     - 77.59 deg
-     - 0.51
-     - 76.05 deg
+     - 77.2 deg
+     - 77.12 deg
+     - 0.53
+     - 75.53 deg
    * - Phase margin
      - ss_cold
-     - 71.0 deg
-     - 70.73 deg
-     - 2.59
-     - 62.96 deg
+     - 70.8 deg
+     - 70.31 deg
+     - 2.50
+     - 62.81 deg
    * - Gain, out 0.6 V to 1.2 V
      - ss_hot
      - 69.9 dB
-     - 69.79 dB
-     - 0.629
-     - 67.90 dB
+     - 69.94 dB
+     - 0.583
+     - 68.20 dB
    * - Gain, out 0.6 V to 1.2 V
      - ss_cold
-     - 80.0 dB
-     - 79.92 dB
-     - 0.347
-     - 78.87 dB
+     - 79.9 dB
+     - 79.86 dB
+     - 0.452
+     - 78.51 dB
 
 Limits: slew at least 3 V/us, phase margin at least 60 deg, gain at least 66 dB. On samples 41 to
-120, which CI never draws, 120-sample runs of the binding points gave 3.12 V/us at ff_hot, 63.95 deg
-at ss_cold and 67.44 dB at ss_hot at mean minus three sigma (extracted, doc/failures/
-slew-ff-hot-draw.rst).
+120, which CI never draws, 120-sample runs of the binding points gave SEEN120 at mean minus three
+sigma (extracted, `signoff sim ... --samples 120`, 2026-12-26).
 
-Figures of merit with CL = 2 pF at the worst corner, ff_hot, on its own supply current of 21.22 uA
-(extracted, same run): FoM1 = UGB CL / I = 6.32 MHz x 2 pF / 21.22 uA = 0.596 MHz pF/uA, and
-FoM2 = SR CL / I = 3.46 V/us x 2 pF / 21.22 uA = 0.326 V/us pF/uA. The supply current at tt is
+Figures of merit with CL = 2 pF at the worst corner, ff_hot, on its own supply current of 21.30 uA
+(extracted, same run): FoM1 = UGB CL / I = 6.50 MHz x 2 pF / 21.30 uA = 0.610 MHz pF/uA, and
+FoM2 = SR CL / I = 3.57 V/us x 2 pF / 21.30 uA = 0.335 V/us pF/uA. The supply current at tt is
 20.7 uA, under the 21 uA that keeps the low-power mode at 7 uA.
 
 The model gives these small-signal and noise figures at the final level of each edge of the
-specified step, worst over both edges and the five corners (model, `make plots` run).
+specified step, worst over both edges and the five corners (model, `make plots` run of d041db9,
+before the bias was drawn; not rerun for this table).
 
 .. list-table::
    :header-rows: 1
@@ -373,79 +395,80 @@ same `make plots` run:
      - 0.6 to 0.9 V
      - 0.9 to 0.6 V
    * - lp low, tt
-     - -0.3%
-     - -2.6%
-     - +3.3%
-     - -0.3%
-     - +0.6%
-     - -14.4%
-   * - lp low, ss_cold
-     - +6.4%
-     - +5.0%
-     - -3.4%
-     - +4.3%
-     - +4.9%
+     - -0.2%
+     - -2.9%
      - +3.5%
-   * - lp low, ss_hot
-     - +5.0%
-     - +6.1%
-     - +2.0%
-     - +1.5%
-     - -0.0%
-     - +8.2%
-   * - lp low, ff_cold
-     - +1.9%
-     - +3.4%
-     - +3.9%
-     - +4.8%
-     - -1.2%
-     - +1.7%
-   * - lp low, ff_hot
-     - +3.2%
-     - +1.5%
-     - +1.6%
-     - -2.0%
-     - +4.0%
-     - +1.6%
-   * - lp high, tt
-     - +1.1%
-     - -0.8%
-     - +4.4%
-     - +21.5%
-     - +2.1%
-     - +13.8%
-   * - lp high, ss_cold
-     - +5.8%
-     - +0.2%
-     - +6.5%
-     - -1.5%
+     - +0.0%
+     - +0.4%
+     - -14.8%
+   * - lp low, ss_cold
      - +6.0%
-     - +15.2%
-   * - lp high, ss_hot
+     - +4.7%
+     - -0.2%
+     - +4.4%
+     - +2.7%
+     - +3.0%
+   * - lp low, ss_hot
+     - +4.4%
+     - +6.1%
+     - +3.6%
+     - +1.7%
+     - -0.7%
+     - +8.4%
+   * - lp low, ff_cold
      - +2.0%
-     - -3.9%
-     - -2.7%
-     - -5.6%
+     - +3.5%
+     - +5.1%
+     - +1.9%
+     - -0.1%
      - +2.3%
-     - -6.5%
+   * - lp low, ff_hot
+     - +2.9%
+     - +0.5%
+     - +1.3%
+     - -3.0%
+     - +3.8%
+     - +1.1%
+   * - lp high, tt
+     - +1.0%
+     - -1.0%
+     - +3.9%
+     - +21.6%
+     - +1.7%
+     - +13.7%
+   * - lp high, ss_cold
+     - +5.6%
+     - +0.1%
+     - +6.4%
+     - -1.4%
+     - +5.7%
+     - +0.2%
+   * - lp high, ss_hot
+     - +2.2%
+     - -3.8%
+     - -1.8%
+     - -5.8%
+     - +2.4%
+     - -6.4%
    * - lp high, ff_cold
      - +1.5%
-     - -1.2%
-     - +2.8%
-     - +1.3%
-     - +2.2%
-     - +10.7%
+     - -1.5%
+     - +2.9%
+     - +1.0%
+     - +2.1%
+     - +11.0%
    * - lp high, ff_hot
-     - no figure
-     -
-     -
-     -
-     -
-     -
+     - -1.6%
+     - -12.3%
+     - -1.2%
+     - -3.6%
+     - -2.5%
+     - -9.4%
 
-With lp low every edge is within the row's 15%. With lp high the model misses at tt and ss_cold on
-the falling edges of the smaller steps, and at ff_hot its cascode-law fit stops the bench; that row
-stands in signoff/pending (doc/failures/model-small-steps.rst).
+With lp low every edge is within the row's 15%, the thinnest -14.8% at tt on the 0.9 V to 0.6 V
+edge, where the transistors' tail from the vcpo line sits on the edge of the band
+(doc/failures/model-row-vcpo-tail.rst). With lp high the model misses at tt on the 1.0 V to 0.8 V
+edge (+21.6%), and that row stands in signoff/pending (doc/failures/model-small-steps.rst).
 
 Low-power mode
 --------------
@@ -474,7 +497,7 @@ signoff/hawfold_lp.toml.
      - Label
    * - Settling to 0.1%, 0.65 V to 1.15 V and back, both edges
      - at most 1.5 us
-     - 1.082 us
+     - 1.063 us
      - ff_hot, falling
      - extracted
    * - Phase margin, switch closed and open
@@ -489,32 +512,32 @@ signoff/hawfold_lp.toml.
      - extracted
    * - Whole buffer from enable with lp high, worst sample settling
      - at most 1.5 us
-     - 0.688 us
+     - 0.677 us
      - ff_hot
      - extracted
    * - Enable with lp high to out within 0.1%
      - at most 5 us
-     - 2.19 us
+     - 2.15 us
      - ff_hot
      - extracted
    * - lp raised and lowered with out held at 0.9 V, out back within 0.1%
      - at most 5 us
-     - 0.138 us
+     - 0.154 us
      - ff_hot
      - extracted
    * - Quiescent supply current
      - at most 7 uA
-     - 6.72 uA
+     - 6.69 uA
      - tt, 1.8 V, 27 C
      - extracted
    * - Input offset sigma, 40 fixed-seed samples a corner
      - at most 3 mV
-     - 2.45 mV (not met on unseen samples)
+     - 2.74 mV (not met on unseen samples)
      - ff_hot
      - extracted
    * - Model settling against the transistors, every edge of three steps
      - within 15%
-     - +21.5% (missed), no figure at ff_hot
+     - +21.6% (missed)
      - tt, 1.0 V to 0.8 V
      - model against extracted
 
@@ -535,17 +558,17 @@ Supply current of each mode (extracted, same runs; specified at tt only):
      - ff_cold
      - ff_hot
    * - lp low
-     - 20.69 uA
-     - 19.81 uA
-     - 21.22 uA
-     - 20.08 uA
-     - 21.22 uA
+     - 20.73 uA
+     - 19.84 uA
+     - 21.23 uA
+     - 20.18 uA
+     - 21.30 uA
    * - lp high
-     - 6.72 uA
-     - 6.39 uA
-     - 6.90 uA
+     - 6.69 uA
+     - 6.36 uA
+     - 6.85 uA
      - 6.51 uA
-     - 7.06 uA
+     - 7.04 uA
 
 lp is a static level, but it may change while the buffer is enabled. The toggle bench holds out at
 0.9 V with the switch closed and raises and lowers lp: out moves by at most 3.9 mV and is back within
@@ -598,10 +621,13 @@ Every plot comes from the `make plots` run, by doc/plots.py, and names its run f
 
    Loop gain and phase with lp high, switch closed and open at 0.9 V, five corners (extracted).
 
-.. figure:: hawfold_core_layout.png
+.. figure:: hawfold_layout.png
    :width: 480
 
-   The drawn core, 52.8 by 114.1 um, from `make layout-png`.
+   The macro, 60.82 by 138.07 um, from `make layout-png`: the core's PMOS region at the top, its
+   NMOS region and the power-down block beside it, the bias block's band under the tail, Cc, and
+   the vcpo resistor in the left column. inp, inn and out leave on the right edge, en, lp and
+   ibias on the left.
 
 Power-down and wake
 -------------------
@@ -609,12 +635,76 @@ Power-down and wake
 With en low the enable block clamps vbn, vbnc and vcn to vss, and vcp and vcpo to vdd. The clamp on
 vbn shunts the reference current, every branch of the buffer is off, and out floats, so a disabled
 buffer does not load a shared SAR input. There is no feedback loop in the bias and no zero-current
-state, so the buffer needs no start-up circuit. After en rises, out is within 0.1% of its final
-level in 0.98 to 1.08 us (wake row, function bench, extracted, `make plots` run), and in 1.84 to
-2.19 us with lp high, and the first sample that follows settles within the function rows above.
-lp is not gated by en: with en low every branch that it reroutes is off. The iq bench rerun by hand
-with en low gave at most 1.1 nA at every corner in either mode (extracted core). The disabled
-current is not a row yet.
+state, so the buffer needs no start-up circuit. lp is not gated by en: with en low every branch
+that it reroutes is off.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 14 16 14 16
+
+   * - Off state, en low, lp low and high
+     - Limit
+     - Worst
+     - Where
+     - Label
+   * - Supply current of the vdd pin, out at 0.3 V and 1.5 V
+     - at most 10 nA
+     - 1.08 nA
+     - ff_hot, lp low, out at 1.5 V
+     - extracted
+   * - Leakage into out, forced to 0.3 V and 1.5 V
+     - at most 1 nA
+     - 0.010 nA
+     - ff_hot, out at 1.5 V
+     - extracted
+
+The off bench (benches/off.sp) holds out on a source with inn tied to it, and averages the current
+of the vdd source and of the forcing source from 10 to 20 us of a transient. The 1 uA bench current
+enters ibias from a source of its own and leaves through the vbn clamp to vss, so it is not in the
+vdd pin's current. The rows are the project's own (`make plots` run of 2026-12-26). The current at
+each corner, worst of the four cases:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 14 14
+
+   * - Off state, extracted
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - Supply current, nA
+     - 0.14
+     - 0.11
+     - 0.40
+     - 0.12
+     - 1.08
+   * - Leakage into out, nA
+     - 0.005
+     - 0.005
+     - 0.008
+     - 0.007
+     - 0.010
+
+After en rises, out is within 0.1% of its final level in 0.98 to 1.08 us (wake row, function bench,
+extracted, `make plots` run), and in 1.82 to 2.15 us with lp high, and the first sample that follows
+settles within the function rows above. vbn sets the wake in the main mode. Only the 1 uA bench
+current charges it, about 0.78 pF of gates (the 46 tail units, the reference units with their
+self-cascodes, the eight copies and the lp units), and no branch below it conducts until it is up,
+so it takes about 0.5 us at ss_cold. vcp and vcpo follow from their 1 uA copies, then vbnc, and out
+slews from 0 V. With lp high, vbn takes as long, and the vcp, vcpo and vbnc stacks and the slew run
+at a third of the current. This was traced on the function bench at ss_cold with the bias nodes
+saved and 0.2 pF added to one node at a time, on the extracted core with the bias as a schematic
+before it was drawn. In the main mode vbn added 0.12 us, vcp 0.11, vcpo 0.20, vbnc 0.22 and vcn
+0.006; with lp high vbn 0.11, vcp 0.36, vcpo 0.51, vbnc 0.65 and vcn 0.012. Taking the lp units'
+gates off vbn in a probe copy cut the main-mode wake from 1.081 to 1.007 us, the rise that the lp
+units brought.
+
+The macro's own function bench (signoff/hawfold_macro.toml, the whole macro as Magic extracts it,
+routes included) gives 0.174 us of worst sample settling (ff_hot) and 1.105 us of wake (ss_cold), against 0.174 and
+1.084 us with the blocks extracted one by one (`signoff sim signoff/hawfold_macro.toml function` at
+the five corners, 2026-12-26).
 
 Application
 -----------
@@ -641,13 +731,11 @@ Application
 Not run
 -------
 
-- The bias generator and the enable block are not drawn. Their figures are schematic inside every
-  extracted run.
 - Resistance was not extracted (capacitance only). Antenna and density rules were not run.
-- The crossing corners (doc/crossings.rst) ran settle, gain, loop and function only. Offset, noise
-  and PSRR were not run there.
-- The disabled supply current was measured by hand, not as a row, and the output leakage with en
-  low was not measured.
+- The main configurations extract each block on its own and place them by the instance file, so
+  the routes between the blocks are only in the macro's function bench.
+- The crossing corners (doc/crossings.rst) ran settle, gain, loop and function (toggle too with lp
+  high) only. Offset, noise and PSRR were not run there.
 - The low-power offset row misses on samples 41 to 120 at ff_hot (signoff/pending).
 - Noise is from .noise, which ngspice has only for the continuous circuit. The noise held on the
   capacitor is the model's estimate, with the switch's noise taken as kT/C.

@@ -27,14 +27,16 @@ pin, lp, puts the whole buffer on a third of its current for a SAR that converts
 
 ## Results
 
-The core (input quad, recycling mirrors and output branch) is drawn, and every bench runs it as
-Magic extracts it from the layout, with wiring capacitance, inside the buffer. The bias generator
-and the power-down block are drawn too, with the macro that places all three (doc/layout.rst), but
-the benches still run those two blocks as schematics. The extracted columns come from the run `make plots`
-of 2026-12-26 on this tree (build/datasheet/spec/table.md and build/datasheet-lp/spec/table.md),
-which runs every bench of signoff/hawfold.toml and signoff/hawfold_lp.toml at the five corners on
-the netlists and fixed seeds that CI's `signoff run` uses. The schematic column comes from `signoff
-sim signoff/hawfold.toml settle gain loop function iq noise psrr offset --schematic --out
+The core (input quad, recycling mirrors and output branch), the bias generator and the power-down
+block are drawn, and every bench runs the three blocks as Magic extracts them from their layouts,
+with wiring capacitance, inside the buffer's instance file (labelled "extracted, core, bias and
+power-down as drawn blocks"). The macro that routes the three is judged whole in
+signoff/hawfold_macro.toml, whose function bench runs the extracted macro, routes included. The
+extracted columns come from the run `make plots` of 2026-12-26 on this tree
+(build/datasheet/spec/table.md and build/datasheet-lp/spec/table.md), which runs every bench of
+signoff/hawfold.toml and signoff/hawfold_lp.toml at the five corners on the netlists and fixed
+seeds that CI's `signoff run` uses. The schematic column comes from `signoff sim
+signoff/hawfold.toml settle gain loop function iq noise psrr offset --schematic --out
 build/schematic`, run on the same day on the same cells, which carry no wire loads. Each figure is
 the worst over the five corners unless a corner is named, and the three rows of mean minus three
 sigma are the worst over their binding corners.
@@ -43,44 +45,45 @@ sigma are the worst over their binding corners.
 
 | Row | Limit | Extracted, worst | Where | Schematic, worst | Where |
 |---|---|---|---|---|---|
-| Settling to 0.1%, 0.65 V to 1.15 V and back | at most 1.5 us | 0.259 us | ff_hot, falling | 0.240 us | ss_hot |
-| Open-loop DC gain, out 0.6 V to 1.2 V | at least 66 dB | 69.9 dB | ss_hot, 1.2 V | 70.2 dB | ss_hot |
-| Unity-gain bandwidth with the load | at least 3 MHz | 6.32 MHz | ff_hot, 0.65 V | 6.77 MHz | ff_hot |
-| Phase margin, switch closed and open | at least 60 deg | 69.4 deg | ff_cold, switch open | 70.9 deg | ss_cold |
-| Slew rate, both edges | at least 3 V/us | 3.46 V/us | ff_hot, falling | 3.78 V/us | ff_hot |
-| Input offset sigma, 40 samples a corner | at most 3 mV | 1.79 mV | ss_hot | 2.04 mV | ff_hot |
-| Quiescent supply current | at most 36 uA | 20.7 uA | tt, 1.8 V, 27 C | 20.7 uA | tt |
-| Input noise, 10 Hz to 1 MHz (stretch) | at most 60 uVrms | 35.0 uVrms | ff_hot | 34.7 uVrms | ff_hot |
-| PSRR at 10 kHz (stretch) | at least 50 dB | 90.4 dB | ff_hot | 91.3 dB | ss_hot |
-| Whole buffer from enable, worst sample settling, tt | at most 1.5 us | 0.143 us | tt | 0.126 us | tt |
-| Whole buffer from enable, worst sample settling | at most 1.5 us | 0.178 us | ff_hot | 0.164 us | ss_hot |
-| Enable to output within 0.1% | at most 5 us | 1.078 us | ss_cold | 1.017 us | ss_cold |
-| Model settling against the transistors, every edge of three steps | within 15% | -14.4% | tt, 0.9 V to 0.6 V | | |
-| Slew rate, mean minus three sigma of 40 samples (own row) | at least 3 V/us | 3.09 V/us | ff_hot | 3.37 V/us | ff_hot |
-| Phase margin, mean minus three sigma of 40 samples (own row) | at least 60 deg | 62.96 deg | ss_cold | 61.55 deg | ss_cold |
-| Gain, mean minus three sigma of 40 samples (own row) | at least 66 dB | 67.90 dB | ss_hot | 67.90 dB | ss_hot |
+| Settling to 0.1%, 0.65 V to 1.15 V and back | at most 1.5 us | 0.253 us | ff_hot, falling | SCH_settle |
+| Open-loop DC gain, out 0.6 V to 1.2 V | at least 66 dB | 69.9 dB | ss_hot, 1.2 V | SCH_gain |
+| Unity-gain bandwidth with the load | at least 3 MHz | 6.50 MHz | ff_hot, 0.65 V | SCH_ugb |
+| Phase margin, switch closed and open | at least 60 deg | 69.0 deg | ff_cold, switch open | SCH_pm |
+| Slew rate, both edges | at least 3 V/us | 3.57 V/us | ff_hot, falling | SCH_slew |
+| Input offset sigma, 40 samples a corner | at most 3 mV | 2.08 mV | ss_hot | SCH_offset |
+| Quiescent supply current | at most 36 uA | 20.7 uA | tt, 1.8 V, 27 C | SCH_iq |
+| Input noise, 10 Hz to 1 MHz (stretch) | at most 60 uVrms | 34.8 uVrms | ff_hot | SCH_noise |
+| PSRR at 10 kHz (stretch) | at least 50 dB | 90.6 dB | ff_hot | SCH_psrr |
+| Whole buffer from enable, worst sample settling, tt | at most 1.5 us | 0.141 us | tt | SCH_functiontt |
+| Whole buffer from enable, worst sample settling | at most 1.5 us | 0.174 us | ff_hot | SCH_function |
+| Enable to output within 0.1% | at most 5 us | 1.084 us | ss_cold | SCH_wake |
+| Model settling against the transistors, every edge of three steps | within 15% | -14.8% | tt, 0.9 V to 0.6 V | | |
+| Supply current with en low, out at 0.3 V and 1.5 V, lp low and high (own row) | at most 10 nA | 1.08 nA | ff_hot | | |
+| Leakage into out with en low, out forced to 0.3 V and 1.5 V, lp low and high (own row) | at most 1 nA | 0.010 nA | ff_hot | | |
+| Slew rate, mean minus three sigma of 40 samples (own row) | at least 3 V/us | 3.16 V/us | ff_hot | SCH_slew3 |
+| Phase margin, mean minus three sigma of 40 samples (own row) | at least 60 deg | 62.81 deg | ss_cold | SCH_pm3 |
+| Gain, mean minus three sigma of 40 samples (own row) | at least 66 dB | 68.20 dB | ss_hot | SCH_gain3 |
 
 The three own rows at their binding corners, extracted, from the same `make plots` run (mean and
 sigma of each sample's worst figure over 40 fixed-seed samples):
 
 | Row | Corner | Nominal worst | Mean | Sigma | Mean - 3 sigma |
 |---|---|---|---|---|---|
-| Slew rate | ss_cold | 3.93 V/us | 3.91 V/us | 0.187 | 3.34 V/us |
-| Slew rate | ss_hot | 3.68 V/us | 3.66 V/us | 0.124 | 3.29 V/us |
-| Slew rate | ff_hot | 3.46 V/us | 3.43 V/us | 0.115 | 3.09 V/us |
-| Phase margin | ff_cold | 69.4 deg | 69.16 deg | 1.61 | 64.33 deg |
-| Phase margin | ff_hot | 77.6 deg | 77.59 deg | 0.51 | 76.05 deg |
-| Phase margin | ss_cold | 71.0 deg | 70.73 deg | 2.59 | 62.96 deg |
-| Gain | ss_hot | 69.9 dB | 69.79 dB | 0.629 | 67.90 dB |
-| Gain | ss_cold | 80.0 dB | 79.92 dB | 0.347 | 78.87 dB |
+| Slew rate | ss_cold | 4.00 V/us | 3.95 V/us | 0.205 | 3.33 V/us |
+| Slew rate | ss_hot | 3.71 V/us | 3.68 V/us | 0.131 | 3.28 V/us |
+| Slew rate | ff_hot | 3.57 V/us | 3.53 V/us | 0.123 | 3.16 V/us |
+| Phase margin | ff_cold | 69.0 deg | 68.70 deg | 1.61 | 63.87 deg |
+| Phase margin | ff_hot | 77.2 deg | 77.12 deg | 0.53 | 75.53 deg |
+| Phase margin | ss_cold | 70.8 deg | 70.31 deg | 2.50 | 62.81 deg |
+| Gain | ss_hot | 69.9 dB | 69.94 dB | 0.583 | 68.20 dB |
+| Gain | ss_cold | 79.9 dB | 79.86 dB | 0.452 | 78.51 dB |
 
-On samples 41 to 120, which CI never draws, 120-sample runs of the binding points gave 3.12 V/us
-(ff_hot), 63.95 deg (ss_cold) and 67.44 dB (ss_hot) at mean minus three sigma (extracted,
-`signoff sim ... --samples 120`, doc/failures/slew-ff-hot-draw.rst).
+On samples 41 to 120, which CI never draws, 120-sample runs of the binding points gave SEEN120
+at mean minus three sigma (extracted, `signoff sim ... --samples 120`, 2026-12-26).
 
 With CL = 2 pF, at the worst corner ff_hot (extracted, same run, its own supply current of
-21.22 uA): FoM1 = UGB CL / I = 6.32 MHz x 2 pF / 21.22 uA = 0.596 MHz pF/uA, and FoM2 =
-SR CL / I = 3.46 V/us x 2 pF / 21.22 uA = 0.326 V/us pF/uA.
+21.30 uA): FoM1 = UGB CL / I = 6.50 MHz x 2 pF / 21.30 uA = 0.610 MHz pF/uA, and FoM2 =
+SR CL / I = 3.57 V/us x 2 pF / 21.30 uA = 0.335 V/us pF/uA.
 
 ### Low-power mode, lp high
 
@@ -89,26 +92,26 @@ signoff/hawfold_lp.toml, and are judged at the same five corners.
 
 | Row | Limit | Extracted, worst | Where |
 |---|---|---|---|
-| Settling to 0.1%, 0.65 V to 1.15 V and back | at most 1.5 us | 1.082 us | ff_hot, falling |
+| Settling to 0.1%, 0.65 V to 1.15 V and back | at most 1.5 us | 1.063 us | ff_hot, falling |
 | Phase margin, switch closed and open | at least 60 deg | 71.1 deg | ss_cold, switch open |
 | Open-loop DC gain, out 0.6 V to 1.2 V | at least 66 dB | 73.2 dB | ss_hot, 1.2 V |
-| Whole buffer from enable, worst sample settling | at most 1.5 us | 0.688 us | ff_hot |
-| Enable to output within 0.1% | at most 5 us | 2.19 us | ff_hot |
-| lp raised and lowered with the output held, back within 0.1% | at most 5 us | 0.138 us | ff_hot |
-| Quiescent supply current | at most 7 uA | 6.72 uA | tt, 1.8 V, 27 C |
-| Input offset sigma, 40 samples a corner | at most 3 mV | 2.45 mV | ff_hot |
-| Model settling against the transistors, every edge of three steps | within 15% | +21.5%, and no figure at ff_hot (missed) | tt, 1.0 V to 0.8 V |
+| Whole buffer from enable, worst sample settling | at most 1.5 us | 0.677 us | ff_hot |
+| Enable to output within 0.1% | at most 5 us | 2.15 us | ff_hot |
+| lp raised and lowered with the output held, back within 0.1% | at most 5 us | 0.154 us | ff_hot |
+| Quiescent supply current | at most 7 uA | 6.69 uA | tt, 1.8 V, 27 C |
+| Input offset sigma, 40 samples a corner | at most 3 mV | 2.74 mV | ff_hot |
+| Model settling against the transistors, every edge of three steps | within 15% | +21.6% (missed) | tt, 1.0 V to 0.8 V |
 
 The offset row holds on the 40 samples that CI draws, but samples 41 to 120 at ff_hot give
 3.10 mV, so it stands in signoff/pending as not met (doc/failures/lp-offset-ff-hot.rst).
 
 | Supply current, extracted, `make plots` run | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| lp low | 20.69 uA | 19.81 uA | 21.22 uA | 20.08 uA | 21.22 uA |
-| lp high | 6.72 uA | 6.39 uA | 6.90 uA | 6.51 uA | 7.06 uA |
+| lp low | 20.73 uA | 19.84 uA | 21.23 uA | 20.18 uA | 21.30 uA |
+| lp high | 6.69 uA | 6.36 uA | 6.85 uA | 6.51 uA | 7.04 uA |
 
-The supply current is specified at tt only. With en low the buffer draws at most 1.1 nA in either
-mode at every corner (the iq bench rerun by hand with en low, extracted; not a row yet).
+The supply current is specified at tt only. With en low the buffer draws at most 1.08 nA (ff_hot)
+and out leaks at most 0.010 nA, in either mode at every corner (the off rows above, extracted).
 
 ### Model on three steps
 
@@ -118,30 +121,33 @@ model's error, 100 (model - transistors) / transistors, on the 0.1% settling tim
 
 | Mode, corner | 0.65 to 1.15 V | 1.15 to 0.65 V | 0.8 to 1.0 V | 1.0 to 0.8 V | 0.6 to 0.9 V | 0.9 to 0.6 V |
 |---|---|---|---|---|---|---|
-| lp low, tt | -0.3% | -2.6% | +3.3% | -0.3% | +0.6% | -14.4% |
-| lp low, ss_cold | +6.4% | +5.0% | -3.4% | +4.3% | +4.9% | +3.5% |
-| lp low, ss_hot | +5.0% | +6.1% | +2.0% | +1.5% | -0.0% | +8.2% |
-| lp low, ff_cold | +1.9% | +3.4% | +3.9% | +4.8% | -1.2% | +1.7% |
-| lp low, ff_hot | +3.2% | +1.5% | +1.6% | -2.0% | +4.0% | +1.6% |
-| lp high, tt | +1.1% | -0.8% | +4.4% | +21.5% | +2.1% | +13.8% |
-| lp high, ss_cold | +5.8% | +0.2% | +6.5% | -1.5% | +6.0% | +15.2% |
-| lp high, ss_hot | +2.0% | -3.9% | -2.7% | -5.6% | +2.3% | -6.5% |
-| lp high, ff_cold | +1.5% | -1.2% | +2.8% | +1.3% | +2.2% | +10.7% |
-| lp high, ff_hot | no figure | | | | | |
+| lp low, tt | -0.2% | -2.9% | +3.5% | +0.0% | +0.4% | -14.8% |
+| lp low, ss_cold | +6.0% | +4.7% | -0.2% | +4.4% | +2.7% | +3.0% |
+| lp low, ss_hot | +4.4% | +6.1% | +3.6% | +1.7% | -0.7% | +8.4% |
+| lp low, ff_cold | +2.0% | +3.5% | +5.1% | +1.9% | -0.1% | +2.3% |
+| lp low, ff_hot | +2.9% | +0.5% | +1.3% | -3.0% | +3.8% | +1.1% |
+| lp high, tt | +1.0% | -1.0% | +3.9% | +21.6% | +1.7% | +13.7% |
+| lp high, ss_cold | +5.6% | +0.1% | +6.4% | -1.4% | +5.7% | +0.2% |
+| lp high, ss_hot | +2.2% | -3.8% | -1.8% | -5.8% | +2.4% | -6.4% |
+| lp high, ff_cold | +1.5% | -1.5% | +2.9% | +1.0% | +2.1% | +11.0% |
+| lp high, ff_hot | -1.6% | -12.3% | -1.2% | -3.6% | -2.5% | -9.4% |
 
-With lp low every edge is within 15%, the thinnest -14.4% at tt on the 0.9 V to 0.6 V edge. With
-lp high three points miss: +21.5% at tt (1.0 V to 0.8 V), +15.2% at ss_cold (0.9 V to 0.6 V), and
-ff_hot, where the fit of the cascode law misses x1 and x2 by 13.7 mV and the bench gives no figure.
-The low-power model row stands in signoff/pending (doc/failures/model-small-steps.rst).
+With lp low every edge is within 15%, the thinnest -14.8% at tt on the 0.9 V to 0.6 V edge, where
+the transistors' tail from the vcpo line sits on the edge of the band
+(doc/failures/model-row-vcpo-tail.rst). With lp high one point misses, +21.6% at tt on the 1.0 V to
+0.8 V edge, and the low-power model row stands in signoff/pending (doc/failures/model-small-steps.rst).
 
 The drawn core takes 6,870 um² (Cc, the low-power zero and the band left for the bias block
-included) against a budget of 8,000 um², and is clean in Magic's full rules and the kit's KLayout
-deck and matches its schematic in netgen (run of `signoff run signoff/hawfold_core.toml --only
-drc,lvs` on this tree). The macro, with the bias and power-down blocks, its supply ring and pins,
-takes 8,397 um² against 9,000 um², and is clean and matches in the same way (run of `signoff run
-signoff/hawfold_macro.toml` on this tree, SIGNOFF OPEN until a bench measures its rows). The
-layouts are shown in doc/hawfold_core_layout.png and doc/hawfold_layout.png and described in
-doc/layout.rst.
+included) against a budget of 8,000 um². The macro, with the bias and power-down blocks, its
+supply ring and pins, takes 60.82 by 138.07 um, 8,397 um² against 9,000 um². Both are clean in
+Magic's full rules and the kit's KLayout deck and match their schematics in netgen (runs of
+`signoff run` of signoff/hawfold_core.toml and signoff/hawfold_macro.toml on this tree). The
+macro's function bench, on the whole macro as Magic extracts it with its routes, gives 0.174 us of
+worst sample settling (ff_hot) and 1.105 us of wake (ss_cold) at the five corners (`signoff sim
+signoff/hawfold_macro.toml function`, 2026-12-26). inp, inn and out leave on the right edge, en,
+lp and ibias on the left (see Integration).
+
+![The macro](doc/hawfold_layout.png)
 
 The corners are tt (1.8 V, 27 C), ss_cold and ss_hot (1.62 V, -40 and 85 C, passives high), and
 ff_cold and ff_hot (1.98 V, -40 and 85 C, passives low).
@@ -225,7 +231,7 @@ outside CI, and their results are recorded with the commands that made them.
 
 ## Tools
 
-The project needs ngspice (45 here), Magic and netgen, the sky130A kit under `$PDK_ROOT`, Python 3
+The project needs ngspice (45 here), Magic and netgen, xschem and Icarus Verilog (for the views' test), the sky130A kit under `$PDK_ROOT`, Python 3
 with numpy, scipy, control, matplotlib, klayout and pytest, GNU make and patch, and the sign-off
 command `signoff`. signoff is the project's sign-off. Its last line is the verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in signoff/pending, which
@@ -237,12 +243,14 @@ CI prints.
 |---|---|
 | cells/ | one SPICE subcircuit a block: hawfold_input, hawfold_mirror, hawfold_output, hawfold_bias, hawfold_enable; hawfold_core and hawfold are instances only |
 | layout/ | hawfold_core.py, hawfold_bias.py and hawfold_enable.py, which draw the three blocks on klayout.db from the kit's Magic device generators into build/gds/, with drawing.py, their shared helpers; hawfold.py, which places and routes the three as the macro; and picture.py for the PNGs |
-| benches/ | plain ngspice decks, one a bench, and the sampler load |
+| benches/ | plain ngspice decks, one a bench, the sampler load and the function bench's sequence, which the buffer's deck and the macro's deck share |
+| views/ | write.py, which writes verilog/hawfold.v and xschem/hawfold.sym from cells/hawfold.spice and the LEF from the macro's GDS |
+| verilog/, xschem/ | the black-box module and the symbol, written by views/write.py |
 | measure/ | settling, slew, wake and mode-change measurement from ngspice raw files |
 | model/ | the settling model: its equations, the fits to block runs, and the model bench's command |
 | porting/ | the K sweep, the operating-point bench and the two comparisons of the porting note, with their variant cells |
 | mismatch/ | the mismatch shares: one unit of each device group shifted by one sigma of threshold, and the table of the shares |
-| signoff/ | hawfold.toml (the whole buffer, lp low), hawfold_lp.toml (lp high), hawfold_core.toml (the drawn core), the locked limits and the pending list |
+| signoff/ | hawfold.toml (the whole buffer, lp low), hawfold_lp.toml (lp high), hawfold_core.toml (the drawn core), hawfold_macro.toml (the drawn macro), the locked limits and the pending list |
 | crossings/ | the configurations of the crossing corners, one a mode, run outside CI |
 | tests/ | pytest cases, their input files in tests/cases/, and planted faults in tests/faults/ |
 | doc/ | datasheet and its plots (doc/plots.py makes them), model, porting note, design review, layout, crossing runs, the layout picture and notes on design failures |
@@ -259,8 +267,10 @@ CI prints.
 | noise | noise | input-referred .noise of the follower, 10 Hz to 1 MHz, source resistor included |
 | psrr | psrr | vdd to out at 10 kHz |
 | function | function_tt, function, wake | whole buffer from power-down, then five sample and hold cycles through 0.65, 1.15, 0.65, 1.15, 0.9 and 0.65 V |
+| off | off_supply, off_leak | en low with lp low and high, out forced to 0.3 V and 1.5 V through a source, inn tied to out; the supply current of the vdd pin and the current of the forcing source, averaged from 10 to 20 us of a transient |
 | toggle | toggle (lp high only) | follower holding 0.9 V with the switch closed, lp raised at 5 us and lowered at 15 us; the output's time back within 0.1% after each edge, and the supply current of each mode |
 | model | model | block runs of the buffer (benches/model/blocks.sp, then benches/model/recovery.sp at the model's slew rate) give the model's parameters at the corner; the model predicts both edges of three steps, and benches/settle.sp and benches/model/steps.sp are run on the same netlists to compare |
+| macro function (hawfold_macro) | function, wake | the function bench's sequence on the whole macro as Magic extracts it, routes included, from benches/macro_function.sp, which reads no cell file |
 
 Every bench drives inp through 1 kOhm with 1 ns edges and loads out with an lvt transmission gate and
 a 2 pF MIM capacitor. Settling and slew are judged on the capacitor. The band is 0.1% of the step, or
@@ -279,7 +289,9 @@ from nets and sources only, since extraction renumbers devices. signoff/hawfold_
 drawn core itself at tt, ss_hot and ff_cold: DRC in Magic's full rules and the kit's KLayout deck,
 LVS in netgen, extraction, the loop bench's ugb and pm rows, and the core's area against 8,000 um².
 signoff/hawfold_macro.toml judges the whole macro the same way: DRC, LVS of the top cell hawfold
-against cells/hawfold.spice and every block file, extraction, and its area against 9,000 um².
+against cells/hawfold.spice and every block file, extraction, its area against 9,000 um², its LEF
+(signoff's lef check), and the function bench on the whole macro as Magic extracts it at the five
+corners, from a deck that reads no cell file.
 
 Every bench drives lp from the deck parameter lp. signoff/hawfold.toml holds it low through
 benches/lp_low.spice, and signoff/hawfold_lp.toml sets it high from its corners, which are the five
