@@ -206,8 +206,8 @@ ramp stops the bench, as does an lpb that is neither low nor high.
 Agreement
 ---------
 
-From the `make plots` run of 2026-12-26 on this tree (build/datasheet/spec/model and
-build/datasheet-lp/spec/model), which runs the model bench of signoff/hawfold.toml and
+From the `make plots` run of 2026-12-26 on d041db9, before the bias block was drawn (build/datasheet/spec/model and
+build/datasheet-lp/spec/model of that run), which runs the model bench of signoff/hawfold.toml and
 signoff/hawfold_lp.toml at the five corners on the extracted core, as CI does. Each cell gives
 transistors and model in us, then the model's error.
 
@@ -316,6 +316,13 @@ longer holds. Its cause there was not traced. On the edges that miss,
 the model lands within the band and then leaves it again by a fraction of a millivolt, where the
 transistors stay inside. doc/failures/model-small-steps.rst records the attempts, and the
 low-power row stands in signoff/pending.
+
+With the bias and power-down blocks drawn and the vcpo stack at xmob 5/2 with nine 39 um resistor
+segments (`make plots` run of 2026-12-26 on the drawn blocks, whose errors doc/datasheet.rst lists
+edge by edge), every edge with lp low is within 15%, the thinnest -14.8% at tt on the 0.9 V to
+0.6 V edge, where the transistors' tail from the vcpo line sits on the edge of the band
+(doc/failures/model-row-vcpo-tail.rst). With lp high every corner gives a figure again, and only
+the 1.0 V to 0.8 V edge at tt misses (+21.6%).
 
 Run time
 --------
