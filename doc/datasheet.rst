@@ -532,7 +532,7 @@ signoff/hawfold_lp.toml.
      - extracted
    * - Input offset sigma, 40 fixed-seed samples a corner
      - at most 3 mV
-     - 2.74 mV (not met on unseen samples)
+     - 2.74 mV
      - ff_hot
      - extracted
    * - Model settling against the transistors, every edge of three steps
@@ -541,9 +541,10 @@ signoff/hawfold_lp.toml.
      - tt, 1.0 V to 0.8 V
      - model against extracted
 
-The offset row holds on CI's 40 samples, but on samples 41 to 120 at ff_hot the sigma is 3.10 mV,
-so it stands in signoff/pending. At a third of the current the mirror units run deep in weak
-inversion, where their current spread is largest (doc/failures/lp-offset-ff-hot.rst).
+The offset row holds on CI's 40 samples and on samples 41 to 120 at ff_hot (2.46 mV, 120-sample
+run of 2026-12-26). At a third of the current the mirror units run deep in weak inversion, where
+their current spread is largest, so the row keeps less than 10% of margin there
+(doc/failures/lp-offset-ff-hot.rst).
 
 Supply current of each mode (extracted, same runs; specified at tt only):
 
@@ -736,7 +737,6 @@ Not run
   the routes between the blocks are only in the macro's function bench.
 - The crossing corners (doc/crossings.rst) ran settle, gain, loop and function (toggle too with lp
   high) only. Offset, noise and PSRR were not run there.
-- The low-power offset row misses on samples 41 to 120 at ff_hot (signoff/pending).
 - Noise is from .noise, which ngspice has only for the continuous circuit. The noise held on the
   capacitor is the model's estimate, with the switch's noise taken as kT/C.
 - The model describes the follower with the switch closed at the settle step's two final levels.

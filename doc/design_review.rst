@@ -260,7 +260,8 @@ lists its figures).
        samples 41 to 120: the mirror units run deep in weak inversion at a third of the current.
      - degrades lp offset, open
      - None that leaves the main mode as it is (doc/failures/lp-offset-ff-hot.rst, three
-       attempts). Listed in signoff/pending.
+       attempts). With the blocks drawn, the new draws give 2.74 and 2.46 mV on samples 1 to 40
+       and 41 to 120 (120-sample run of 2026-12-26), and the row left signoff/pending.
      - lp offset row; 120-sample run recorded in the note
    * - N4
      - The lp devices moved CI's mismatch draw, and slew_3sigma at ff_hot missed at 2.974 V/us

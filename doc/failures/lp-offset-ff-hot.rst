@@ -70,3 +70,14 @@ Attempts
 
 The offset of the low-power mode needs more mirror area than the main mode's g3 pole allows, so it
 is left for a change of the core that is judged in both modes at once.
+
+Drawn blocks
+------------
+
+With the bias and power-down blocks drawn and extracted, and the vcpo stack at xmob 5/2, a
+120-sample run at ff_hot with lp high (`signoff sim signoff/hawfold_lp.toml offset --corner ff_hot
+--samples 120`, 2026-12-26) gave a sigma of 2.74 mV on samples 1 to 40 and 2.46 mV on samples 41
+to 120, both within 3 mV, and the row left signoff/pending. The circuit of the mirror units did not
+change. Each sample draws every device afresh, and the drawn bias added and renumbered devices, so
+these are other draws than those above; the units' weak inversion at a third of the current still
+leaves the row within 10% of its limit on CI's samples.

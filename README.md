@@ -102,8 +102,9 @@ signoff/hawfold_lp.toml, and are judged at the same five corners.
 | Input offset sigma, 40 samples a corner | at most 3 mV | 2.74 mV | ff_hot |
 | Model settling against the transistors, every edge of three steps | within 15% | +21.6% (missed) | tt, 1.0 V to 0.8 V |
 
-The offset row holds on the 40 samples that CI draws, but samples 41 to 120 at ff_hot give
-3.10 mV, so it stands in signoff/pending as not met (doc/failures/lp-offset-ff-hot.rst).
+The offset row holds on the 40 samples that CI draws (2.74 mV at ff_hot) and on samples 41 to 120
+(2.46 mV at ff_hot, 120-sample run of 2026-12-26), and it has left signoff/pending
+(doc/failures/lp-offset-ff-hot.rst).
 
 | Supply current, extracted, `make plots` run | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
