@@ -143,73 +143,73 @@ signoff/hawfold_core.toml and signoff/hawfold_macro.toml on the same tree.
      - 0.253 us
      - ff_hot, falling
      - extracted
-     - SCH_settle
+     - 0.240 us, ss_hot
    * - Open-loop DC gain, out 0.6 V to 1.2 V
      - at least 66 dB
      - 69.9 dB
      - ss_hot, 1.2 V
      - extracted
-     - SCH_gain
+     - 70.3 dB, ss_hot
    * - Unity-gain bandwidth with the load
      - at least 3 MHz
      - 6.50 MHz
      - ff_hot, 0.65 V
      - extracted
-     - SCH_ugb
+     - 6.87 MHz, ff_hot
    * - Phase margin, switch closed and open
      - at least 60 deg
      - 69.0 deg
      - ff_cold, switch open
      - extracted
-     - SCH_pm
+     - 70.6 deg, ss_cold
    * - Slew rate, both edges
      - at least 3 V/us
      - 3.57 V/us
      - ff_hot, falling
      - extracted
-     - SCH_slew
+     - 3.86 V/us, ff_hot
    * - Input offset sigma, 40 fixed-seed samples a corner
      - at most 3 mV
      - 2.08 mV
      - ss_hot
      - extracted
-     - SCH_offset
+     - 2.05 mV, ff_hot
    * - Quiescent supply current
      - at most 36 uA
      - 20.7 uA
      - tt, 1.8 V, 27 C
      - extracted
-     - SCH_iq
+     - 20.8 uA, tt
    * - Input noise, 10 Hz to 1 MHz (stretch)
      - at most 60 uVrms
      - 34.8 uVrms
      - ff_hot
      - extracted
-     - SCH_noise
+     - 34.7 uVrms, ff_hot
    * - PSRR at 10 kHz (stretch)
      - at least 50 dB
      - 90.6 dB
      - ff_hot
      - extracted
-     - SCH_psrr
+     - 91.4 dB, ss_hot
    * - Whole buffer from enable, worst sample settling, typical
      - at most 1.5 us
      - 0.141 us
      - tt
      - extracted
-     - SCH_functiontt
+     - 0.126 us, tt
    * - Whole buffer from enable, worst sample settling
      - at most 1.5 us
      - 0.174 us
      - ff_hot
      - extracted
-     - SCH_function
+     - 0.164 us, ss_hot
    * - Enable to out within 0.1%
      - at most 5 us
      - 1.084 us
      - ss_cold
      - extracted
-     - SCH_wake
+     - 0.998 us, ss_cold
    * - Model settling against the transistors, every edge of three steps
      - within 15%
      - -14.8%
@@ -221,19 +221,19 @@ signoff/hawfold_core.toml and signoff/hawfold_macro.toml on the same tree.
      - 3.16 V/us
      - ff_hot
      - extracted
-     - SCH_slew3
+     - 3.49 V/us, ff_hot
    * - Phase margin, mean minus three sigma of 40 samples (own row)
      - at least 60 deg
      - 62.81 deg
      - ss_cold
      - extracted
-     - SCH_pm3
+     - 61.52 deg, ss_cold
    * - Gain, mean minus three sigma of 40 samples (own row)
      - at least 66 dB
      - 68.20 dB
      - ss_hot
      - extracted
-     - SCH_gain3
+     - 68.27 dB, ss_hot
    * - Core area, Cc, the low-power zero and the bias block's band included
      - at most 8,000 um²
      - 6,870 um²
@@ -330,8 +330,9 @@ open, every gain level. Extracted, from the same `make plots` run:
      - 78.51 dB
 
 Limits: slew at least 3 V/us, phase margin at least 60 deg, gain at least 66 dB. On samples 41 to
-120, which CI never draws, 120-sample runs of the binding points gave SEEN120 at mean minus three
-sigma (extracted, `signoff sim ... --samples 120`, 2026-12-26).
+120, which CI never draws, 120-sample runs of the binding points gave 3.21 V/us at ff_hot, 65.16 deg
+at ss_cold and 67.71 dB at ss_hot at mean minus three sigma (extracted, `signoff sim ...
+--samples 120`, 2026-12-26).
 
 Figures of merit with CL = 2 pF at the worst corner, ff_hot, on its own supply current of 21.30 uA
 (extracted, same run): FoM1 = UGB CL / I = 6.50 MHz x 2 pF / 21.30 uA = 0.610 MHz pF/uA, and

@@ -2,9 +2,10 @@
 
 hawfold is a micropower unity-gain buffer for the sampling input of a SAR ADC on SKY130. It drives the
 2 pF sampling capacitor through the SAR's transmission gate and settles a 0.5 V step to 0.1% in
-under 0.3 us on about 21 uA, or in 1.1 us on 6.7 uA with lp high (extracted core, as the
-results below give them). The
-datasheet is doc/datasheet.rst. Its core is a
+under 0.3 us on about 21 uA, or in 1.1 us on 6.7 uA with lp high (extracted, with the core, the
+bias and the power-down block as drawn blocks, as the results below give them). It is delivered as
+a hard macro of 8,397 um² with its LEF, a Verilog module and an xschem symbol (see Integration).
+The datasheet is doc/datasheet.rst. Its core is a
 high modified recycling folded cascode (HMRFC) OTA with an nfet_01v8_lvt input quad, in which the
 recycling mirrors M3b and M4b share node n. A bias generator derives every bias from a 1 uA bench
 current, and a power-down block turns every branch off and leaves the output floating. A static
@@ -45,24 +46,24 @@ sigma are the worst over their binding corners.
 
 | Row | Limit | Extracted, worst | Where | Schematic, worst | Where |
 |---|---|---|---|---|---|
-| Settling to 0.1%, 0.65 V to 1.15 V and back | at most 1.5 us | 0.253 us | ff_hot, falling | SCH_settle |
-| Open-loop DC gain, out 0.6 V to 1.2 V | at least 66 dB | 69.9 dB | ss_hot, 1.2 V | SCH_gain |
-| Unity-gain bandwidth with the load | at least 3 MHz | 6.50 MHz | ff_hot, 0.65 V | SCH_ugb |
-| Phase margin, switch closed and open | at least 60 deg | 69.0 deg | ff_cold, switch open | SCH_pm |
-| Slew rate, both edges | at least 3 V/us | 3.57 V/us | ff_hot, falling | SCH_slew |
-| Input offset sigma, 40 samples a corner | at most 3 mV | 2.08 mV | ss_hot | SCH_offset |
-| Quiescent supply current | at most 36 uA | 20.7 uA | tt, 1.8 V, 27 C | SCH_iq |
-| Input noise, 10 Hz to 1 MHz (stretch) | at most 60 uVrms | 34.8 uVrms | ff_hot | SCH_noise |
-| PSRR at 10 kHz (stretch) | at least 50 dB | 90.6 dB | ff_hot | SCH_psrr |
-| Whole buffer from enable, worst sample settling, tt | at most 1.5 us | 0.141 us | tt | SCH_functiontt |
-| Whole buffer from enable, worst sample settling | at most 1.5 us | 0.174 us | ff_hot | SCH_function |
-| Enable to output within 0.1% | at most 5 us | 1.084 us | ss_cold | SCH_wake |
+| Settling to 0.1%, 0.65 V to 1.15 V and back | at most 1.5 us | 0.253 us | ff_hot, falling | 0.240 us | ss_hot |
+| Open-loop DC gain, out 0.6 V to 1.2 V | at least 66 dB | 69.9 dB | ss_hot, 1.2 V | 70.3 dB | ss_hot |
+| Unity-gain bandwidth with the load | at least 3 MHz | 6.50 MHz | ff_hot, 0.65 V | 6.87 MHz | ff_hot |
+| Phase margin, switch closed and open | at least 60 deg | 69.0 deg | ff_cold, switch open | 70.6 deg | ss_cold |
+| Slew rate, both edges | at least 3 V/us | 3.57 V/us | ff_hot, falling | 3.86 V/us | ff_hot |
+| Input offset sigma, 40 samples a corner | at most 3 mV | 2.08 mV | ss_hot | 2.05 mV | ff_hot |
+| Quiescent supply current | at most 36 uA | 20.7 uA | tt, 1.8 V, 27 C | 20.8 uA | tt |
+| Input noise, 10 Hz to 1 MHz (stretch) | at most 60 uVrms | 34.8 uVrms | ff_hot | 34.7 uVrms | ff_hot |
+| PSRR at 10 kHz (stretch) | at least 50 dB | 90.6 dB | ff_hot | 91.4 dB | ss_hot |
+| Whole buffer from enable, worst sample settling, tt | at most 1.5 us | 0.141 us | tt | 0.126 us | tt |
+| Whole buffer from enable, worst sample settling | at most 1.5 us | 0.174 us | ff_hot | 0.164 us | ss_hot |
+| Enable to output within 0.1% | at most 5 us | 1.084 us | ss_cold | 0.998 us | ss_cold |
 | Model settling against the transistors, every edge of three steps | within 15% | -14.8% | tt, 0.9 V to 0.6 V | | |
 | Supply current with en low, out at 0.3 V and 1.5 V, lp low and high (own row) | at most 10 nA | 1.08 nA | ff_hot | | |
 | Leakage into out with en low, out forced to 0.3 V and 1.5 V, lp low and high (own row) | at most 1 nA | 0.010 nA | ff_hot | | |
-| Slew rate, mean minus three sigma of 40 samples (own row) | at least 3 V/us | 3.16 V/us | ff_hot | SCH_slew3 |
-| Phase margin, mean minus three sigma of 40 samples (own row) | at least 60 deg | 62.81 deg | ss_cold | SCH_pm3 |
-| Gain, mean minus three sigma of 40 samples (own row) | at least 66 dB | 68.20 dB | ss_hot | SCH_gain3 |
+| Slew rate, mean minus three sigma of 40 samples (own row) | at least 3 V/us | 3.16 V/us | ff_hot | 3.49 V/us | ff_hot |
+| Phase margin, mean minus three sigma of 40 samples (own row) | at least 60 deg | 62.81 deg | ss_cold | 61.52 deg | ss_cold |
+| Gain, mean minus three sigma of 40 samples (own row) | at least 66 dB | 68.20 dB | ss_hot | 68.27 dB | ss_hot |
 
 The three own rows at their binding corners, extracted, from the same `make plots` run (mean and
 sigma of each sample's worst figure over 40 fixed-seed samples):
@@ -78,8 +79,9 @@ sigma of each sample's worst figure over 40 fixed-seed samples):
 | Gain | ss_hot | 69.9 dB | 69.94 dB | 0.583 | 68.20 dB |
 | Gain | ss_cold | 79.9 dB | 79.86 dB | 0.452 | 78.51 dB |
 
-On samples 41 to 120, which CI never draws, 120-sample runs of the binding points gave SEEN120
-at mean minus three sigma (extracted, `signoff sim ... --samples 120`, 2026-12-26).
+On samples 41 to 120, which CI never draws, 120-sample runs of the binding points gave 3.21 V/us
+(ff_hot), 65.16 deg (ss_cold) and 67.71 dB (ss_hot) at mean minus three sigma (extracted,
+`signoff sim ... --samples 120`, 2026-12-26).
 
 With CL = 2 pF, at the worst corner ff_hot (extracted, same run, its own supply current of
 21.30 uA): FoM1 = UGB CL / I = 6.50 MHz x 2 pF / 21.30 uA = 0.610 MHz pF/uA, and FoM2 =
@@ -229,6 +231,7 @@ outside CI, and their results are recorded with the commands that made them.
 | `make compare` | node n against separate drains, and the load drive from y1 against the published one (schematic) | doc/porting.rst |
 | `make spread` | each device group's share of the mismatch spread of slew, phase margin and gain at their binding corners (schematic) | doc/failures/margins-under-mismatch.rst |
 | `make layout-png` | the layout pictures of the core and the macro in doc/ | doc/layout.rst |
+| `make lef`, `make views` | the macro's LEF from its GDS, and the Verilog module and the symbol from cells/hawfold.spice | Integration, above |
 
 ## Tools
 
