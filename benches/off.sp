@@ -33,8 +33,14 @@ foreach mode 0 1
       echo "off bench: transient stopped early"
       quit 1
     end
+    let supply_avg = 1
+    let leak_avg = 1
     meas tran supply_avg avg i(vdd) from=10u to=20u
     meas tran leak_avg avg i(vforce) from=10u to=20u
+    if abs(supply_avg) >= 1 | abs(leak_avg) >= 1
+      echo "off bench: a measure failed"
+      quit 1
+    end
     let supply_na = abs(supply_avg)*1e9
     let leak_na = abs(leak_avg)*1e9
     echo "off case lp $mode out $level V: supply $&supply_na nA, leakage $&leak_na nA"
