@@ -3,6 +3,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := function settle loop gain iq offset noise psrr off
 LP_BENCHES := function settle loop gain iq offset toggle
+PIN_BENCHES := settle gain loop iq offset function off thd
 BLOCKS := hawfold_core hawfold_bias hawfold_enable
 BLOCK_GDS := $(BLOCKS:%=build/gds/%.gds)
 GDS := build/gds/hawfold.gds
@@ -29,14 +30,21 @@ views: lef
 lef: gds
 	$(PYTHON) views/write.py lef $(LEF) --gds $(GDS)
 
-# The whole buffer at tt in both modes: every bench once, and a table of the results for each
+# The whole buffer at tt in both modes and the pin variant: every bench once, and a table of the
+# results for each. Rows of signoff/pending miss at tt with lp high and in the pin variant, which
+# makes signoff exit 1, so those two runs carry a dash; their tables are removed first, so that a
+# run that fails to write one stops the job.
 typical: gds
+	rm -rf build/typical build/typical-lp build/typical-pin
 	$(SIGNOFF) sim signoff/hawfold.toml $(BENCHES) model --corner tt --out build/typical
-	$(SIGNOFF) sim signoff/hawfold_lp.toml $(LP_BENCHES) model --corner tt --out build/typical-lp
+	-$(SIGNOFF) sim signoff/hawfold_lp.toml $(LP_BENCHES) model --corner tt --out build/typical-lp
+	-$(SIGNOFF) sim signoff/hawfold_pin.toml $(PIN_BENCHES) --corner tt --out build/typical-pin
 	@echo "Main mode, lp low:"
 	@cat build/typical/spec/table.md
 	@echo "Low-power mode, lp high:"
 	@cat build/typical-lp/spec/table.md
+	@echo "Pin variant:"
+	@cat build/typical-pin/spec/table.md
 
 test: pytest signoff pending
 
@@ -77,9 +85,10 @@ layout-png: gds
 	$(PYTHON) layout/picture.py $(GDS) doc/hawfold_layout.png --width 620
 
 # DATASHEET PLOTS
-# Every bench of the buffer at the five corners in both modes on the extracted core, whose
-# spec/table.md the datasheet quotes, then the plots from the same run folders. A missed row makes
-# signoff exit 1, and the dash lets the run go on so that every figure is recorded.
+# Every bench of the buffer at the five corners in both modes on the extracted core, and of the pin
+# variant on its schematic, whose spec/table.md the datasheet quotes, then the plots from the same
+# run folders. A missed row makes signoff exit 1, and the dash lets the run go on so that every
+# figure is recorded.
 DATASHEET_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
 
 plots: gds
@@ -87,6 +96,8 @@ plots: gds
 	-$(SIGNOFF) sim signoff/hawfold_lp.toml $(LP_BENCHES) model --corner $(DATASHEET_CORNERS) -j 4 --out build/datasheet-lp
 	$(PYTHON) doc/plots.py build/datasheet doc/plots
 	$(PYTHON) doc/plots.py build/datasheet-lp doc/plots --prefix lp_ --span 1.6 --plots settling loop
+	-$(SIGNOFF) sim signoff/hawfold_pin.toml $(PIN_BENCHES) --corner $(DATASHEET_CORNERS) -j 4 --out build/datasheet-pin
+	$(PYTHON) doc/plots.py build/datasheet-pin doc/plots --schematic --prefix pin_ --span 3.5 --plots pin_settling pin_loop
 
 # PORTING NOTE, OUTSIDE CI
 # Both run schematics only: extraction renumbers the devices that the operating bench probes,

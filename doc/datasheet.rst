@@ -9,7 +9,8 @@ same step in 1.1 us at worst. Its core is a high modified recycling folded
 cascode (HMRFC) OTA with an nfet_01v8_lvt input quad, in which the recycling mirrors M3b and M4b
 share node n. Cc of 2.64 pF with a 4.2 kOhm zero resistor on out keeps the loop stable with the
 switch open. A bias generator derives every bias from a 1 uA reference current, and a power-down
-block turns every branch off and leaves out floating.
+block turns every branch off and leaves out floating. A pin variant, hawfold_pin, drives a pad
+into 5 kOhm and 50 pF through a class-AB stage (see Pin variant).
 
 Block diagram
 -------------
@@ -730,6 +731,245 @@ Application
   levels in the model's fits (2.3 kOhm at ss_cold and 0.9 V in the loop bench).
 - The ibias pin expects 1 uA sunk into it. The tail and every branch scale with it.
 
+Pin variant
+-----------
+
+hawfold_pin drives a pad into a board load of 5 kOhm to vdd/2 and up to 50 pF, as a buffered
+reference or DAC output. A single stage cannot: into 5 kOhm its gain would be Gm RL, about 1. The
+variant is a second top cell with pad in place of out and no lp pin. It takes the input quad, the
+recycling mirrors, the bias block with lp tied high and the power-down block from hawfold
+unchanged, and replaces hawfold_output by hawfold_classab. The class-AB stage inverts, so inp drives
+the side of the quad whose drain x2 feeds the output devices.
+
+- The output branch keeps M5 to M10, with M5 and M6 at 5/1 (doc/failures/pin-mp-headroom.rst).
+  The drain of M6 is gp, the gate of the output PMOS MP (lvt, 22/0.5), and the drain of M8 is gn,
+  the gate of the output NMOS MN (100/0.5).
+- A floating pair sits between gp and gn, an lvt PMOS MFP (4/1) and an NMOS MFN (2/1), each taking
+  about half of the 0.8 uA branch. Its gates cp and cn come from two diode stacks, each a replica of
+  the output device over a replica of the floating device, so that Vsg(MP) + Vsg(MFP) and Vgs(MN) +
+  Vgs(MFN) are held and MP and MN carry about 22 uA at tt. A copy of the pair between y1p and y1 keeps
+  the left branch at the same voltages.
+- Miller compensation runs from the pad to each gate: 3.4 pF (cap_mim_m3_1, 41 by 41 um) with 29
+  kOhm to gp and 12 kOhm to gn (res_high_po), different for the reasons in
+  doc/failures/pin-nulling-resistors.rst.
+- With en low, clamps pull gp and cp to vdd and gn and cn to vss, a pfet_01v8 header of 40/0.15
+  opens MP's source, and the pad floats (doc/failures/pin-off-floating-gates.rst).
+
+::
+
+                 vdd ----------------------+------------- header (en) ---+
+       hawfold_input, hawfold_mirror       |                             |
+       (lp tied high)                      M5          M6                MP (gate gp)
+  inn -- quad side x1 (M1a)               y1p          gp ----+-- 29k -- 3.4p --+
+  inp -- quad side x2 (M2a)              MRP|MRN     MFP|MFN  |                 +--- pad
+                                          y1           gn ----+-- 12k -- 3.4p --+
+                                          M7, M9      M8, M10                MN (gate gn)
+                 vss ----------------------+-------------------------------+
+  cp, cn: PMOS and NMOS translinear stacks, fed from vbn copies
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 72
+
+   * - Pin
+     - Direction
+     - Function
+   * - vdd
+     - supply
+     - 1.62 to 1.98 V
+   * - vss
+     - ground
+     - substrate and return
+   * - en
+     - input
+     - enable, active high; low turns every branch off and floats the pad
+   * - ibias
+     - input
+     - 1 uA reference sunk into the pin
+   * - inp
+     - input
+     - signal, from 1 kOhm with 1 ns edges; common-mode range from about 0.6 V, as hawfold's
+   * - inn
+     - input
+     - feedback input, tied to pad for a follower
+   * - pad
+     - output
+     - to the pad, into RL to vdd/2 and CL
+
+The benches load the pad with a plain resistor to a mid-supply source and a plain capacitor,
+because the load sits on the board and not on the die. The rows at a pad of 0.3 V or vdd - 0.3 V
+keep inp at vdd/2 and move the pad with a level shift in the feedback, because the input quad
+does not reach 0.3 V. THD is taken with an inverting gain of -1 for the same reason.
+
+The variant is judged on its schematics with estimated wire loads and is not drawn yet. Its rows
+are the project's own, in signoff/hawfold_pin.toml. Figures below are from the `make plots` run of
+2026-12-26 (build/datasheet-pin), schematic, worst over the five corners unless named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 16 14 18 12
+
+   * - Row
+     - Limit
+     - Worst
+     - Where
+     - Label
+   * - Settling to 0.1% on the pad, 0.65 V to 1.15 V and back
+     - at most 3 us
+     - 2.45 us
+     - ff_hot, falling
+     - schematic
+   * - Slew rate on the pad, both edges
+     - at least 0.5 V/us
+     - 0.31 V/us (missed)
+     - ff_hot, rising
+     - schematic
+   * - Open-loop DC gain, pad 0.3 V to vdd - 0.3 V
+     - at least 66 dB
+     - 68.4 dB
+     - ff_hot, 1.68 V
+     - schematic
+   * - UGB with RL 5 kOhm and 50 pF
+     - at least 1 MHz
+     - 0.66 MHz (missed)
+     - ff_hot, 1.68 V
+     - schematic
+   * - Phase margin, CL 10 and 50 pF, RL 5 kOhm and open, pad 0.3 V, 0.9 V, vdd - 0.3 V
+     - at least 60 deg
+     - 61.8 deg
+     - ff_cold, 1.68 V, RL open, 50 pF
+     - schematic
+   * - Gain margin at the same points
+     - at least 10 dB
+     - 11.2 dB
+     - ss_cold, 1.32 V, RL 5 kOhm, 10 pF
+     - schematic
+   * - Quiescent supply current, tt
+     - at most 30 uA
+     - 29.42 uA
+     - tt
+     - schematic
+   * - Quiescent supply current, every corner
+     - at most 55 uA
+     - 36.24 uA
+     - ff_cold
+     - schematic
+   * - Input offset sigma, 40 samples a corner
+     - at most 3 mV
+     - 2.84 mV
+     - ff_hot
+     - schematic
+   * - Whole variant from enable through a step sequence
+     - at most 3 us
+     - 2.45 us
+     - ff_hot
+     - schematic
+   * - Enable to pad within 0.1%
+     - at most 10 us
+     - 2.92 us
+     - ff_hot
+     - schematic
+   * - Disabled supply current, pad at 0.3 V and 1.5 V, tt
+     - at most 10 nA
+     - 0.17 nA
+     - tt
+     - schematic
+   * - Disabled supply current, every corner
+     - at most 100 nA
+     - 23.3 nA
+     - ff_hot
+     - schematic
+   * - Current into the pad when disabled, tt and every corner
+     - 10 nA, 100 nA
+     - 0.011 nA, 13.2 nA
+     - tt, ff_hot
+     - schematic
+   * - THD at 10 kHz, 1 Vpp about 0.9 V (stretch)
+     - at most -60 dB
+     - -52.0 dB (missed)
+     - ff_hot
+     - schematic
+   * - Phase margin, mean minus three sigma of 40 samples (own row)
+     - at least 60 deg
+     - 50.66 deg (missed)
+     - ss_cold
+     - schematic
+   * - Gain margin, mean minus three sigma of 40 samples (own row)
+     - at least 10 dB
+     - 9.60 dB (missed)
+     - ss_cold
+     - schematic
+   * - Quiescent supply current, mean plus three sigma of 40 samples (own row)
+     - at most 30 uA
+     - 36.22 uA (missed)
+     - tt
+     - schematic
+
+The missed rows stand in signoff/pending. UGB and slew follow the first stage, whose Gm and slew
+current fall by about 2.4 from ff_cold to ff_hot with lp high, while the phase margin with RL open at
+ff_cold bounds the Miller capacitance (doc/failures/pin-ugb-and-slew.rst). The quiescent current
+has a sigma of about 2.3 uA under mismatch at tt, and the margins follow it (doc/failures/pin-quiescent-mismatch.rst).
+Settling still holds at every corner, 2.45 us at worst (ff_hot), of which the slew takes about
+1.6 us.
+
+The two thin rows that CI judges at the nominal draw were run on 120 fixed-seed samples at ff_hot
+(`signoff sim signoff/hawfold_pin.toml gain --corner ff_hot --samples 120`, and the same for
+offset, 2026-12-26, schematic). The gain holds on every sample, lowest 67.02 dB on samples 1 to 40
+and 66.50 dB on 41 to 120, and the offset sigma is 2.84 mV on samples 1 to 40 and 2.81 mV on 41 to
+120.
+
+The quiescent currents of MP and MN from the iq bench, and the current of the device that does not
+drive at the pad extremes (the same run):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Supply
+     - MP and MN at vdd/2
+     - MP, pad at 0.3 V
+     - MN, pad at vdd - 0.3 V
+   * - tt
+     - 29.42 uA
+     - 21.68 uA
+     - 22.44 uA
+     - 8.04 uA
+   * - ss_cold
+     - 22.05 uA
+     - 14.64 uA
+     - 13.81 uA
+     - 6.19 uA
+   * - ss_hot
+     - 24.98 uA
+     - 17.14 uA
+     - 16.55 uA
+     - 6.82 uA
+   * - ff_cold
+     - 36.24 uA
+     - 28.56 uA
+     - 31.56 uA
+     - 10.01 uA
+   * - ff_hot
+     - 34.35 uA
+     - 26.28 uA
+     - 28.17 uA
+     - 8.96 uA
+
+At 0.3 V MN sinks the load's 120 uA or so, and MP keeps about its quiescent current, since its
+Vsd grows and its replica sits at a fixed one. At vdd - 0.3 V MP sources the load, and MN keeps 6 to
+10 uA. Neither device turns off at any corner.
+
+.. figure:: plots/pin_settling.png
+   :width: 720
+
+   Settling on the pad into 5 kOhm to vdd/2 and 50 pF, both edges, five corners (schematic).
+
+.. figure:: plots/pin_loop.png
+   :width: 640
+
+   Loop gain and phase of the follower at 0.9 V with 50 pF, RL 5 kOhm and open, five corners
+   (schematic).
+
 Not run
 -------
 
@@ -741,3 +981,5 @@ Not run
 - Noise is from .noise, which ngspice has only for the continuous circuit. The noise held on the
   capacitor is the model's estimate, with the switch's noise taken as kT/C.
 - The model describes the follower with the switch closed at the settle step's two final levels.
+- The pin variant ran on its schematics only, with estimated wire loads. Its noise and PSRR
+  were not run, and its crossing corners were not run.

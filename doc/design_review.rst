@@ -363,3 +363,75 @@ tail from the vcpo line, which sits on the edge of the 0.1% band of the 0.3 V st
 model does not carry it. A bypass capacitor on vcpo removed the tail but exposed the model's larger
 overshoot on the 0.2 V falling step, so it was taken out again, and the model row stays thin
 (doc/failures/model-row-vcpo-tail.rst).
+
+Pin variant
+-----------
+
+F2 and F3 come from the third round's review of the plan's pin-variant section. P1 to P5 were found
+while the variant was built. Unless a case says otherwise, the figures are from the `make plots` run
+of 2026-12-26 (build/datasheet-pin), which runs every bench of signoff/hawfold_pin.toml on the
+schematics, with their estimated wire loads, at the five corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 28 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - F2
+     - Cascode compensation into x2 and z2 is unstable at 50 pF: with lp high M6 and M8 carry
+       0.83 uA, and their gm is 0.4 Gm1, so the cascode corner sits under the crossover.
+     - blocks the pin pm and settle rows
+     - Miller compensation from the pad to gp and to gn with nulling resistors (P3), and a gain
+       margin row. The worst phase margin is 61.8 deg (ff_cold, pad at vdd - 0.3 V, RL open,
+       50 pF) and the worst gain margin 11.2 dB (ss_cold, pad at 1.32 V, RL 5 kOhm, 10 pF).
+     - pin loop bench: CL 10 and 50 pF, RL 5 kOhm and open, pad at 0.3 V, 0.9 V and vdd - 0.3 V,
+       every corner (pm and gm rows)
+   * - F3
+     - With en low, gp and gn float and MP and MN keep about 12 uA; a clamped lvt MP still leaks
+       microamps at ff_hot.
+     - blocks the pin disabled-current row
+     - Clamps on gp and gn, a pfet_01v8 header of 40/0.15 on MP's source, and clamps on cp and cn
+       (P2). MN needs no footer: the pad leaks 13.2 nA at ff_hot. The supply current is 0.17 nA at
+       tt and 23.3 nA at ff_hot.
+     - pin off bench, pad forced to 0.3 V and 1.5 V, every corner (off_supply and off_pad rows)
+   * - P1
+     - A 400 um lvt MP in weak inversion left M6 in triode: 54.0 dB of gain at ss_hot and 43.6 dB
+       at ff_hot.
+     - blocks the pin gain row
+     - MP 22/0.5 and M5, M6 at 5/1 (doc/failures/pin-mp-headroom.rst). Worst gain 68.4 dB
+       (ff_hot, 1.68 V). MP's gm/Id is then about 12, so the quiescent current is 22 uA at tt.
+     - pin gain row, five pad levels, every corner
+   * - P2
+     - The floating pair's gates were left floating with en low: about 1 uA at the cold corners.
+     - blocks the pin disabled-current row
+     - Clamps on cp and cn (doc/failures/pin-off-floating-gates.rst).
+     - pin off rows
+   * - P3
+     - One nulling resistor could not hold the phase margin at ff_cold and the gain margin at
+       ss_cold together.
+     - blocks pm or gm
+     - 29 kOhm to gp and 12 kOhm to gn (doc/failures/pin-nulling-resistors.rst).
+     - pin pm and gm rows
+   * - P4
+     - With replicas at MP's and MN's length, the supply current at tt has a sigma of 3.91 uA over
+       40 samples, nearly all of it in MP and MN, and the margins with RL open follow it.
+     - degrades iq, pm and gm, open
+     - Long replicas and a long stack mirror: 2.26 uA. At mean minus three sigma the phase margin is
+       50.66 deg (ss_cold), the gain margin 9.60 dB (ss_cold), and the supply current at mean
+       plus three sigma 36.22 uA at tt (doc/failures/pin-quiescent-mismatch.rst, three attempts).
+     - pm_3sigma, gm_3sigma and iq_3sigma, in signoff/pending
+   * - P5
+     - UGB 0.66 MHz and slew 0.31 V/us at ff_hot: the lp first stage's Gm and slew current fall
+       by 2.4 from ff_cold to ff_hot.
+     - blocks the pin ugb and slew rows, open
+     - None within the 30 uA row and the phase margin at ff_cold
+       (doc/failures/pin-ugb-and-slew.rst, three attempts). Settling holds, 2.45 us at ff_hot.
+     - ugb and slew rows, in signoff/pending
+
+The planted fault tests/faults/classab_stack_ratio.patch draws the MP replica of the PMOS loop at
+half its width, which raises the quiescent current from 29.4 to 37.6 uA at tt, and the iq row
+catches it.

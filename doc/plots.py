@@ -305,6 +305,75 @@ def plot_model(run, label, corners, out):
     return save(figure, out, "model")
 
 
+def plot_pin_settling(run, label, corners, out):
+    figure, axes = plt.subplots(2, 2, figsize=(8, 5.6), sharex=True)
+    for corner in corners:
+        plot = raw_plot(run_folder(run, "settle", corner) / "pin_settle.raw")
+        time = plot["time"].real
+        pad = plot["v(pad)"].real
+        try:
+            edges = find_edges(time, plot["v(src)"].real)
+            if len(edges) != 2:
+                raise PlotError(f"pin_settle.raw at {corner}: {len(edges)} edges, two expected")
+            results = settle_edges(time, pad, edges)
+        except (SettlingError, RawFileError) as error:
+            raise PlotError(f"pin_settle.raw at {corner}: {error}") from None
+
+        for column, result in enumerate(results):
+            inside = (time >= result.edge.before - 0.2e-6) & (time <= result.stop)
+            since = (time[inside] - result.edge.time) * 1e6
+            error_percent = (pad[inside] - result.final) / abs(result.step) * 100
+            axes[0, column].plot(since, pad[inside], color=COLORS[corner], lw=1)
+            axes[1, column].plot(since, error_percent, color=COLORS[corner], lw=1,
+                                 label=f"{corner}, {result.settle_us:.2f} us")
+
+    for column, edge in enumerate(["rising edge", "falling edge"]):
+        axes[0, column].set_title(edge, fontsize=9)
+        axes[1, column].axhspan(-0.1, 0.1, color="0.85", label="0.1% band")
+        axes[1, column].set_ylim(-0.5, 0.5)
+        axes[1, column].set_xlim(-0.1, SPAN_US)
+        axes[1, column].set_xlabel("time from edge (us)")
+        axes[1, column].legend(fontsize=7, loc="upper right")
+    axes[0, 0].set_ylabel("v(pad) (V)")
+    axes[1, 0].set_ylabel("error (% of step)")
+    for axis in axes.flat:
+        axis.grid(True, lw=0.3)
+    title(figure, "Settling on the pad into 5 kOhm to vdd/2 and 50 pF, 0.65 V to 1.15 V and back",
+          f"{label}/spec/settle")
+    figure.tight_layout()
+    return save(figure, out, "settling")
+
+
+def plot_pin_loop(run, label, corners, out):
+    figure, (magnitude, phase) = plt.subplots(2, 1, figsize=(7, 5.6), sharex=True)
+    for corner in corners:
+        folder = run_folder(run, "loop", corner)
+        for record, load, style in (("pin_loop.raw", "RL 5 kOhm", "-"),
+                                    ("pin_loop_open.raw", "RL open", "--")):
+            plot = raw_plot(folder / record)
+            frequency = plot["frequency"].real
+            gain = plot["loop_gain"]
+            magnitude.semilogx(frequency, 20 * np.log10(np.abs(gain)), style,
+                               color=COLORS[corner], lw=1, label=f"{corner}, {load}")
+            phase.semilogx(frequency, plot["loop_phase"].real, style, color=COLORS[corner], lw=1)
+
+    magnitude.axhline(0, color="0.5", lw=0.6)
+    magnitude.set_ylim(-60, 140)
+    magnitude.set_ylabel("loop gain (dB)")
+    magnitude.legend(fontsize=6, ncol=2, loc="upper right")
+    phase.axhline(-120, color="0.5", lw=0.6, ls=":")
+    phase.text(0.02, -116, "60 deg margin", fontsize=7, color="0.4")
+    phase.set_ylim(-300, 10)
+    phase.set_ylabel("loop phase (deg)")
+    phase.set_xlabel("frequency (Hz)")
+    for axis in (magnitude, phase):
+        axis.grid(True, which="both", lw=0.3)
+    title(figure, "Loop gain of the follower, pad at 0.9 V, CL 50 pF, RL 5 kOhm and open",
+          f"{label}/spec/loop")
+    figure.tight_layout()
+    return save(figure, out, "loop")
+
+
 PLOTS = {
     "settling": plot_settling,
     "loop": plot_loop,
@@ -312,6 +381,8 @@ PLOTS = {
     "offset": plot_offset,
     "noise": plot_noise,
     "model": plot_model,
+    "pin_settling": plot_pin_settling,
+    "pin_loop": plot_pin_loop,
 }
 
 
@@ -319,15 +390,19 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Write the datasheet's PNG plots from a signoff sim run folder.")
     parser.add_argument("run", help="the --out folder of signoff sim, holding spec/BENCH/CORNER")
     parser.add_argument("out", help="folder for the PNG files")
-    parser.add_argument("--plots", nargs="+", choices=list(PLOTS), default=list(PLOTS),
-                        help="plots to make (default: all)")
+    parser.add_argument("--plots", nargs="+", choices=list(PLOTS), default=list(PLOTS)[:6],
+                        help="plots to make (default: the six of the buffer)")
     parser.add_argument("--corners", default=",".join(CORNERS), help="comma-separated corners")
     parser.add_argument("--offset-samples", type=int, default=40, help="mismatch samples a corner")
     parser.add_argument("--prefix", default="", help="prefix of the PNG names, e.g. lp_")
     parser.add_argument("--span", type=float, default=0.8, help="us after each edge in the settling plots")
+    parser.add_argument("--schematic", action="store_true",
+                        help="the run simulated schematics only, as the pin variant's does")
     arguments = parser.parse_args(argv)
-    global PREFIX, SPAN_US
+    global PREFIX, SPAN_US, SOURCE
     PREFIX, SPAN_US = arguments.prefix, arguments.span
+    if arguments.schematic:
+        SOURCE = "schematic"
 
     run = Path(arguments.run)
     out = Path(arguments.out)
@@ -337,7 +412,8 @@ def main(argv=None):
         parser.error(f"corners must be among {', '.join(CORNERS)}")
     label = arguments.run.rstrip("/")
     try:
-        check_extracted(run)
+        if not arguments.schematic:
+            check_extracted(run)
     except PlotError as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1

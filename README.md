@@ -9,7 +9,9 @@ The datasheet is doc/datasheet.rst. Its core is a
 high modified recycling folded cascode (HMRFC) OTA with an nfet_01v8_lvt input quad, in which the
 recycling mirrors M3b and M4b share node n. A bias generator derives every bias from a 1 uA bench
 current, and a power-down block turns every branch off and leaves the output floating. A static
-pin, lp, puts the whole buffer on a third of its current for a SAR that converts slowly.
+pin, lp, puts the whole buffer on a third of its current for a SAR that converts slowly. A pin
+variant, hawfold_pin, drives a pad into 5 kOhm and 50 pF through a class-AB output stage from the
+same blocks (see Pin variant).
 
 ```
                        vdd
@@ -140,6 +142,46 @@ the transistors' tail from the vcpo line sits on the edge of the band
 (doc/failures/model-row-vcpo-tail.rst). With lp high one point misses, +21.6% at tt on the 1.0 V to
 0.8 V edge, and the low-power model row stands in signoff/pending (doc/failures/model-small-steps.rst).
 
+### Pin variant
+
+hawfold_pin runs its core with lp tied high and replaces the output branch by hawfold_classab.
+It is not drawn yet: its rows, the project's own in signoff/hawfold_pin.toml, are judged on the
+schematics with estimated wire loads, at RL 5 kOhm to vdd/2 and CL 50 pF unless a row names another
+load. The figures are from the `make plots` run of 2026-12-26 (build/datasheet-pin/spec/table.md).
+
+| Row | Limit | Schematic, worst | Where |
+|---|---|---|---|
+| Settling to 0.1% on the pad, 0.65 V to 1.15 V and back | at most 3 us | 2.45 us | ff_hot, falling |
+| Slew rate on the pad | at least 0.5 V/us | 0.31 V/us (missed) | ff_hot, rising |
+| Open-loop DC gain, pad 0.3 V to vdd - 0.3 V | at least 66 dB | 68.4 dB | ff_hot, 1.68 V |
+| UGB with the load | at least 1 MHz | 0.66 MHz (missed) | ff_hot, 1.68 V |
+| Phase margin, CL 10 and 50 pF, RL 5 kOhm and open, pad 0.3 V, 0.9 V, vdd - 0.3 V | at least 60 deg | 61.8 deg | ff_cold, RL open, 50 pF |
+| Gain margin at the same points | at least 10 dB | 11.2 dB | ss_cold, RL 5 kOhm, 10 pF |
+| Quiescent supply current | at most 30 uA | 29.42 uA | tt |
+| Quiescent supply current, every corner | at most 55 uA | 36.24 uA | ff_cold |
+| Input offset sigma, 40 samples a corner | at most 3 mV | 2.84 mV | ff_hot |
+| Whole variant from enable through a step sequence | at most 3 us | 2.45 us | ff_hot |
+| Enable to pad within 0.1% | at most 10 us | 2.92 us | ff_hot |
+| Disabled supply current, pad at 0.3 V and 1.5 V | 10 nA at tt, 100 nA | 0.17 nA, 23.3 nA | tt, ff_hot |
+| Current into the pad when disabled | 10 nA at tt, 100 nA | 0.011 nA, 13.2 nA | tt, ff_hot |
+| THD at 10 kHz, 1 Vpp about 0.9 V (stretch) | at most -60 dB | -52.0 dB (missed) | ff_hot |
+| Phase margin, mean minus three sigma of 40 samples (own row) | at least 60 deg | 50.66 deg (missed) | ss_cold |
+| Gain margin, mean minus three sigma of 40 samples (own row) | at least 10 dB | 9.60 dB (missed) | ss_cold |
+| Supply current, mean plus three sigma of 40 samples (own row) | at most 30 uA | 36.22 uA (missed) | tt |
+
+UGB and slew follow the low-power first stage, whose Gm and slew current fall by about 2.4 from
+ff_cold to ff_hot, and the class-AB quiescent current has a sigma of about 2.3 uA under mismatch,
+which the margins follow. The missed rows stand in signoff/pending, with their notes in
+doc/failures/. MP and MN carry 21.7 uA each at tt (14.6 uA at ss_cold, 28.6 uA at ff_cold), and the
+device that does not drive keeps at least 6.2 uA at the pad extremes (doc/datasheet.rst, Pin
+variant).
+
+The two thin rows that CI judges at the nominal draw were run on 120 fixed-seed samples at ff_hot
+(`signoff sim signoff/hawfold_pin.toml gain --corner ff_hot --samples 120`, and the same for
+offset, 2026-12-26, schematic). The gain holds on every sample, lowest 67.02 dB on samples 1 to 40
+and 66.50 dB on 41 to 120, and the offset sigma is 2.84 mV on samples 1 to 40 and 2.81 mV on 41 to
+120.
+
 The drawn core takes 6,870 um² (Cc, the low-power zero and the band left for the bias block
 included) against a budget of 8,000 um². The macro, with the bias and power-down blocks, its
 supply ring and pins, takes 60.82 by 138.07 um, 8,397 um² against 9,000 um². Both are clean in
@@ -167,6 +209,9 @@ ff_cold and ff_hot (1.98 V, -40 and 85 C, passives low).
 | inp | input | signal, from 1 kOhm with 1 ns edges |
 | inn | input | feedback input, tied to out |
 | out | output | to the sampling switch and 2 pF |
+
+hawfold_pin has the pins vdd, vss, en, ibias, inp, inn and pad, in that order: lp is tied high
+inside, and pad takes the place of out.
 
 ## Integration
 
@@ -208,8 +253,8 @@ hold the sampling capacitor while the buffer sleeps.
 
 ## Running it
 
-The main job draws the core, runs the whole buffer at tt through every bench in both modes and
-prints a table of results for each:
+The main job draws the core, runs the whole buffer at tt through every bench in both modes, and
+the pin variant through its benches, and prints a table of results for each:
 
     make typical
 
@@ -223,7 +268,7 @@ outside CI, and their results are recorded with the commands that made them.
 
 | Target | Runs | Record |
 |---|---|---|
-| `make plots` | every bench and the model at the five corners in both modes, then the datasheet's plots into doc/plots/ | doc/datasheet.rst |
+| `make plots` | every bench and the model at the five corners in both modes, and every bench of the pin variant, then the datasheet's plots into doc/plots/ | doc/datasheet.rst |
 | `make crossings` | settle, gain, loop and function at eight corners that cross the locked ones, in both modes (toggle too with lp high) | doc/crossings.rst |
 | `make offset-seed` | the offset row with another seed and 100 samples | doc/crossings.rst |
 | `make inversion` | gm/Id of every device group at tt, ss_cold and ff_hot (schematic) | doc/porting.rst |
@@ -245,16 +290,16 @@ CI prints.
 
 | Path | Contents |
 |---|---|
-| cells/ | one SPICE subcircuit a block: hawfold_input, hawfold_mirror, hawfold_output, hawfold_bias, hawfold_enable; hawfold_core and hawfold are instances only |
+| cells/ | one SPICE subcircuit a block: hawfold_input, hawfold_mirror, hawfold_output, hawfold_bias, hawfold_enable, hawfold_classab; hawfold_core, hawfold and hawfold_pin are instances and estimated wire loads only |
 | layout/ | hawfold_core.py, hawfold_bias.py and hawfold_enable.py, which draw the three blocks on klayout.db from the kit's Magic device generators into build/gds/, with drawing.py, their shared helpers; hawfold.py, which places and routes the three as the macro; and picture.py for the PNGs |
 | benches/ | plain ngspice decks, one a bench, the sampler load and the function bench's sequence, which the buffer's deck and the macro's deck share |
 | views/ | write.py, which writes verilog/hawfold.v and xschem/hawfold.sym from cells/hawfold.spice and the LEF from the macro's GDS |
 | verilog/, xschem/ | the black-box module and the symbol, written by views/write.py |
-| measure/ | settling, slew, wake and mode-change measurement from ngspice raw files |
+| measure/ | settling, slew, wake, step-sequence and mode-change measurement from ngspice raw files |
 | model/ | the settling model: its equations, the fits to block runs, and the model bench's command |
 | porting/ | the K sweep, the operating-point bench and the two comparisons of the porting note, with their variant cells |
 | mismatch/ | the mismatch shares: one unit of each device group shifted by one sigma of threshold, and the table of the shares |
-| signoff/ | hawfold.toml (the whole buffer, lp low), hawfold_lp.toml (lp high), hawfold_core.toml (the drawn core), hawfold_macro.toml (the drawn macro), the locked limits and the pending list |
+| signoff/ | hawfold.toml (the whole buffer, lp low), hawfold_lp.toml (lp high), hawfold_core.toml (the drawn core), hawfold_macro.toml (the drawn macro), hawfold_pin.toml (the pin variant), the locked limits and the pending list |
 | crossings/ | the configurations of the crossing corners, one a mode, run outside CI |
 | tests/ | pytest cases, their input files in tests/cases/, and planted faults in tests/faults/ |
 | doc/ | datasheet and its plots (doc/plots.py makes them), model, porting note, design review, layout, crossing runs, the layout picture and notes on design failures |
@@ -275,6 +320,20 @@ CI prints.
 | toggle | toggle (lp high only) | follower holding 0.9 V with the switch closed, lp raised at 5 us and lowered at 15 us; the output's time back within 0.1% after each edge, and the supply current of each mode |
 | model | model | block runs of the buffer (benches/model/blocks.sp, then benches/model/recovery.sp at the model's slew rate) give the model's parameters at the corner; the model predicts both edges of three steps, and benches/settle.sp and benches/model/steps.sp are run on the same netlists to compare |
 | macro function (hawfold_macro) | function, wake | the function bench's sequence on the whole macro as Magic extracts it, routes included, from benches/macro_function.sp, which reads no cell file |
+
+The pin variant's benches, benches/pin_*.sp, load the pad with RL 5 kOhm to vdd/2 and CL 50 pF
+from benches/pin_load.spice, a plain resistor and capacitor because the load is on the board.
+
+| Bench | Rows | Run |
+|---|---|---|
+| pin settle | settle, slew | follower, 0.65 V to 1.15 V and back, 6 us a step |
+| pin gain | gain | open loop with a DC servo, inp at vdd/2 and the pad at 0.3, 0.6, 0.9, 1.2 V and vdd - 0.3 V by a level shift in the servo path |
+| pin loop | ugb, pm, gm, pm_3sigma, gm_3sigma | loop gain by voltage and current injection at inn, inp at vdd/2, twelve points: pad at 0.3 V, 0.9 V and vdd - 0.3 V, CL 10 and 50 pF, RL 5 kOhm and open |
+| pin iq | iq, iq_corners, iq_3sigma | supply current with the pad at vdd/2, then MP's and MN's currents at vdd/2, 0.3 V and vdd - 0.3 V, read by device name from the schematic |
+| pin offset | offset | follower at vdd/2, 40 mismatch samples at each corner |
+| pin function | function, wake | from power-down through five steps on the pad, 6 us each, measured by measure/sequence.py |
+| pin off | off_supply, off_pad and their every-corner rows | en low, pad forced to 0.3 V and 1.5 V |
+| pin thd | thd (stretch) | inverting gain of -1 with 100 kOhm resistors, 10 kHz, 1 Vpp on the pad about 0.9 V, fourier on the last of three periods |
 
 Every bench drives inp through 1 kOhm with 1 ns edges and loads out with an lvt transmission gate and
 a 2 pF MIM capacitor. Settling and slew are judged on the capacitor. The band is 0.1% of the step, or
@@ -302,7 +361,7 @@ benches/lp_low.spice, and signoff/hawfold_lp.toml sets it high from its corners,
 corners of the main mode. The low-power rows are the project's own, and the
 results below list them with their limits.
 
-Five planted faults guard the design. tests/faults/cc_without_zero.patch puts the Cc top plates on out
+Six planted faults guard the design. tests/faults/cc_without_zero.patch puts the Cc top plates on out
 in the schematic and in the layout script, and the phase margin row must catch it.
 tests/faults/tail_reference_ratio.patch draws the tail reference row at twice its units' width in
 the bias block's layout script and its schematic, which halves every bias current and the slew
@@ -313,3 +372,6 @@ tests/faults/mirror_unit_on_x2.patch lands one M3a unit's drain on x2 in the lay
 must catch it.
 tests/faults/lp_switch_polarity.patch wires the bias block's mode pin to the inverted mode, so lp high
 runs the full current, and the low-power configuration's iq row must catch it.
+tests/faults/classab_stack_ratio.patch draws the MP replica of the pin variant's PMOS loop at half
+its width, which raises the quiescent current of MP and MN, and the pin configuration's iq row must
+catch it.
