@@ -144,25 +144,25 @@ def save(figure, out, name):
 
 # PLOTS
 
-def plot_settling(run, label, corners, out):
+def settling_figure(run, label, corners, out, record, signal, what, before_us=0.1):
     figure, axes = plt.subplots(2, 2, figsize=(8, 5.6), sharex=True)
     for corner in corners:
-        plot = raw_plot(run_folder(run, "settle", corner) / "settle.raw")
+        plot = raw_plot(run_folder(run, "settle", corner) / record)
         time = plot["time"].real
-        hold = plot["v(hold)"].real
+        value = plot[signal].real
         try:
             edges = find_edges(time, plot["v(src)"].real)
             if len(edges) != 2:
-                raise PlotError(f"settle.raw at {corner}: {len(edges)} edges, two expected")
-            results = settle_edges(time, hold, edges)
+                raise PlotError(f"{record} at {corner}: {len(edges)} edges, two expected")
+            results = settle_edges(time, value, edges)
         except (SettlingError, RawFileError) as error:
-            raise PlotError(f"settle.raw at {corner}: {error}") from None
+            raise PlotError(f"{record} at {corner}: {error}") from None
 
         for column, result in enumerate(results):
-            inside = (time >= result.edge.before - 0.1e-6) & (time <= result.stop)
+            inside = (time >= result.edge.before - before_us * 1e-6) & (time <= result.stop)
             since = (time[inside] - result.edge.time) * 1e6
-            error_percent = (hold[inside] - result.final) / abs(result.step) * 100
-            axes[0, column].plot(since, hold[inside], color=COLORS[corner], lw=1)
+            error_percent = (value[inside] - result.final) / abs(result.step) * 100
+            axes[0, column].plot(since, value[inside], color=COLORS[corner], lw=1)
             axes[1, column].plot(since, error_percent, color=COLORS[corner], lw=1,
                                  label=f"{corner}, {result.settle_us:.3f} us")
 
@@ -170,17 +170,21 @@ def plot_settling(run, label, corners, out):
         axes[0, column].set_title(edge, fontsize=9)
         axes[1, column].axhspan(-0.1, 0.1, color="0.85", label="0.1% band")
         axes[1, column].set_ylim(-0.5, 0.5)
-        axes[1, column].set_xlim(-0.05, SPAN_US)
+        axes[1, column].set_xlim(-before_us / 2, SPAN_US)
         axes[1, column].set_xlabel("time from edge (us)")
         axes[1, column].legend(fontsize=7, loc="upper right")
-    axes[0, 0].set_ylabel("v(hold) (V)")
+    axes[0, 0].set_ylabel(f"{signal} (V)")
     axes[1, 0].set_ylabel("error (% of step)")
     for axis in axes.flat:
         axis.grid(True, lw=0.3)
-    title(figure, "Settling on the 2 pF hold capacitor, 0.65 V to 1.15 V and back",
-          f"{label}/spec/settle")
+    title(figure, what, f"{label}/spec/settle")
     figure.tight_layout()
     return save(figure, out, "settling")
+
+
+def plot_settling(run, label, corners, out):
+    return settling_figure(run, label, corners, out, "settle.raw", "v(hold)",
+                           "Settling on the 2 pF hold capacitor, 0.65 V to 1.15 V and back")
 
 
 def plot_loop(run, label, corners, out):
@@ -306,42 +310,9 @@ def plot_model(run, label, corners, out):
 
 
 def plot_pin_settling(run, label, corners, out):
-    figure, axes = plt.subplots(2, 2, figsize=(8, 5.6), sharex=True)
-    for corner in corners:
-        plot = raw_plot(run_folder(run, "settle", corner) / "pin_settle.raw")
-        time = plot["time"].real
-        pad = plot["v(pad)"].real
-        try:
-            edges = find_edges(time, plot["v(src)"].real)
-            if len(edges) != 2:
-                raise PlotError(f"pin_settle.raw at {corner}: {len(edges)} edges, two expected")
-            results = settle_edges(time, pad, edges)
-        except (SettlingError, RawFileError) as error:
-            raise PlotError(f"pin_settle.raw at {corner}: {error}") from None
-
-        for column, result in enumerate(results):
-            inside = (time >= result.edge.before - 0.2e-6) & (time <= result.stop)
-            since = (time[inside] - result.edge.time) * 1e6
-            error_percent = (pad[inside] - result.final) / abs(result.step) * 100
-            axes[0, column].plot(since, pad[inside], color=COLORS[corner], lw=1)
-            axes[1, column].plot(since, error_percent, color=COLORS[corner], lw=1,
-                                 label=f"{corner}, {result.settle_us:.2f} us")
-
-    for column, edge in enumerate(["rising edge", "falling edge"]):
-        axes[0, column].set_title(edge, fontsize=9)
-        axes[1, column].axhspan(-0.1, 0.1, color="0.85", label="0.1% band")
-        axes[1, column].set_ylim(-0.5, 0.5)
-        axes[1, column].set_xlim(-0.1, SPAN_US)
-        axes[1, column].set_xlabel("time from edge (us)")
-        axes[1, column].legend(fontsize=7, loc="upper right")
-    axes[0, 0].set_ylabel("v(pad) (V)")
-    axes[1, 0].set_ylabel("error (% of step)")
-    for axis in axes.flat:
-        axis.grid(True, lw=0.3)
-    title(figure, "Settling on the pad into 5 kOhm to vdd/2 and 50 pF, 0.65 V to 1.15 V and back",
-          f"{label}/spec/settle")
-    figure.tight_layout()
-    return save(figure, out, "settling")
+    return settling_figure(run, label, corners, out, "pin_settle.raw", "v(pad)",
+                           "Settling on the pad into 5 kOhm to vdd/2 and 50 pF, 0.65 V to 1.15 V "
+                           "and back", before_us=0.2)
 
 
 def plot_pin_loop(run, label, corners, out):
