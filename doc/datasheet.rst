@@ -744,8 +744,8 @@ the side of the quad whose drain x2 feeds the output devices.
 - The output branch keeps M5 to M10, with M5 and M6 at 5/1 (doc/failures/pin-mp-headroom.rst).
   The drain of M6 is gp, the gate of the output PMOS MP (lvt, 22/0.5), and the drain of M8 is gn,
   the gate of the output NMOS MN (100/0.5).
-- A floating pair sits between gp and gn, an lvt PMOS MFP (4/1) and an NMOS MFN (2/1), each taking
-  about half of the 0.8 uA branch. Its gates cp and cn come from two diode stacks, each a replica of
+- A floating pair sits between gp and gn, an lvt PMOS MFP (4/1) and an NMOS MFN (2/1), which share
+  the 0.8 uA branch. Its gates cp and cn come from two diode stacks, each a replica of
   the output device over a replica of the floating device, so that Vsg(MP) + Vsg(MFP) and Vgs(MN) +
   Vgs(MFN) are held and MP and MN carry about 22 uA at tt. A copy of the pair between y1p and y1 keeps
   the left branch at the same voltages.
