@@ -187,33 +187,41 @@ def plot_settling(run, label, corners, out):
                            "Settling on the 2 pF hold capacitor, 0.65 V to 1.15 V and back")
 
 
-def plot_loop(run, label, corners, out):
+def loop_figure(run, label, corners, out, records, what, gain_range, phase_low):
     figure, (magnitude, phase) = plt.subplots(2, 1, figsize=(7, 5.6), sharex=True)
+    low = None
     for corner in corners:
         folder = run_folder(run, "loop", corner)
-        for state, style in (("closed", "-"), ("open", "--")):
-            plot = raw_plot(folder / f"loop_{state}.raw")
+        for record, case, style in records:
+            plot = raw_plot(folder / record)
             frequency = plot["frequency"].real
             gain = plot["loop_gain"]
             magnitude.semilogx(frequency, 20 * np.log10(np.abs(gain)), style,
-                               color=COLORS[corner], lw=1, label=f"{corner}, switch {state}")
+                               color=COLORS[corner], lw=1, label=f"{corner}, {case}")
             phase.semilogx(frequency, plot["loop_phase"].real, style, color=COLORS[corner], lw=1)
+            low = frequency[0] if low is None else min(low, frequency[0])
 
     magnitude.axhline(0, color="0.5", lw=0.6)
-    magnitude.set_ylim(-60, 100)
+    magnitude.set_ylim(*gain_range)
     magnitude.set_ylabel("loop gain (dB)")
     magnitude.legend(fontsize=6, ncol=2, loc="upper right")
     phase.axhline(-120, color="0.5", lw=0.6, ls=":")
-    phase.text(1.5, -116, "60 deg margin", fontsize=7, color="0.4")
-    phase.set_ylim(-270, 10)
+    phase.text(1.5 * low, -116, "60 deg margin", fontsize=7, color="0.4")
+    phase.set_ylim(phase_low, 10)
     phase.set_ylabel("loop phase (deg)")
     phase.set_xlabel("frequency (Hz)")
     for axis in (magnitude, phase):
         axis.grid(True, which="both", lw=0.3)
-    title(figure, "Loop gain of the follower at 0.9 V, sampling switch closed and open",
-          f"{label}/spec/loop")
+    title(figure, what, f"{label}/spec/loop")
     figure.tight_layout()
     return save(figure, out, "loop")
+
+
+def plot_loop(run, label, corners, out):
+    records = (("loop_closed.raw", "switch closed", "-"), ("loop_open.raw", "switch open", "--"))
+    return loop_figure(run, label, corners, out, records,
+                       "Loop gain of the follower at 0.9 V, sampling switch closed and open",
+                       (-60, 100), -270)
 
 
 def plot_gain_vs_level(run, label, corners, out):
@@ -316,33 +324,10 @@ def plot_pin_settling(run, label, corners, out):
 
 
 def plot_pin_loop(run, label, corners, out):
-    figure, (magnitude, phase) = plt.subplots(2, 1, figsize=(7, 5.6), sharex=True)
-    for corner in corners:
-        folder = run_folder(run, "loop", corner)
-        for record, load, style in (("pin_loop.raw", "RL 5 kOhm", "-"),
-                                    ("pin_loop_open.raw", "RL open", "--")):
-            plot = raw_plot(folder / record)
-            frequency = plot["frequency"].real
-            gain = plot["loop_gain"]
-            magnitude.semilogx(frequency, 20 * np.log10(np.abs(gain)), style,
-                               color=COLORS[corner], lw=1, label=f"{corner}, {load}")
-            phase.semilogx(frequency, plot["loop_phase"].real, style, color=COLORS[corner], lw=1)
-
-    magnitude.axhline(0, color="0.5", lw=0.6)
-    magnitude.set_ylim(-60, 140)
-    magnitude.set_ylabel("loop gain (dB)")
-    magnitude.legend(fontsize=6, ncol=2, loc="upper right")
-    phase.axhline(-120, color="0.5", lw=0.6, ls=":")
-    phase.text(0.02, -116, "60 deg margin", fontsize=7, color="0.4")
-    phase.set_ylim(-300, 10)
-    phase.set_ylabel("loop phase (deg)")
-    phase.set_xlabel("frequency (Hz)")
-    for axis in (magnitude, phase):
-        axis.grid(True, which="both", lw=0.3)
-    title(figure, "Loop gain of the follower, pad at 0.9 V, CL 50 pF, RL 5 kOhm and open",
-          f"{label}/spec/loop")
-    figure.tight_layout()
-    return save(figure, out, "loop")
+    records = (("pin_loop.raw", "RL 5 kOhm", "-"), ("pin_loop_open.raw", "RL open", "--"))
+    return loop_figure(run, label, corners, out, records,
+                       "Loop gain of the follower, pad at 0.9 V, CL 50 pF, RL 5 kOhm and open",
+                       (-60, 140), -300)
 
 
 PLOTS = {
