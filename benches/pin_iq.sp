@@ -36,6 +36,12 @@ let supply_mid = 1
 let pad_mid = -1
 let pad_low = -1
 let pad_high = -1
+let mp_mid = -1
+let mn_mid = -1
+let mp_low = -1
+let mn_low = -1
+let mp_high = -1
+let mn_high = -1
 meas tran supply_mid avg i(vdd) from=15u to=20u
 meas tran pad_mid avg v(pad) from=15u to=20u
 meas tran mp_mid avg mp_current from=15u to=20u
@@ -49,6 +55,10 @@ meas tran mn_high avg mn_current from=55u to=60u
 let vdd_level = @vdd[dc]
 if supply_mid >= 0
   echo "pin iq bench: supply current has the wrong sign or no value"
+  quit 1
+end
+if mp_mid <= 0 | mn_mid <= 0 | mp_low <= 0 | mn_low <= 0 | mp_high <= 0 | mn_high <= 0
+  echo "pin iq bench: a device current has the wrong sign or no value"
   quit 1
 end
 if abs(pad_mid - vdd_level/2) > 0.02 | abs(pad_low - 0.3) > 0.02 | abs(pad_high - vdd_level + 0.3) > 0.02
