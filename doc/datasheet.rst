@@ -205,7 +205,7 @@ signoff/hawfold_core.toml and signoff/hawfold_macro.toml on the same tree.
      - ff_hot
      - extracted
      - 0.164 us, ss_hot
-   * - Enable to out within 0.1%
+   * - Enable to out within 0.1%, from out at 0 V with the input at 0.65 V
      - at most 5 us
      - 1.084 us
      - ss_cold
@@ -517,7 +517,7 @@ signoff/hawfold_lp.toml.
      - 0.677 us
      - ff_hot
      - extracted
-   * - Enable with lp high to out within 0.1%
+   * - Enable with lp high to out within 0.1%, from out at 0 V with the input at 0.65 V
      - at most 5 us
      - 2.15 us
      - ff_hot
@@ -641,6 +641,9 @@ buffer does not load a shared SAR input. There is no feedback loop in the bias a
 state, so the buffer needs no start-up circuit. lp is not gated by en: with en low every branch
 that it reroutes is off.
 
+Open the sampling switch before en falls. out jumps by millivolts within nanoseconds as the
+branches turn off, and a sample still connected to out takes that step.
+
 .. list-table::
    :header-rows: 1
    :widths: 40 14 16 14 16
@@ -690,24 +693,28 @@ each corner, worst of the four cases:
      - 0.007
      - 0.010
 
-After en rises, out is within 0.1% of its final level in 0.98 to 1.08 us (wake row, function bench,
+The function bench enables the buffer with out at 0 V and the input at 0.65 V. From there, out is
+within 0.1% of its final level in 0.98 to 1.08 us after en rises (wake row, function bench,
 extracted, `make plots` run), and in 1.82 to 2.15 us with lp high, and the first sample that follows
-settles within the function rows above. vbn sets the wake in the main mode. Only the 1 uA bench
-current charges it, about 0.78 pF of gates (the 46 tail units, the reference units with their
-self-cascodes, the eight copies and the lp units), and no branch below it conducts until it is up,
-so it takes about 0.5 us at ss_cold. vcp and vcpo follow from their 1 uA copies, then vbnc, and out
-slews from 0 V. With lp high, vbn takes as long, and the vcp, vcpo and vbnc stacks and the slew run
-at a third of the current. This was traced on the function bench at ss_cold with the bias nodes
-saved and 0.2 pF added to one node at a time, on the extracted core with the bias as a schematic
-before it was drawn. In the main mode vbn added 0.12 us, vcp 0.11, vcpo 0.20, vbnc 0.22 and vcn
-0.006; with lp high vbn 0.11, vcp 0.36, vcpo 0.51, vbnc 0.65 and vcn 0.012. Taking the lp units'
-gates off vbn in a probe copy cut the main-mode wake from 1.081 to 1.007 us, the rise that the lp
-units brought.
+settles within the function rows above. out floats while the buffer is disabled, so at enable it
+can sit anywhere. With out further from the input (out at vdd, or out at 0 V with the input near
+1.2 V), wake takes longer, because out slews further.
+
+vbn sets the wake in the main mode. Only the 1 uA bench current charges it, about 0.78 pF of gates
+(the 46 tail units, the reference units with their self-cascodes, the eight copies and the lp
+units), and no branch below it conducts until it is up, so it takes about 0.5 us at ss_cold. vcp and
+vcpo follow from their 1 uA copies, then vbnc, and out slews from 0 V. With lp high, vbn takes as
+long, and the vcp, vcpo and vbnc stacks and the slew run at a third of the current. This was traced
+on the function bench at ss_cold with the bias nodes saved and 0.2 pF added to one node at a time,
+on the extracted core with the bias as a schematic before it was drawn. In the main mode vbn added
+0.12 us, vcp 0.11, vcpo 0.20, vbnc 0.22 and vcn 0.006; with lp high vbn 0.11, vcp 0.36, vcpo 0.51,
+vbnc 0.65 and vcn 0.012. Taking the lp units' gates off vbn in a probe copy cut the main-mode wake
+from 1.081 to 1.007 us, the rise that the lp units brought.
 
 The macro's own function bench (signoff/hawfold_macro.toml, the whole macro as Magic extracts it,
-routes included) gives 0.174 us of worst sample settling (ff_hot) and 1.105 us of wake (ss_cold), against 0.174 and
-1.084 us with the blocks extracted one by one (`signoff sim signoff/hawfold_macro.toml function` at
-the five corners, 2026-12-26).
+routes included) gives 0.174 us of worst sample settling (ff_hot) and 1.105 us of wake from the
+same start (ss_cold), against 0.174 and 1.084 us with the blocks extracted one by one (`signoff
+sim signoff/hawfold_macro.toml function` at the five corners, 2026-12-26).
 
 Application
 -----------

@@ -357,6 +357,12 @@ ff_hot --samples 120`.
        contact heads counted (0.963 kOhm a device at tt in the kit model).
      - gain_3sigma at ss_hot on the extracted blocks; `signoff extract` of the bias block lists
        the nine devices
+   * - H6
+     - The README offered power on met4 and any side. Wake figures omitted their starting state,
+       and nothing ordered en against the switch.
+     - misleads integration
+     - Left met3 pins stated, wake's start stated, switch opened before en falls.
+     - README and datasheet
 
 One more case came up while the bias was drawn. The transistors' small steps settle with a 0.3 mV
 tail from the vcpo line, which sits on the edge of the 0.1% band of the 0.3 V step at tt, and the

@@ -59,7 +59,7 @@ sigma are the worst over their binding corners.
 | PSRR at 10 kHz (stretch) | at least 50 dB | 90.6 dB | ff_hot | 91.4 dB | ss_hot |
 | Whole buffer from enable, worst sample settling, tt | at most 1.5 us | 0.141 us | tt | 0.126 us | tt |
 | Whole buffer from enable, worst sample settling | at most 1.5 us | 0.174 us | ff_hot | 0.164 us | ss_hot |
-| Enable to output within 0.1% | at most 5 us | 1.084 us | ss_cold | 0.998 us | ss_cold |
+| Enable to output within 0.1%, from out at 0 V with the input at 0.65 V | at most 5 us | 1.084 us | ss_cold | 0.998 us | ss_cold |
 | Model settling against the transistors, every edge of three steps | within 15% | -14.8% | tt, 0.9 V to 0.6 V | | |
 | Supply current with en low, out at 0.3 V and 1.5 V, lp low and high (own row) | at most 10 nA | 1.08 nA | ff_hot | | |
 | Leakage into out with en low, out forced to 0.3 V and 1.5 V, lp low and high (own row) | at most 1 nA | 0.010 nA | ff_hot | | |
@@ -100,7 +100,7 @@ signoff/hawfold_lp.toml, and are judged at the same five corners.
 | Phase margin, switch closed and open | at least 60 deg | 71.1 deg | ss_cold, switch open |
 | Open-loop DC gain, out 0.6 V to 1.2 V | at least 66 dB | 73.2 dB | ss_hot, 1.2 V |
 | Whole buffer from enable, worst sample settling | at most 1.5 us | 0.677 us | ff_hot |
-| Enable to output within 0.1% | at most 5 us | 2.15 us | ff_hot |
+| Enable to output within 0.1%, from out at 0 V with the input at 0.65 V | at most 5 us | 2.15 us | ff_hot |
 | lp raised and lowered with the output held, back within 0.1% | at most 5 us | 0.154 us | ff_hot |
 | Quiescent supply current | at most 7 uA | 6.69 uA | tt, 1.8 V, 27 C |
 | Input offset sigma, 40 samples a corner | at most 3 mV | 2.74 mV | ff_hot |
@@ -117,6 +117,11 @@ The offset row holds on the 40 samples that CI draws (2.74 mV at ff_hot) and on 
 
 The supply current is specified at tt only. With en low the buffer draws at most 1.08 nA (ff_hot)
 and out leaks at most 0.010 nA, in either mode at every corner (the off rows above, extracted).
+
+The wake rows in both modes start from the state that the function bench starts from, out at 0 V
+with the input at 0.65 V. out floats while the buffer is disabled, so at enable it can sit
+anywhere. With out further from the input at enable (out at vdd, or out at 0 V with the input near
+1.2 V), wake takes longer, because out slews further.
 
 ### Model on three steps
 
@@ -188,9 +193,9 @@ supply ring and pins, takes 60.82 by 138.07 um, 8,397 um² against 9,000 um². B
 Magic's full rules and the kit's KLayout deck and match their schematics in netgen (runs of
 `signoff run` of signoff/hawfold_core.toml and signoff/hawfold_macro.toml on this tree). The
 macro's function bench, on the whole macro as Magic extracts it with its routes, gives 0.174 us of
-worst sample settling (ff_hot) and 1.105 us of wake (ss_cold) at the five corners (`signoff sim
-signoff/hawfold_macro.toml function`, 2026-12-26). inp, inn and out leave on the right edge, en,
-lp and ibias on the left (see Integration).
+worst sample settling (ff_hot) and 1.105 us of wake from out at 0 V with the input at 0.65 V
+(ss_cold) at the five corners (`signoff sim signoff/hawfold_macro.toml function`, 2026-12-26).
+inp, inn and out leave on the right edge, en, lp and ibias on the left (see Integration).
 
 ![The macro](doc/hawfold_layout.png)
 
@@ -241,15 +246,19 @@ the LEF against the GDS.
 | en | left | met2, 0.3 um | digital input, static |
 | lp | left | met2, 0.3 um | digital input, static while enabled |
 | ibias | left | met2, 0.3 um | 1 uA sunk into the pin from a current source to vdd |
-| vdd | ring | met3 and met4, 1.2 um, outer | power, 1.62 to 1.98 V |
-| vss | ring | met3 and met4, 1.2 um, inner | ground and substrate |
+| vdd | left | met3, 1.2 um, left strip of the outer ring | power, 1.62 to 1.98 V |
+| vss | left | met3, 1.2 um, left strip of the inner ring | ground and substrate |
 
-The macro is 60.82 by 138.07 um. Power enters on the ring, on met3 or met4 from any side, and the
-ring's straps reach every tap inside. The LEF blocks met1 to met4 over the whole macro, so routes
+The macro is 60.82 by 138.07 um. In the LEF, vdd and vss are pins on the left strip of their met3
+rings only (vdd 0 to 1.2 um and vss 1.8 to 3.0 um from the macro's left edge), and the rest of each
+ring and all of met4 are blockage, so a power grid connects on met3 at the left edge. Inside the
+macro the ring's straps reach every tap. The LEF blocks met1 to met4 over the whole macro, so routes
 may cross it on met5 only. inp, inn and ibias are high-impedance analog nets: route them away from
 clock and switching lines, and keep ibias between ground lines up to its source, as it runs inside
 the macro. en low turns every branch off and floats out, so the SAR's switch or another driver may
-hold the sampling capacitor while the buffer sleeps.
+hold the sampling capacitor while the buffer sleeps. Open the sampling switch before en falls,
+because out jumps by millivolts within nanoseconds as the branches turn off, and a sample still
+connected takes that step.
 
 ## Running it
 
